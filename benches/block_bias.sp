@@ -1,0 +1,67 @@
+* bias_gen block bench: unit current at codes 4, 0 and 7, test currents, cascode biases
+.param vdd=1.2
+.include ../ip/bias_gen.spice
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+
+* code 4
+Iref4 0 iref4 10u
+Rref4 iref4 0 1meg
+Cref4 iref4 0 100f
+Xbias4 vdd 0 iref4 vdd 0 0 vbn4 vbp4 vbpc4 vbnc4 istep ilo ihi bias_gen
+
+* code 0
+Iref0 0 iref0 10u
+Rref0 iref0 0 1meg
+Cref0 iref0 0 100f
+Xbias0 vdd 0 iref0 0 0 0 vbn0 vbp0 vbpc0 vbnc0 istep0 ilo0 ihi0 bias_gen
+
+* code 7
+Iref7 0 iref7 10u
+Rref7 iref7 0 1meg
+Cref7 iref7 0 100f
+Xbias7 vdd 0 iref7 vdd vdd vdd vbn7 vbp7 vbpc7 vbnc7 istep7 ilo7 ihi7 bias_gen
+
+* test current loads at their usual levels
+Vistep istep 0 0.25
+Vilo ilo 0 0.5
+Vihi ihi 0 0.5
+Vistep0 istep0 0 0.25
+Vilo0 ilo0 0 0.5
+Vihi0 ihi0 0 0.5
+Vistep7 istep7 0 0.25
+Vilo7 ilo7 0 0.5
+Vihi7 ihi7 0 0.5
+
+* one PMOS bias unit into 0.45 V per code, I_U is twice its current
+Xunit4 umid4 vbp4 vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xcasc4 ud4 vbpc4 umid4 vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Vu4 ud4 0 0.45
+Xunit0 umid0 vbp0 vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xcasc0 ud0 vbpc0 umid0 vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Vu0 ud0 0 0.45
+Xunit7 umid7 vbp7 vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xcasc7 ud7 vbpc7 umid7 vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Vu7 ud7 0 0.45
+
+.control
+save i(vu4) i(vu0) i(vu7) i(vistep) i(vilo) i(vihi) v(vdd) v(umid4) v(vbnc4)
+op
+let iu_ua = i(vu4) * 2e6
+let iu_code0_ua = i(vu0) * 2e6
+let iu_code7_ua = i(vu7) * 2e6
+let istep_ua = i(vistep) * 1e6
+let ilo_ua = i(vilo) * 1e6
+let ihi_ua = i(vihi) * 1e6
+let vbnc_v = v(vbnc4)
+let vbp_src_vsd_v = v(vdd) - v(umid4)
+echo "iu_ua = $&iu_ua"
+echo "iu_code0_ua = $&iu_code0_ua"
+echo "iu_code7_ua = $&iu_code7_ua"
+echo "istep_ua = $&istep_ua"
+echo "ilo_ua = $&ilo_ua"
+echo "ihi_ua = $&ihi_ua"
+echo "vbnc_v = $&vbnc_v"
+echo "vbp_src_vsd_v = $&vbp_src_vsd_v"
+.endc

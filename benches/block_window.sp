@@ -1,0 +1,130 @@
+* out_mirror block bench: output gain, window levels, decision delay, comparator current
+.param vdd=1.2
+.option method=gear reltol=1e-4
+.include ../ip/out_mirror.spice
+
+vsupply vdd 0 {vdd}
+vmeter vdd vdd_dut 0
+
+* stand-in for bias_gen
+vpcasc_drop vdd pcasc_src 0.25
+xpcasc vbpc vbpc pcasc_src vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+ipcasc vbpc 0 12.5u
+xpunit punit_drain vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xpunit_casc vbp vbpc punit_drain vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+ipunit vbp 0 12.5u
+vncasc_src ncasc_src 0 0.3
+xncasc vbnc vbnc ncasc_src 0 sg13_lv_nmos w=9.6u l=0.5u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+incasc vdd vbnc 25u
+ilo vdd ilo 10u
+ihi vdd ihi 22u
+
+* stand-in for the core (integrator 2 diode at node B)
+xdiode g2 g2 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+iunit vdd g2 25u
+iin vdd g2 dc 0
+cnode g2 0 0.4p
+
+* stand-in for the sequencer
+vtest test_src 0 0
+rtest test_src test_en 200
+
+* output load and digital inputs
+vload load 0 0.55
+rload iout load 500
+cload iout load 200f
+cdig_lo above_lo 0 5f
+cdig_hi above_hi 0 5f
+
+xdut vdd_dut 0 g2 iout vbp vbpc vbnc test_en ilo ihi above_lo above_hi out_mirror
+
+* speed step: node B driven stiff, one copy steered to the comparator and one to its load
+vstep g2_step 0 0.43
+xfast vdd 0 g2_step iout_fast vbp vbpc vbnc vdd ilo_fast ihi_fast fast_lo fast_hi out_mirror
+xref vdd 0 g2_step iout_ref vbp vbpc vbnc 0 ilo_ref ihi_ref ref_lo ref_hi out_mirror
+ilo_fast vdd ilo_fast 10u
+ihi_fast vdd ihi_fast 22u
+ilo_ref vdd ilo_ref 10u
+ihi_ref vdd ihi_ref 22u
+vload_fast load_fast 0 0.55
+rload_fast iout_fast load_fast 500
+cload_fast iout_fast load_fast 200f
+vload_ref load_ref 0 0.55
+rload_ref iout_ref load_ref 500
+cload_ref iout_ref load_ref 200f
+cdig_fast_lo fast_lo 0 5f
+cdig_fast_hi fast_hi 0 5f
+
+.control
+save v(vdd) i(vload) i(vload_ref) i(vmeter) v(above_lo) v(above_hi) v(fast_lo) v(fast_hi) v(g2_step) @n.xdut.xmret.nsg13_lv_pmos[ids]
+
+* normal mode: gain and the input currents that set each test current
+dc iin -14u 6u 0.1u
+meas dc out_plus find i(vload) at=5u
+meas dc out_minus find i(vload) at=-5u
+let gain = (out_plus - out_minus)/10u
+print gain
+meas dc in_0 find i-sweep when i(vload)=0
+meas dc in_9 find i-sweep when i(vload)=9u
+meas dc in_11 find i-sweep when i(vload)=11u
+meas dc in_21 find i-sweep when i(vload)=21u
+meas dc in_23 find i-sweep when i(vload)=23u
+set in_0 = $&in_0
+set in_9 = $&in_9
+set in_11 = $&in_11
+set in_21 = $&in_21
+set in_23 = $&in_23
+
+* test mode: window levels and the comparator current at baseline
+alter vtest dc=$&v(vdd)
+alter iin dc=$in_0
+op
+let half = v(vdd)/2
+let i_comp_ua = (i(vmeter) - @n.xdut.xmret.nsg13_lv_pmos[ids])*1e6
+let lo_at_0 = v(above_lo) gt half
+let hi_at_0 = v(above_hi) gt half
+print i_comp_ua lo_at_0 hi_at_0
+alter iin dc=$in_9
+op
+let half = v(vdd)/2
+let lo_at_9 = v(above_lo) gt half
+let hi_at_9 = v(above_hi) gt half
+print lo_at_9 hi_at_9
+alter iin dc=$in_11
+op
+let half = v(vdd)/2
+let lo_at_11 = v(above_lo) gt half
+let hi_at_11 = v(above_hi) gt half
+print lo_at_11 hi_at_11
+alter iin dc=$in_21
+op
+let half = v(vdd)/2
+let lo_at_21 = v(above_lo) gt half
+let hi_at_21 = v(above_hi) gt half
+print lo_at_21 hi_at_21
+alter iin dc=$in_23
+op
+let half = v(vdd)/2
+let lo_at_23 = v(above_lo) gt half
+let hi_at_23 = v(above_hi) gt half
+print lo_at_23 hi_at_23
+
+* decision delay: the test current steps from 0 to 10.5 uA, then 21.5 to 22.5 uA
+dc vstep 0.30 0.56 0.0005
+meas dc step_0 find v(g2_step) when i(vload_ref)=0
+meas dc step_lo find v(g2_step) when i(vload_ref)=10.5u
+meas dc step_mid find v(g2_step) when i(vload_ref)=21.5u
+meas dc step_hi find v(g2_step) when i(vload_ref)=22.5u
+let level_0 = step_0
+let level_lo = step_lo
+let level_mid = step_mid
+let level_hi = step_hi
+alter @vstep[pwl] = [ 0 $&level_0 5n $&level_0 5.1n $&level_lo 15n $&level_lo 15.1n $&level_mid 25n $&level_mid 25.1n $&level_hi ]
+tran 5p 35n
+let half = v(vdd)/2
+meas tran lo_rise when v(fast_lo)=half rise=1
+meas tran hi_rise when v(fast_hi)=half rise=1
+let t_decide_ns = (lo_rise - 5.05n)*1e9
+let t_decide_hi_ns = (hi_rise - 25.05n)*1e9
+print t_decide_ns t_decide_hi_ns
+.endc

@@ -1,0 +1,24 @@
+* Banmira bench fixture: the DUT, its trim pins, the DAC at iin and the next stage at iout
+.include ../ip/banmira.spice
+
+* trim code 4
+Vt2 trim2 0 {vdd}
+Vt1 trim1 0 0
+Vt0 trim0 0 0
+
+* DAC at iin: 1 Mohm and 100 fF; i(vpin) is the current into the pin
+Rdac dac 0 1meg
+Cdac dac 0 100f
+Vpin dac iin 0
+
+* next stage at iout: 0.55 V through 500 ohm and 200 fF; i(vpout) is the current out of the pin
+Vpout iout load 0
+Rload load vload 500
+Cload load vload 200f
+Vload vload 0 0.55
+
+Xdut vdd 0 iref trim2 trim1 trim0 iin iout inject test_en above_lo above_hi banmira
+
+* logic inputs behind the comparator outputs
+Cdlo above_lo 0 5f
+Cdhi above_hi 0 5f

@@ -1,0 +1,12 @@
+* Banmira top level
+.include bias_gen.spice
+.include in_buf.spice
+.include core.spice
+.include out_mirror.spice
+
+.subckt banmira vdd vss iref trim2 trim1 trim0 iin iout inject test_en above_lo above_hi
+Xbias vdd vss iref trim2 trim1 trim0 vbn vbp vbpc vbnc istep ilo ihi bias_gen
+Xin vdd vss iin nodea vbn vbp vbpc istep inject in_buf
+Xcore vdd vss nodea g2 vbp vbpc vbnc core
+Xout vdd vss g2 iout vbp vbpc vbnc test_en ilo ihi above_lo above_hi out_mirror
+.ends banmira

@@ -1,0 +1,49 @@
+* Banmira sequencer smoke test in d_cosim
+.param vdd=1.2
+.include ../../benches/seq_cosim.inc
+
+* Bench clock
+vclk clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+rclk clk_source clk 50
+
+* Reset and start
+* Each case gets 250 ns, with reset released at 10 ns and start raised at 20 ns
+* into its slot.
+vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd}
++ 240n {vdd} 240.1n 0 260n 0 260.1n {vdd}
++ 490n {vdd} 490.1n 0 510n 0 510.1n {vdd})
+vstart start 0 pwl(0 0 20n 0 20.1n {vdd} 230n {vdd} 230.1n 0
++ 270n 0 270.1n {vdd} 480n {vdd} 480.1n 0
++ 520n 0 520.1n {vdd} 730n {vdd} 730.1n 0)
+
+* Stand-in comparator
+* In the first slot start is seen at the edge at 32.5 ns, so inject rises at
+* 72.5 ns and 152.5 ns, falls at 112.5 ns, and the verdict latches at 177.5 ns.
+* The good part reads inside 5 ns after each step, the high part reads above
+* 22 uA, and the slow part reads inside only 25 ns after a step.
+vlo above_lo 0 pwl(0 0
++ 77.5n 0 77.6n {vdd} 117.5n {vdd} 117.6n 0 157.5n 0 157.6n {vdd} 180n {vdd} 180.1n 0
++ 327.5n 0 327.6n {vdd} 367.5n {vdd} 367.6n 0 407.5n 0 407.6n {vdd} 430n {vdd} 430.1n 0
++ 597.5n 0 597.6n {vdd} 617.5n {vdd} 617.6n 0 677.5n 0 677.6n {vdd} 680n {vdd} 680.1n 0)
+vhi above_hi 0 pwl(0 0
++ 327.5n 0 327.6n {vdd} 367.5n {vdd} 367.6n 0 407.5n 0 407.6n {vdd} 430n {vdd} 430.1n 0)
+
+xseq clk rst_n start above_lo above_hi inject test_en test_pass test_fail seq_cosim
+
+.control
+save clk test_pass test_fail
+tran 20p 750n
+meas tran supply max v(clk)
+meas tran good_pass find v(test_pass) at=220n
+meas tran good_fail find v(test_fail) at=220n
+meas tran high_pass find v(test_pass) at=470n
+meas tran high_fail find v(test_fail) at=470n
+meas tran slow_pass find v(test_pass) at=720n
+meas tran slow_fail find v(test_fail) at=720n
+let half = supply / 2
+let pass_good = good_pass gt half and good_fail lt half
+let fail_high = high_fail gt half and high_pass lt half
+let fail_slow = slow_fail gt half and slow_pass lt half
+print pass_good fail_high fail_slow
+.endc
+.end
