@@ -39,8 +39,10 @@ third the faults that the first simulations of the circuit found in the plan its
      - mismatch screen_ok, block_window bench
    * - Comparator speed. At 0.85 uA of overdrive a slow comparator read FAIL on a good part.
      - medium
-     - The comparator input is a low-impedance node and it decides within 1 ns at 0.5 uA of overdrive.
-     - block_window t_decide_ns at slow_cold, testmode
+     - The comparator input is a low-impedance node. It decides a 0.5 uA overdrive in 2.7 ns at
+       typical and 4.4 ns at slow_cold, short of the planned 1 ns (open, on the pending list). The
+       test samples 15 ns after the step.
+     - block_window t_decide_ns at slow_cold, testmode at every corner
    * - Comparator in normal mode. A 10 uA signal crossed the 10 uA threshold and the copy's drain
        kicked g2.
      - high
@@ -53,9 +55,11 @@ third the faults that the first simulations of the circuit found in the plan its
      - ac and mismatch gain_err_db at slow_cold; operating points in the design notes
    * - Headroom of an NMOS cascode copy into a PMOS diode at slow_cold, 1.08 V.
      - high
-     - The cascodes hold the copies' drains near 0.27 V. The PMOS diode keeps about 0.5 V above ground
-       at typical. Codes 0 and 7 at slow_cold are still to be run.
-     - crossing runs at slow_cold, codes 0 and 7 (pending)
+     - The cascodes hold the copies' drains near 0.28 V. The feedback PMOS pair has little
+       degeneration (55 mV), so at slow_cold, code 7 its diode node sits at 0.43 V and the cascode
+       above integrator 2's copy keeps 0.16 V.
+     - operating points at slow_cold, codes 0, 4 and 7, in the design notes; the full crossing runs
+       are pending
    * - THD budget. The HD2 formula was twice too large and missed the cancellation between the two
        integrators.
      - medium
@@ -87,10 +91,11 @@ third the faults that the first simulations of the circuit found in the plan its
      - testmode
    * - The feedback inverter cannot meet its pole and the offset and gain budgets together at any size.
      - high
-     - The PMOS pair is degenerated with matched rppd (about 0.1 V), which divides the Vth term of
-       its ratio error by 1 + gm R. The pole that remains is part of the loop phase taken back by the
-       lead resistor.
-     - ac at every corner, mismatch offset_ua
+     - The PMOS pair is degenerated with matched rppd (about 55 mV), which divides the Vth term of
+       its ratio error by 1 + gm R. Its pole (430 MHz at typical) is part of the loop phase that the
+       lead resistor takes back. The 40-sample run gives -2.0 to +1.4 uA of offset and -0.25 to
+       +0.04 dB of gain at 3 sigma.
+     - ac at every corner, mismatch offset_ua and gain_err_db
    * - The start-up bench passes a filter that has not started, because an idle input gives
        iout near 0 whether the bias is on or off.
      - high
@@ -114,8 +119,8 @@ third the faults that the first simulations of the circuit found in the plan its
    * - The long copies' channel charge and the feedback pole add about 25 degrees of loop phase at the
        cutoff. With ideal biases the peak rose by 0.3 dB and the shape error reached 1.5 dB at 2 f3db.
      - high
-     - An rppd of about 2.4 kohm in series with MIM 1 puts a zero near 160 MHz. The shape error fell to
-       0.5 dB.
+     - An rppd of about 3.4 kohm in series with MIM 1 puts a zero near 120 MHz. The shape error is
+       0.43 dB at typical and at most 0.55 dB over the corners.
      - ac shape_err_db at every corner, step overshoot_pct
    * - A plain copy draining into a node 0.13 V below its diode's drain lost 3% of its current (near
        the edge of saturation the long devices' output conductance is high).

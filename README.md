@@ -35,24 +35,25 @@ on 2026-12-25, with the trim at code 4. The corners are typical (tt, 1.2 V, 27 C
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| -3 dB frequency (MHz) | 37 to 68 | 50.7 | 54.9 | 39.5 | 62.8 |
-| deviation from the 50 MHz Butterworth, 1 to 100 MHz (dB) | at most 1.5, typical | 0.43 | | | |
-| deviation from a Butterworth at the measured cutoff (dB) | at most 1.0 | 0.52 | 0.40 | 0.44 | 0.67 |
+| -3 dB frequency (MHz) | 37 to 68 | 50.3 | 54.2 | 39.3 | 62.5 |
+| deviation from the 50 MHz Butterworth, 1 to 100 MHz (dB) | at most 1.5, typical | 0.42 | | | |
+| deviation from a Butterworth at the measured cutoff (dB) | at most 1.0 | 0.43 | 0.52 | 0.33 | 0.55 |
 | input impedance at 1 MHz (kohm) | at most 3 | 0.72 | 0.64 | 0.90 | 0.60 |
-| THD, 10 MHz, 10 uA peak, 1.08 V (dBc) | at most -40 | -51.6 | -51.7 | -44.1 | -54.1 |
+| THD, 10 MHz, 10 uA peak, 1.08 V (dBc) | at most -40 | -52.3 | -53.4 | -49.0 | -54.2 |
 | power, idle (mW) | at most 1.1, typical | 0.53 | 0.44 | 0.44 | 0.64 |
-| step overshoot (%) | at most 10 | 7.3 | 6.6 | 6.6 | 8.2 |
-| start-up, supply at 90% to within 1 uA (ns) | at most 1000 | 294 | 248 | 347 | 254 |
-| test mode (PASS idle, FAIL at +8 uA and -8 uA) | 1 | 1 | TM_SC | TM_SH | TM_FC |
-| input-referred noise at 1 MHz, from .noise (pA/√Hz) | at most 10 (stretch) | 9.7 | 9.2 | 9.7 | 9.6 |
+| step overshoot (%) | at most 10 | 6.7 | 5.9 | 5.9 | 7.5 |
+| start-up, supply at 90% to within 1 uA (ns) | at most 1000 | 291 | 248 | 346 | 204 |
+| iout after start-up with +10 uA in (uA) | 8.91 to 11.22 | 9.93 | 9.52 | 9.40 | 10.43 |
+| test mode (PASS idle, FAIL at +8 uA and at -8 uA) | 1 | 1 | 1 | 1 | 1 |
+| input-referred noise at 1 MHz, from .noise (pA/√Hz) | at most 10 (stretch) | 10.0 | 9.5 | 10.0 | 9.9 |
 
 The mismatch run has 40 fixed-seed samples at slow_cold, each with ±10 uA input steps and then
 the test sequence in co-simulation.
 
 | Row | Limit | mean - 3σ | mean + 3σ |
 |---|---|---|---|
-| DC current gain error (dB) | ±0.7 | -0.196 | +0.076 |
-| output offset current (uA) | ±3 | -2.11 | +1.12 |
+| DC current gain error (dB) | ±0.7 | -0.254 | +0.036 |
+| output offset current (uA) | ±3 | -2.01 | +1.38 |
 | test PASS in every sample that meets gain and offset | 1 | all 40 samples read 1 | |
 
 The model rows, the sequencer's RTL bench, reset test and flow, the drawn core and the planted
