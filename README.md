@@ -28,8 +28,9 @@ phase of the copies' channel charge and the feedback mirror's pole.
 ## Results
 
 Every figure below comes from the schematic (sg13_lv transistors, the kit's passives, estimated
-wire loads, no layout yet), simulated by `signoff sim signoff/banmira.toml BENCH --corner CORNER`
-on 2026-12-25, with the trim at code 4. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss,
+wire loads, no layout yet), with the trim at code 4. They were simulated bench by bench with
+`signoff sim signoff/banmira.toml BENCH --corner CORNER` on 2026-12-25, and the whole sign-off run
+of `.ci/run` on a clean clone the same day gave the same values for every row. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss,
 1.08 V, -20 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs) and fast_cold (ff, 1.32 V,
 -20 C, passives bcs).
 
@@ -101,5 +102,5 @@ and one runs the tests, which build the sequencer from source and run the whole 
     make test
 
 `.ci/run` installs what is missing and calls `make test`. One bench at one corner is
-`make bench BENCH=ac CORNER=slow_cold`. The last whole sign-off run took WALL_TIME of wall time on
-8 cores.
+`make bench BENCH=ac CORNER=slow_cold`. The last whole sign-off run, `.ci/run` on a clean clone, took
+514 s of wall time on 8 cores and ended SIGNOFF OPEN.
