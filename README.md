@@ -30,9 +30,9 @@ phase of the copies' channel charge and the feedback mirror's pole.
 Every figure below comes from the schematic (sg13_lv transistors, the kit's passives, estimated
 wire loads, no layout yet), with the trim at code 4. They were simulated bench by bench with
 `signoff sim signoff/banmira.toml BENCH --corner CORNER` on 2026-12-25, and the whole sign-off run
-of `.ci/run` on a clean clone the same day gave the same values for every row. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss,
-1.08 V, -20 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs) and fast_cold (ff, 1.32 V,
--20 C, passives bcs).
+of `.ci/run` on a clean clone the same day gave the same values for every row. The corners are
+typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs), slow_hot (ss, 1.08 V,
+85 C, passives wcs) and fast_cold (ff, 1.32 V, -20 C, passives bcs).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|

@@ -43,6 +43,11 @@ the common-gate device's output resistance into node A another 0.3%. Longer or w
 worse or lowered the pole. A cascoded or regulated sink would need node X higher. The 0.13 dB is
 carried in the gain budget for now.
 
+### Bias generator power
+bias_gen draws 0.18 mW at typical against the plan's 0.15 mW. Holding in_buf's offset near 0.25 uA
+needed a vbn reference of four sink units (50 uA), and the untrimmed step and window references take
+48 uA. The filter's total of 0.53 mW is well inside the 1.1 mW row, so this stays as it is for now.
+
 ### Comparator speed
 The window comparator decides a 0.5 uA overdrive in 2.7 ns at typical and 4.4 ns at slow_cold,
 against the plan's 1 ns. A faster variant with shorter inverters decided in 2.1 ns but its low
@@ -86,11 +91,11 @@ Each term is the output offset that one group's ratio error gives, one sigma.
 | integrator 1, diode against copy | sg13_lv_nmos 9.6/3.2 | 31 um² | 0.22 uA |
 | integrator 2, diode against feedback copy | sg13_lv_nmos 9.6/3.2 | 31 um² | 0.22 uA |
 | integrator 2, diode against x2 output copy | 9.6/3.2 and 19.2/3.2 | 31 and 61 um² | 0.37 uA |
-| feedback PMOS mirror with rppd | sg13_lv_pmos 16/0.4, rppd 1/8 | 6.4 um² | 0.24 uA |
+| feedback PMOS mirror with rppd | sg13_lv_pmos 16/0.4, rppd 1/8 | 6.4 um² | 0.26 uA |
 | node-B source, 2 I_U | four PMOS units 8/2 | 16 um² | 0.11 uA |
 | output return, 2 I_U | four PMOS units 8/2 | 16 um² | 0.11 uA |
 | in_buf sink against return | NMOS 80/8, PMOS 40/2 | 640 and 80 um² | 0.23 uA |
-| total (root sum of squares) | | | 0.61 uA |
+| total (root sum of squares) | | | 0.62 uA |
 
 The 40-sample mismatch run at slow_cold gave a sigma of 0.57 uA and a mean of -0.31 uA, so the
 offset row reads -2.01 to +1.38 uA at 3 sigma. The mean comes mostly from node X feeding the DAC
