@@ -24,6 +24,8 @@ xdiode g2 g2 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u p
 iunit vdd g2 25u
 iin vdd g2 dc 0
 cnode g2 0 0.4p
+xcopy1 copy_drain g2 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xcopy2 copy_drain g2 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
 
 * stand-in for the sequencer
 vtest test_src 0 0
@@ -36,12 +38,16 @@ cload iout load 200f
 cdig_lo above_lo 0 5f
 cdig_hi above_hi 0 5f
 
-xdut vdd_dut 0 g2 iout vbp vbpc vbnc test_en ilo ihi above_lo above_hi out_mirror
+xdut vdd_dut 0 copy_drain iout vbp vbpc vbnc test_en ilo ihi above_lo above_hi out_mirror
 
 * speed step: node B driven stiff, one copy steered to the comparator and one to its load
 vstep g2_step 0 0.43
-xfast vdd 0 g2_step iout_fast vbp vbpc vbnc vdd ilo_fast ihi_fast fast_lo fast_hi out_mirror
-xref vdd 0 g2_step iout_ref vbp vbpc vbnc 0 ilo_ref ihi_ref ref_lo ref_hi out_mirror
+xfast_copy1 fast_drain g2_step 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xfast_copy2 fast_drain g2_step 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xfast vdd 0 fast_drain iout_fast vbp vbpc vbnc vdd ilo_fast ihi_fast fast_lo fast_hi out_mirror
+xref_copy1 ref_drain g2_step 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xref_copy2 ref_drain g2_step 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xref vdd 0 ref_drain iout_ref vbp vbpc vbnc 0 ilo_ref ihi_ref ref_lo ref_hi out_mirror
 ilo_fast vdd ilo_fast 10u
 ihi_fast vdd ihi_fast 22u
 ilo_ref vdd ilo_ref 10u

@@ -7,6 +7,6 @@
 .subckt banmira vdd vss iref trim2 trim1 trim0 iin iout inject test_en above_lo above_hi
 Xbias vdd vss iref trim2 trim1 trim0 vbn vbp vbpc vbnc istep ilo ihi bias_gen
 Xin vdd vss iin nodea vbn vbp vbpc istep inject in_buf
-Xcore vdd vss nodea g2 vbp vbpc vbnc core
-Xout vdd vss g2 iout vbp vbpc vbnc test_en ilo ihi above_lo above_hi out_mirror
+Xcore vdd vss nodea g2 copy_drain vbp vbpc vbnc core
+Xout vdd vss copy_drain iout vbp vbpc vbnc test_en ilo ihi above_lo above_hi out_mirror
 .ends banmira

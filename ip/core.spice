@@ -2,7 +2,7 @@
 .include integrator.spice
 .include fb_inverter.spice
 
-.subckt core vdd vss nodea g2 vbp vbpc vbnc
+.subckt core vdd vss nodea g2 copy_drain vbp vbpc vbnc
 
 * node A: in_buf output, feedback return, integrator 1 diode
 Xint1 nodea g2 capa vss vbnc integrator side=16u
@@ -17,6 +17,10 @@ Xint2 g2 fbin g2 vss vbnc integrator side=11u
 
 Xfb vdd vss fbin nodea fb_inverter
 
+* x2 output copy, two integrator units in one array with integrator 2's diode
+Xout1 copy_drain g2 vss vss sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+Xout2 copy_drain g2 vss vss sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+
 * node-B source, 2 I_U from four PMOS bias units
 Xs1 s1 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 Xs2 s2 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -29,7 +33,7 @@ Xc4 g2 vbpc s4 vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=
 
 * wire loads
 Xw1 nodea vss cparasitic c=5f
-Xw2 g2 vss cparasitic c=5f
+Xw2 g2 vss cparasitic c=7f
 Xw3 capa vss cparasitic c=2f
 
 .ends core

@@ -1,10 +1,9 @@
-* out_mirror: x2 output copy with its return, test steering, window comparator
-.subckt out_mirror vdd vss g2 iout vbp vbpc vbnc test_en ilo ihi above_lo above_hi
+* out_mirror: output cascodes and return, test steering, window comparator
+.subckt out_mirror vdd vss copy_drain iout vbp vbpc vbnc test_en ilo ihi above_lo above_hi
 
-* output copy and its cascodes
-* The copy is exactly two integrator units, so its gate (about 0.47 pF at typical) is part of node B's C.
+* output copy cascodes
+* The x2 copy itself sits in the core, in one array with integrator 2's diode.
 * Cascodes keep the unit's density, so vbnc holds copy_drain near 0.30 V.
-xmcopy copy_drain g2 vss vss sg13_lv_nmos w=19.2u l=3.2u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
 xmcn_out iout gate_n_out copy_drain vss sg13_lv_nmos w=19.2u l=0.5u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
 xmcn_test comp_in gate_n_test copy_drain vss sg13_lv_nmos w=19.2u l=0.5u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
 
@@ -97,5 +96,4 @@ xw4 high_gate vss cparasitic c=2f
 xw5 low_node vss cparasitic c=2f
 xw6 low_out vss cparasitic c=2f
 xw7 low_sense vss cparasitic c=2f
-xw8 g2 vss cparasitic c=2f
 .ends out_mirror
