@@ -4,16 +4,29 @@ SIGNOFF ?= signoff
 CONFIG := signoff/banmira.toml
 TYPICAL_BENCHES := ac step thd power startup noise testmode
 CORNER ?= typical
+CROSSING_BENCHES := ac block_inbuf block_window stack
 
-.PHONY: all seq smoke typical bench signoff test clean
+.PHONY: all seq layout plot smoke unit typical bench crossings signoff test clean
 
-all: seq
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+all: seq layout
 
 seq: build/seq.vvp
 
 build/seq.vvp: rtl/banmira_seq.sv rtl/banmira_seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# drawn core, from the kit's PCells
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	$(KLAYOUT) -r layout/core.py
+
+# layout picture for the README, from the built GDS
+plot: layout
+	$(KLAYOUT) -r layout/plot.py
 
 # sequencer alone in d_cosim against stand-in comparator outputs
 # ngspice lower-cases the path in sim_args, so the deck runs in build/smoke with a relative one.
@@ -25,18 +38,27 @@ smoke: seq
 	@awk '/^(pass_good|fail_high|fail_slow) = / { seen++; if ($$3 + 0 != 1) bad++; print } \
 	  END { if (seen != 3 || bad) { print "smoke: expected pass_good, fail_high and fail_slow = 1"; exit 1 } }' build/smoke/seq_smoke.log
 
+# known-answer tests of the project's own measurement code
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
 # typical-corner response and results table, in build/signoff/banmira.typical/spec/table.md
-typical: seq
+typical: seq layout
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner typical --out build/signoff/banmira.typical
 
 # one bench at one corner: make bench BENCH=ac CORNER=slow_cold
-bench: seq
+bench: seq layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: seq
-	$(SIGNOFF) run $(CONFIG)
+# block benches at the crossings of the specified ranges, outside CI (doc/crossings.md)
+crossings: seq
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --out build/crossings
 
-test: smoke signoff
+signoff: seq layout
+	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
+
+test: unit smoke signoff
 
 clean:
 	rm -rf build

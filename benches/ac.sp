@@ -29,6 +29,14 @@ meas ac f3db when gdb=lvl fall=1
 let f3db_mhz = f3db/1e6
 print f3db_mhz
 
+* DC gain with its sign, and the stopband at eight times the cutoff
+let dc_gain_db = g0 + 100*(dc_gain lt 0)
+print dc_gain_db
+let fstop = 8*f3db
+meas ac gstop find gdb at=$&fstop
+let stop_db = gstop - g0
+print stop_db
+
 * deviation from the 0 dB, 50 MHz Butterworth
 let ideal = -10*log10(1 + (f/50e6)^4)
 let berr = abs(gdb - ideal)

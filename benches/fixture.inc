@@ -1,10 +1,11 @@
 * Banmira bench fixture: the DUT, its trim pins, the DAC at iin and the next stage at iout
 .include ../ip/banmira.spice
 
-* trim code 4
-Vt2 trim2 0 {vdd}
-Vt1 trim1 0 0
-Vt0 trim0 0 0
+* trim pins, code 4 unless a corner sets trim_code
+.param trim_code=4
+Vt2 trim2 0 {vdd*floor(trim_code/4)}
+Vt1 trim1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+Vt0 trim0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
 
 * DAC at iin: 1 Mohm and 100 fF; i(vpin) is the current into the pin
 Rdac dac 0 1meg

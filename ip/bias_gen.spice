@@ -25,10 +25,12 @@ Xp_vbp_casc vbp vbpc vbp_mid vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04
 
 * vbnc diode at I_U / 4, W/L sets the cascode source near 0.30 V
 Xp_vbnc vbnc vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xn_vbnc vbnc vbnc vss vss sg13_lv_nmos w=1u l=5.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_vbnc vbnc vbnc vbnc_source vss sg13_lv_nmos w=1.45u l=5.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xr_vbnc vbnc_source vss vss rppd w=1u l=61.6u
 
 * vbpc diode at I_U / 4, W/L sets the unit source Vsd near Vdsat + 50 mV
-Xn_vbpc vbpc vbnc vss vss sg13_lv_nmos w=1u l=5.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_vbpc vbpc vbnc vbpc_source vss sg13_lv_nmos w=1.45u l=5.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xr_vbpc vbpc_source vss vss rppd w=1u l=61.6u
 Xp_vbpc vbpc vbpc vdd vdd sg13_lv_pmos w=1.1u l=2u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 
 * vbn cascode gate, a copy of in_buf's CG gate bias
