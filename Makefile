@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/banmira.toml
 TYPICAL_BENCHES := ac step thd power startup noise testmode
 CORNER ?= typical
-CROSSING_BENCHES := ac block_inbuf block_window stack
+CROSSING_BENCHES := block_bias block_inbuf core_ac block_window ac
 
 .PHONY: all seq layout plot smoke unit typical bench crossings signoff test clean
 
@@ -51,8 +51,10 @@ bench: seq layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches at the crossings of the specified ranges, outside CI (doc/crossings.md)
-crossings: seq
+# The stack deck probes devices inside the core, so it runs on the schematic.
+crossings: seq layout
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --out build/crossings
+	$(SIGNOFF) sim crossings/crossings.toml stack --schematic --out build/crossings_stack
 
 signoff: seq layout
 	$(SIGNOFF) run $(CONFIG)

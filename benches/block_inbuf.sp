@@ -26,8 +26,9 @@ Xbuf vdd 0 iin nodea vbn vbp vbpc istep inject in_buf
 * stand-in for integrator 1 at node A
 Vprobe_a nodea node_a_load 0
 Iload 0 node_a_load 25u
-Xload node_a_load node_a_load 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
-Cload node_a_load 0 0.6p
+Xload node_a_load node_a_load load_source 0 sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+Xrload load_source 0 0 rppd w=1u l=15.4u
+Cload node_a_load 0 0.7p
 
 .control
 save i(vprobe_in) i(vprobe_a) v(iin) v(vdd)

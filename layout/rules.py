@@ -1,22 +1,10 @@
-"""Measure two IHP SG13G2 layout rules on a GDS: latch-up LU.b and wide-line spacing.
-
-Usage: python3 layout/rules.py FILE.gds
-
-Prints one figure a line as "name = integer" (a count of violations) and exits 0.
-Exits non-zero, printing no figure, when the file is missing or unreadable, has
-not exactly one top cell, or its top cell is empty.
-
-Layers and values come from the kit's KLayout deck
-($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/): drc/rule_decks/layers_def.drc,
-sg13g2.lyp and sg13g2.map for the layers; drc/rule_decks/sg13g2_tech_default.json
-for the values; drc/ihp-sg13g2.drc for the derived layers; feol/7_2_latchup.drc,
-beol/5_16_metal1.drc, beol/5_17_metaln.drc and beol/5_25_topmetal2.drc for the checks.
-"""
+# Own count of LU.b and wide-line spacing violations on a GDS with one top cell
 import math
 import sys
 
 import klayout.db as db
 
+# layers and values as the kit's KLayout deck has them (layers_def.drc, sg13g2_tech_default.json)
 ACTIV, CONT, NSD_BLOCK, PSD = (1, 0), (6, 0), (7, 21), (14, 0)
 NWELL, PWELL_BLOCK, DIGISUB, IND = (31, 0), (46, 21), (60, 0), (27, 0)
 METAL1, TOPMETAL2 = (8, 0), (134, 0)

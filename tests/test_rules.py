@@ -1,7 +1,4 @@
-"""Known-answer tests of layout/rules.py on small layouts drawn here.
-
-Run: python3 -m unittest discover -s tests -p 'test_*.py'
-"""
+# Known-answer tests of layout/rules.py on small layouts drawn here
 import importlib.util
 import math
 import os

@@ -1,8 +1,11 @@
 # Banmira design notes
 
-These notes keep what went wrong on the way to the first transistor cut, why, and what was changed.
-Every figure here comes from the schematic (estimated wire loads, no layout), simulated with
-`signoff sim signoff/banmira.toml BENCH --corner CORNER` unless a line says otherwise.
+These notes keep what went wrong on the way to the first transistor cut and to the drawn core, why,
+and what was changed. Figures of the first cut come from the schematic with estimated wire loads.
+Figures of the second cut come from the schematic core where a line says "schematic" (the headroom
+table needs device probes, which the extracted netlist does not keep) and from the extracted core
+where it says "extracted". All were simulated with `signoff sim signoff/banmira.toml BENCH --corner
+CORNER`, or with `signoff sim crossings/crossings.toml stack --schematic` for the headroom table.
 
 ## Design failures
 
@@ -22,7 +25,8 @@ quasi-static drain charge partition). Q rose, the response peaked by 0.3 dB near
 shape error reached 1.5 dB at twice the cutoff against the 1.0 dB row. Shorter integrator devices
 helped (0.19 dB of peaking at L = 2 um), but they would have cost offset. The fix is an rppd of
 about 3.4 kohm in series with MIM 1, which adds a zero near 120 MHz. The shape error fell to
-0.43 dB at typical and at most 0.55 dB over the corners.
+0.43 dB at typical and at most 0.55 dB over the corners. This lead was removed in the second cut
+(see "Stopband of the first cut" below).
 
 ### Gate capacitance
 The plan wanted gates to form most of each integrating capacitor. The kit's gate capacitance is
@@ -64,7 +68,113 @@ code 4. The smaller degeneration costs about 0.05 dB of DC gain through the pair
 and a little offset. The mirror's gate pole is near 430 MHz at typical (390 MHz at slow_hot,
 470 MHz at fast_cold), below the plan's ten times the cutoff, and the lead resistor covers it.
 
-## Operating points
+## Design failures of the second cut
+
+### Headroom at node A at fast and hot
+At fast_hot (ff, 1.08 V, 85 C) the first cut lost 0.40 dB of DC gain against 0.18 dB at typical.
+The long NMOS devices have a threshold near 0.13 V there, so node A (one integrator Vgs) fell to
+0.39 V while node X stayed near 0.30 V. in_buf's common-gate device and the cascodes above the
+integrator mirrors then ran below their saturation voltage. We first wrote the headroom table below
+(Vds minus PSP's own vdss for every device from a rail to nodes X, A, B, F and the output copy's
+drain, with -10 uA at the input) and then tried three levers, each run at fast_hot, typical and
+slow_cold with `signoff sim signoff/banmira.toml ac`:
+
+1. rppd source degeneration of every integrator device (about 60 mV, then 100 mV at 25 uA), with a
+   matching resistor under vbnc's diode. Node A rose with the degeneration, which brought the
+   common-gate device from -75 to -21 mV and in_buf's gain at fast_hot to 0.985. The
+   cascodes did not gain, because the degeneration lifts a main device's source and gate together.
+   The DC gain at fast_hot stayed at -0.40 dB.
+2. A lower vbnc (its diode 1.0, 1.3, 1.6 and 2.0 um wide), which moves margin from the main devices
+   to the cascodes. At 2.0 um integrator 1's copy cascode reached +11 mV at fast_hot and the gain
+   -0.31 dB, but the main devices fell about 50 mV below vdss at slow_cold with code 7. THD at
+   slow_cold was -47.2 dBc at 1.3 um and -44.7 dBc at 1.45 um, which we kept.
+3. Node X moved with in_buf's gate bias (the vcg diode 1 um wide and 2.5 to 5 um long). This trades
+   margin between the sink and the common-gate device one for one, and their sum is fixed by node A.
+
+No lever clears every cascode by 50 mV at fast_hot, and the table shows why. A cascoded diode needs
+Vgs of its main device to exceed the main device's vdss plus the cascode's vdss, and at ff and 85 C
+the first difference is only about 0.13 V while a 9.6/0.5 cascode has a vdss of 0.17 V. The DC gain
+row at fast_hot (at most 0.3 dB from 0 dB) was met by the other changes of this cut: the cascoded
+feedback mirror (its ratio is 1.002 at every corner against 1.016 before), degeneration, and an
+output copy 1.3% wider with its resistor 1.3% shorter, which takes back in_buf's current loss
+(0.986 at every corner, from the sink's output conductance). in_buf's return and the output return
+were widened by 0.75% and 1.25% so that the wider copy and the DAC resistor's 0.25 uA add no offset.
+The DC gain is now -0.22 dB at fast_hot and -0.08 dB at typical (extracted core). The cascodes
+that still sit below vdss are listed as an open item.
+
+Headroom, Vds minus vdss in mV, schematic core, -10 uA at the input, trim code 4 unless named:
+
+| Device | Node | first cut, fast_hot | fast_hot | slow_cold, code 7 |
+|---|---|---|---|---|
+| in_buf sink | X | 54 | 63 | 55 |
+| in_buf common gate | X to A | -75 | -21 | 257 |
+| in_buf return unit | A | 33 | 25 | -10 |
+| in_buf return cascode | A | 231 | 178 | 75 |
+| feedback copy (first cut) or its cascode | A | 466 | 183 | 80 |
+| integrator 1 diode cascode | A | -139 | -119 | 130 |
+| integrator 1 diode | A | 79 | 80 | 73 |
+| node-B source unit | B | 32 | 24 | -14 |
+| node-B source cascode | B | 178 | 84 | -6 |
+| integrator 1 copy cascode | B | -99 | -41 | 209 |
+| integrator 1 copy | B | 106 | 108 | 76 |
+| integrator 2 diode cascode | B | -89 | -28 | 217 |
+| integrator 2 diode | B | 54 | 17 | -4 |
+| feedback diode | F | 244 | 96 | 84 |
+| integrator 2 feedback copy cascode | F | 70 | 116 | 37 |
+| integrator 2 feedback copy | F | 75 | 27 | -12 |
+| output copy | copy_drain | 72 | 19 | -11 |
+| output cascode | iout | 35 | 4 | 80 |
+| output return unit | iout | 29 | 22 | -9 |
+| output return cascode | iout | 46 | 52 | 134 |
+
+| Node (V) | fast_hot | slow_cold, code 7 |
+|---|---|---|
+| X (iin) | 0.294 | 0.243 |
+| A | 0.418 | 0.604 |
+| B (g2) | 0.513 | 0.686 |
+| F (feedback diode) | 0.662 | 0.502 |
+| vbnc | 0.701 | 0.816 |
+| vbpc | 0.316 | 0.222 |
+
+The first-cut column was run with the output copy already moved into the core. At slow_cold with
+code 7 the PMOS units and the integrator main devices sit 4 to 14 mV inside vdss, which costs no
+measurable gain (the DC gain there is -0.22 dB, extracted).
+
+### Stopband of the first cut
+With the rppd in series with MIM 1, integrator 1 stopped integrating above the lead zero and the
+stopband fell at about 28 dB a decade (-29.6 dB at 400 MHz at typical). We first moved the lead into
+the feedback branch as a MIM across the source resistor of integrator 2's feedback copy. With a
+degeneration of gm R of about 0.5 the most it gives is 12 degrees. A 10 um MIM left the shape error
+at 1.51 dB, and 20 and 30 um MIMs at 1.29 and 1.28 dB. We then took away the need for it. The excess phase came from
+the long devices and from the degenerated feedback mirror, whose diode node sat at (1/gm + R) C.
+The integrator devices are now 6/1 um, degenerated by 4 kohm, and the feedback mirror is a cascoded
+pair with no resistors. Q is set by making node A's capacitor larger than node B's (MIMs of 20.5
+and 9.75 um), since unequal time constants lower Q. The gain at eight times the cutoff is now -35.1
+to -37.3 dB (extracted) against -36.1 dB for an ideal second-order filter.
+
+### Lowering the loop gain instead of the excess phase
+One attempt lowered Q by a feedback mirror ratio below one (copy 10 um against a 16 um diode). The
+shape error fell to 0.34 dB, but THD at typical went from -44.3 to -34.8 dBc (-31.3 dBc at
+slow_cold), because the two
+integrators no longer carried equal and opposite signals and their second harmonics stopped
+cancelling. The ratio is back at one.
+
+### Trim range under degeneration
+Degeneration makes the integrators' gm depend less on current, so the trim moves the cutoff less.
+At slow_cold (extracted) code 0 gives 38.6 MHz and code 7 gives 49.2 MHz against 47.0 MHz at code 4,
+which is -18% and +5%. The first cut gave about -29% and +17%. This is listed as an open item.
+
+### Noise
+Input-referred noise at 1 MHz rose from 10.0 to 10.8 pA/rtHz at typical (`.noise`), above the 10
+pA/rtHz stretch row. The degeneration resistors and the shorter integrator devices both add output
+noise current. The stretch row gates nothing and is listed as an open item.
+
+### Layout: PMOS rows out of reach of a well tie
+Adding the feedback cascode row put the top fingers of the feedback pair more than 20 um from the
+nearest NWell tie, and the kit's DRC reported six LU.a errors. A third ntap1 row now sits between
+the feedback rows and the node-B source rows.
+
+## Operating points of the first cut
 Node voltages from an operating point of the whole filter with the input idle.
 
 | Node | typical, code 4 | slow_cold, code 4 | slow_cold, code 0 | slow_cold, code 7 |
