@@ -12,8 +12,8 @@ Xp_vbp_casc vbp vbpc vbp_mid vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04
 Ivbpc vbpc 0 6.25u
 Xp_vbpc vbpc vbpc vdd vdd sg13_lv_pmos w=1.1u l=2u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 Ivbnc vdd vbnc 6.25u
-Xn_vbnc vbnc vbnc vbnc_source 0 sg13_lv_nmos w=1.45u l=5.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xr_vbnc vbnc_source 0 0 rppd w=1u l=61.6u
+Xr_vbnc vbnc vbnc_gate 0 rppd w=1u l=61.6u
+Xn_vbnc vbnc_gate vbnc_gate 0 0 sg13_lv_nmos w=1.3u l=5.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * DAC at node A: 1 Mohm and 100 fF, AC current into the node
 Rdac nodea 0 1meg

@@ -1,4 +1,5 @@
-* Banmira stack headroom: Vds against Vdsat of every device from a rail to nodes X, A, B and F
+* Banmira headroom: Vds less PSP's vdss, in mV, for every device from a rail to nodes X, A, B and F
+* Written by crossings/stack_deck.py.
 .include ../benches/fixture.inc
 .param vdd=1.2
 .param iin_ua=-10 inject_on=0
@@ -13,7 +14,6 @@ Isrc 0 dac dc {iin_ua*1e-6}
 
 .control
 op
-let worst = 1000
 let node_x = v(iin)
 let node_a = v(xdut.nodea)
 let node_b = v(xdut.g2)
@@ -21,6 +21,7 @@ let node_f = v(xdut.xcore.fbin)
 let vbnc = v(xdut.vbnc)
 let vbpc = v(xdut.vbpc)
 print node_x node_a node_b node_f vbnc vbpc
+let worst = 1000
 let x_sink = 1000*(abs(@n.xdut.xin.xn_sink.nsg13_lv_nmos[vds]) - abs(@n.xdut.xin.xn_sink.nsg13_lv_nmos[vdss]))
 if x_sink < worst
   let worst = x_sink
@@ -37,9 +38,13 @@ let a_return_cascode = 1000*(abs(@n.xdut.xin.xp_ret_casc.nsg13_lv_pmos[vds]) - a
 if a_return_cascode < worst
   let worst = a_return_cascode
 end
-let a_feedback_copy = 1000*(abs(@n.xdut.xcore.xfb.xccasc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfb.xcopy.nsg13_lv_pmos[vdss]))
+let a_feedback_copy = 1000*(abs(@n.xdut.xcore.xfb.xcopy.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfb.xcopy.nsg13_lv_pmos[vdss]))
 if a_feedback_copy < worst
   let worst = a_feedback_copy
+end
+let a_feedback_copy_cascode = 1000*(abs(@n.xdut.xcore.xfb.xccasc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfb.xccasc.nsg13_lv_pmos[vdss]))
+if a_feedback_copy_cascode < worst
+  let worst = a_feedback_copy_cascode
 end
 let a_int1_diode_cascode = 1000*(abs(@n.xdut.xcore.xint1.xdcasc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xint1.xdcasc.nsg13_lv_nmos[vdss]))
 if a_int1_diode_cascode < worst
@@ -77,6 +82,10 @@ let f_feedback_diode = 1000*(abs(@n.xdut.xcore.xfb.xdiode.nsg13_lv_pmos[vds]) - 
 if f_feedback_diode < worst
   let worst = f_feedback_diode
 end
+let f_feedback_diode_cascode = 1000*(abs(@n.xdut.xcore.xfb.xdcasc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfb.xdcasc.nsg13_lv_pmos[vdss]))
+if f_feedback_diode_cascode < worst
+  let worst = f_feedback_diode_cascode
+end
 let f_int2_copy_cascode = 1000*(abs(@n.xdut.xcore.xint2.xccasc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xint2.xccasc.nsg13_lv_nmos[vdss]))
 if f_int2_copy_cascode < worst
   let worst = f_int2_copy_cascode
@@ -101,8 +110,12 @@ let o_return_cascode = 1000*(abs(@n.xdut.xout.xmcp_out.nsg13_lv_pmos[vds]) - abs
 if o_return_cascode < worst
   let worst = o_return_cascode
 end
+let v_vbpc_sink = 1000*(abs(@n.xdut.xbias.xn_vbpc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xn_vbpc.nsg13_lv_nmos[vdss]))
+if v_vbpc_sink < worst
+  let worst = v_vbpc_sink
+end
+print x_sink x_to_a_common_gate a_return_source a_return_cascode a_feedback_copy a_feedback_copy_cascode a_int1_diode_cascode a_int1_diode b_source_unit b_source_cascode b_int1_copy_cascode b_int1_copy b_int2_diode_cascode b_int2_diode f_feedback_diode f_feedback_diode_cascode f_int2_copy_cascode f_int2_copy o_output_copy o_output_cascode o_return_unit o_return_cascode v_vbpc_sink
 let min_margin_mv = worst
-print x_sink x_to_a_common_gate a_return_source a_return_cascode a_feedback_copy a_int1_diode_cascode a_int1_diode b_source_unit b_source_cascode b_int1_copy_cascode b_int1_copy b_int2_diode_cascode b_int2_diode f_feedback_diode f_int2_copy_cascode f_int2_copy o_output_copy o_output_cascode o_return_unit o_return_cascode
 print min_margin_mv
 .endc
 .end

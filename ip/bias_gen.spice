@@ -23,14 +23,15 @@ Xn_sw2 vbp trim2 leg2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 Xp_vbp vbp_mid vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 Xp_vbp_casc vbp vbpc vbp_mid vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
-* vbnc diode at I_U / 4, W/L sets the cascode source near 0.30 V
+* vbnc at I_U / 4, W/L sets the integrator drains near Vdsat + 50 mV
+* The rppd sits above the diode, so vbnc carries the integrators' source drop while the diode's
+* gate still mirrors into the vbpc leg with a plain sink that fits under vbpc.
 Xp_vbnc vbnc vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xn_vbnc vbnc vbnc vbnc_source vss sg13_lv_nmos w=1.45u l=5.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xr_vbnc vbnc_source vss vss rppd w=1u l=61.6u
+Xr_vbnc vbnc vbnc_gate vss rppd w=1u l=61.6u
+Xn_vbnc vbnc_gate vbnc_gate vss vss sg13_lv_nmos w=1.3u l=5.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vbpc diode at I_U / 4, W/L sets the unit source Vsd near Vdsat + 50 mV
-Xn_vbpc vbpc vbnc vbpc_source vss sg13_lv_nmos w=1.45u l=5.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xr_vbpc vbpc_source vss vss rppd w=1u l=61.6u
+Xn_vbpc vbpc vbnc_gate vss vss sg13_lv_nmos w=1.3u l=5.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xp_vbpc vbpc vbpc vdd vdd sg13_lv_pmos w=1.1u l=2u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 
 * vbn cascode gate, a copy of in_buf's CG gate bias
