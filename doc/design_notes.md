@@ -99,7 +99,7 @@ feedback mirror (its ratio is 1.002 at every corner against 1.016 before), degen
 output copy 1.3% wider with its resistor 1.3% shorter, which takes back in_buf's current loss
 (0.986 at every corner, from the sink's output conductance). in_buf's return and the output return
 were widened by 0.75% and 1.25% so that the wider copy and the DAC resistor's 0.25 uA add no offset.
-The DC gain is now -0.22 dB at fast_hot and -0.08 dB at typical (extracted core). The cascodes
+The DC gain is now -0.24 dB at fast_hot and -0.08 dB at typical (extracted core). The cascodes
 that still sit below vdss are listed as an open item.
 
 Headroom, Vds minus vdss in mV, schematic core, -10 uA at the input, trim code 4 unless named:
@@ -108,37 +108,40 @@ Headroom, Vds minus vdss in mV, schematic core, -10 uA at the input, trim code 4
 |---|---|---|---|---|
 | in_buf sink | X | 54 | 63 | 55 |
 | in_buf common gate | X to A | -75 | -21 | 257 |
-| in_buf return unit | A | 33 | 25 | -10 |
-| in_buf return cascode | A | 231 | 178 | 75 |
-| feedback copy (first cut) or its cascode | A | 466 | 183 | 80 |
-| integrator 1 diode cascode | A | -139 | -119 | 130 |
-| integrator 1 diode | A | 79 | 80 | 73 |
-| node-B source unit | B | 32 | 24 | -14 |
-| node-B source cascode | B | 178 | 84 | -6 |
-| integrator 1 copy cascode | B | -99 | -41 | 209 |
-| integrator 1 copy | B | 106 | 108 | 76 |
-| integrator 2 diode cascode | B | -89 | -28 | 217 |
-| integrator 2 diode | B | 54 | 17 | -4 |
-| feedback diode | F | 244 | 96 | 84 |
-| integrator 2 feedback copy cascode | F | 70 | 116 | 37 |
-| integrator 2 feedback copy | F | 75 | 27 | -12 |
-| output copy | copy_drain | 72 | 19 | -11 |
-| output cascode | iout | 35 | 4 | 80 |
-| output return unit | iout | 29 | 22 | -9 |
-| output return cascode | iout | 46 | 52 | 134 |
+| in_buf return unit | A | 33 | 39 | 13 |
+| in_buf return cascode | A | 231 | 164 | 51 |
+| feedback copy | A | 466 (no cascode) | 122 | 104 |
+| feedback copy cascode | A | | 167 | 55 |
+| integrator 1 diode cascode | A | -139 | -125 | 130 |
+| integrator 1 diode | A | 79 | 84 | 73 |
+| node-B source unit | B | 32 | 38 | 8 |
+| node-B source cascode | B | 178 | 71 | -28 |
+| integrator 1 copy cascode | B | -99 | -48 | 209 |
+| integrator 1 copy | B | 106 | 114 | 76 |
+| integrator 2 diode cascode | B | -89 | -36 | 217 |
+| integrator 2 diode | B | 54 | 24 | -3 |
+| feedback diode | F | 244 | 108 | 107 |
+| feedback diode cascode | F | | -71 | 156 |
+| integrator 2 feedback copy cascode | F | 70 | 109 | 37 |
+| integrator 2 feedback copy | F | 75 | 35 | -12 |
+| output copy | copy_drain | 72 | 26 | -10 |
+| output cascode | iout | 35 | -4 | 79 |
+| output return unit | iout | 29 | 36 | 14 |
+| output return cascode | iout | 46 | 38 | 111 |
+| vbpc sink in bias_gen | vbpc | | -92 | -129 |
 
 | Node (V) | fast_hot | slow_cold, code 7 |
 |---|---|---|
 | X (iin) | 0.294 | 0.243 |
-| A | 0.418 | 0.604 |
-| B (g2) | 0.513 | 0.686 |
+| A | 0.418 | 0.605 |
+| B (g2) | 0.512 | 0.686 |
 | F (feedback diode) | 0.662 | 0.502 |
-| vbnc | 0.701 | 0.816 |
-| vbpc | 0.316 | 0.222 |
+| vbnc | 0.710 | 0.816 |
+| vbpc | 0.300 | 0.196 |
 
 The first-cut column was run with the output copy already moved into the core. At slow_cold with
-code 7 the PMOS units and the integrator main devices sit 4 to 14 mV inside vdss, which costs no
-measurable gain (the DC gain there is -0.22 dB, extracted).
+code 7 the node-B cascode and integrator 2's devices sit 3 to 28 mV inside vdss, and the DC gain
+there is -0.21 dB (extracted). The vbpc sink row belongs to a later repair (see the design review).
 
 ### Stopband of the first cut
 With the rppd in series with MIM 1, integrator 1 stopped integrating above the lead zero and the
