@@ -61,8 +61,37 @@ cload_ref iout_ref load_ref 200f
 cdig_fast_lo fast_lo 0 5f
 cdig_fast_hi fast_hi 0 5f
 
+* loop settling: a third comparator in test mode, its copies held at zero test current,
+* and a bench source at the copy drain that steps the test current itself.
+* It has its own bias stand-in, so its load does not reach the decision-delay runs,
+* and 1 pF on each bias line stands for the gates that load those lines on the chip.
+vsettle_pdrop vdd settle_pcasc_src 0.25
+xsettle_pcasc settle_vbpc settle_vbpc settle_pcasc_src vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+isettle_pcasc settle_vbpc 0 12.5u
+xsettle_punit settle_punit_drain settle_vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xsettle_punit_casc settle_vbp settle_vbpc settle_punit_drain vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+isettle_punit settle_vbp 0 12.5u
+vsettle_nsrc settle_ncasc_src 0 0.3
+xsettle_ncasc settle_vbnc settle_vbnc settle_ncasc_src 0 sg13_lv_nmos w=9.6u l=0.5u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+isettle_ncasc vdd settle_vbnc 25u
+csettle_vbp settle_vbp vdd 1p
+csettle_vbpc settle_vbpc vdd 1p
+csettle_vbnc settle_vbnc 0 1p
+vsettle_gate settle_gate 0 0.43
+xsettle_copy1 settle_drain settle_gate 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xsettle_copy2 settle_drain settle_gate 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
+xsettle vdd 0 settle_drain iout_settle settle_vbp settle_vbpc settle_vbnc vdd ilo_settle ihi_settle settle_lo settle_hi out_mirror
+isettle 0 settle_drain 0
+ilo_settle vdd ilo_settle 10u
+ihi_settle vdd ihi_settle 22u
+vload_settle load_settle 0 0.55
+rload_settle iout_settle load_settle 500
+cload_settle iout_settle load_settle 200f
+cdig_settle_lo settle_lo 0 5f
+cdig_settle_hi settle_hi 0 5f
+
 .control
-save v(vdd) i(vload) i(vload_ref) i(vmeter) v(above_lo) v(above_hi) v(fast_lo) v(fast_hi) v(g2_step) @n.xdut.xmret.nsg13_lv_pmos[ids]
+save v(vdd) i(vload) i(vload_ref) i(vmeter) v(above_lo) v(above_hi) v(fast_lo) v(fast_hi) v(g2_step) @n.xdut.xmret.nsg13_lv_pmos[ids] v(settle_lo) v(xsettle.high_gate) v(xsettle.low_out)
 
 * normal mode: gain and the input currents that set each test current
 dc iin -14u 6u 0.1u
@@ -126,6 +155,7 @@ let level_lo = step_lo
 let level_mid = step_mid
 let level_hi = step_hi
 alter @vstep[pwl] = [ 0 $&level_0 5n $&level_0 5.1n $&level_lo 15n $&level_lo 15.1n $&level_mid 25n $&level_mid 25.1n $&level_hi ]
+alter vsettle_gate dc=$&level_0
 tran 5p 35n
 let half = v(vdd)/2
 meas tran lo_rise when v(fast_lo)=half rise=1
@@ -133,4 +163,39 @@ meas tran hi_rise when v(fast_hi)=half rise=1
 let t_decide_ns = (lo_rise - 5.05n)*1e9
 let t_decide_hi_ns = (hi_rise - 25.05n)*1e9
 print t_decide_ns t_decide_hi_ns
+
+* loop settling: the test step (0 to 16 uA) for the follower loop at comp_in, then
+* 0.5 uA below to 0.5 uA above the low threshold for the shunt loop at low_node
+dc isettle 8u 12u 0.01u
+let half = v(vdd)/2
+meas dc settle_trip when v(settle_lo)=half
+let trip_below = settle_trip - 0.5u
+let trip_above = settle_trip + 0.5u
+alter @isettle[pwl] = [ 0 0 5n 0 5.2n 16u 25n 16u 25.2n $&trip_below 45n $&trip_below 45.2n $&trip_above ]
+tran 5p 65n
+meas tran gate_start avg v(xsettle.high_gate) from=4n to=5n
+meas tran gate_final avg v(xsettle.high_gate) from=24n to=25n
+meas tran gate_low min v(xsettle.high_gate) from=5n to=25n
+meas tran gate_low_at min_at v(xsettle.high_gate) from=5n to=25n
+meas tran gate_back max v(xsettle.high_gate) from=$&gate_low_at to=25n
+meas tran out_start avg v(xsettle.low_out) from=44n to=45n
+meas tran out_final avg v(xsettle.low_out) from=64n to=65n
+meas tran out_low min v(xsettle.low_out) from=45n to=65n
+meas tran out_low_at min_at v(xsettle.low_out) from=45n to=65n
+meas tran out_back max v(xsettle.low_out) from=$&out_low_at to=65n
+
+* Both steps pull their node down. The ring is the swing back above the final value
+* after the undershoot, which a well-damped loop keeps near zero even where a zero in
+* its response gives a large first overshoot.
+let high_gate_overshoot_pct = 100*(gate_final - gate_low)/(gate_start - gate_final)
+let high_gate_ring_pct = 100*(gate_back - gate_final)/(gate_start - gate_final)
+let low_out_overshoot_pct = 100*(out_final - out_low)/(out_start - out_final)
+let low_out_ring_pct = 100*(out_back - out_final)/(out_start - out_final)
+if high_gate_ring_pct lt 0
+  let high_gate_ring_pct = 0
+end
+if low_out_ring_pct lt 0
+  let low_out_ring_pct = 0
+end
+print high_gate_overshoot_pct high_gate_ring_pct low_out_overshoot_pct low_out_ring_pct
 .endc

@@ -26,7 +26,7 @@ Vstart start 0 pwl(0 0 100n 0 100.1n {vdd} 130n {vdd} 130.1n 0
 + 500n 0 500.1n {vdd} 530n {vdd} 530.1n 0 900n 0 900.1n {vdd} 930n {vdd} 930.1n 0)
 Isrc 0 dac pwl(0 0 400n 0 401n 8u 800n 8u 801n -8u)
 
-.save v(test_pass) v(test_fail) v(vdd)
+.save v(test_pass) v(test_fail) v(vdd) v(clk) v(inject) v(above_lo)
 .control
 tran 20p 1.2u
 meas tran pass_a find v(test_pass) at=380n
@@ -42,5 +42,33 @@ let high_fail = (fail_b gt mid) and (pass_b lt mid)
 let low_fail = (fail_c gt mid) and (pass_c lt mid)
 let pass = idle_pass and high_fail and low_fail
 print idle_pass high_fail low_fail pass
+
+* early check margin, idle run only
+* The sequencer tags the early check at E1+3, the third clock edge after the one that
+* raises inject for the second step. The first synchroniser flop takes above_lo at that
+* same edge, and the verdict two edges later uses that sample, so E1+3 is the deadline.
+meas tran second_step when v(inject)=mid rise=2
+let edge_search = second_step + 12.5n
+meas tran early_edge when v(clk)=mid rise=1 td=$&edge_search
+meas tran lo_at_edge find v(above_lo) at=$&early_edge
+
+* Each search gets one forced rise (at 1 ns, or 1 ns after the idle run ends at 400 ns),
+* so neither measure can fail and a missing rise shows as a time outside the window.
+let idle_end = 400n
+let forced_late = idle_end + 1n
+let lo_before = v(above_lo)*(time gt second_step)*(time lt early_edge) + supply*(time gt 1n)*(time lt 2n)
+let lo_after = v(above_lo)*(time gt early_edge)*(time lt idle_end) + supply*(time gt forced_late)
+meas tran last_rise when lo_before=mid rise=last
+meas tran late_rise when lo_after=mid rise=1
+if lo_at_edge gt mid
+  let early_margin_ns = (early_edge - last_rise)*1e9
+else
+  if late_rise lt idle_end
+    let early_margin_ns = (early_edge - late_rise)*1e9
+  else
+    let early_margin_ns = -15
+  end
+end
+print early_margin_ns
 .endc
 .end

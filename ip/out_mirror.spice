@@ -57,22 +57,27 @@ xmdiff_casc low_node vbpc diff_casc vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p a
 * high threshold at the input node
 * comp_in sinks 22 uA. A deficit is fed from low_node through the NMOS follower,
 * a surplus is dumped through the PMOS follower, and high_gate swings between them.
+* The MOS capacitor on high_gate damps this loop, which the faster low-side
+* inverters would otherwise leave ringing at fast_cold.
 xmhi_amp high_gate comp_in vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmhi_load high_gate vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmhi_feed low_node high_gate comp_in vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmhi_dump vss high_gate comp_in vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhi_damp vss high_gate vss vss sg13_lv_nmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * low threshold amplifier
 * low_node gets 12 uA less the follower current, so its net current is I_T - 10 uA.
 * A shunt-feedback inverter holds low_node near its trip point, and a replica
 * inverter on low_out sets the decision. The clamps take currents above a few uA.
-xmlo_invn low_out low_node vss vss sg13_lv_nmos w=0.7u l=0.5u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmlo_invp low_out low_node vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrlo_fb low_out low_node vss rppd w=0.5u l=192u
+* The inverters use a 0.25 um PMOS for speed. The NMOS sets most of the trip-point
+* mismatch, so it gets the area (2.6/0.45 um).
+xmlo_invn low_out low_node vss vss sg13_lv_nmos w=2.6u l=0.45u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
+xmlo_invp low_out low_node vdd vdd sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrlo_fb low_out low_node vss rppd w=0.5u l=128u
 xmlo_up vdd low_out low_node vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlo_down vss low_out low_node vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlo_gainn low_sense low_out vss vss sg13_lv_nmos w=0.7u l=0.5u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmlo_gainp low_sense low_out vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmlo_gainn low_sense low_out vss vss sg13_lv_nmos w=2.6u l=0.45u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
+xmlo_gainp low_sense low_out vdd vdd sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * output buffers
 * The first high-side inverter is skewed to trip near 0.35 V, in the middle of

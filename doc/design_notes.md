@@ -164,8 +164,8 @@ cancelling. The ratio is back at one.
 
 ### Trim range under degeneration
 Degeneration makes the integrators' gm depend less on current, so the trim moves the cutoff less.
-At slow_cold (extracted) code 0 gives 38.6 MHz and code 7 gives 49.2 MHz against 47.0 MHz at code 4,
-which is -18% and +5%. The first cut gave about -29% and +17%. This is listed as an open item.
+At slow_cold (extracted, `make crossings`) code 0 gives 39.2 MHz and code 7 gives 48.6 MHz against
+47.1 MHz at code 4, which is -17% and +3%. The first cut gave about -29% and +17%. This is listed as an open item.
 
 ### Noise
 Input-referred noise at 1 MHz rose from 10.0 to 10.8 pA/rtHz at typical (`.noise`), above the 10
@@ -176,6 +176,26 @@ noise current. The stretch row gates nothing and is listed as an open item.
 Adding the feedback cascode row put the top fingers of the feedback pair more than 20 um from the
 nearest NWell tie, and the kit's DRC reported six LU.a errors. A third ntap1 row now sits between
 the feedback rows and the node-B source rows.
+
+### Window comparator late for the early check
+With the first-cut core, above_lo rose only 1.3 ns before the early check edge at slow_hot and
+2.6 ns before it at fast_hot (the testmode deck on the schematic, measured as early_margin_ns now
+is). Most of the delay was in the shunt-feedback amplifier. At slow_hot low_out
+lagged the test current by about 1.8 ns, because the 0.5 um inverters run at only 9 uA there and
+have to drive the replica's gate and Miller capacitance. The inverters now have an 8/0.25 um PMOS
+and a 2.6/0.45 um NMOS, which sets most of the trip-point mismatch, and the feedback rppd is 128 um
+long instead of 192 um. The faster low side left the follower loop at comp_in less damped at fast_cold
+(high_gate_ring_pct in block_window rose from 0.8% to 10%), so a 2/0.8 um NMOS capacitor now loads
+high_gate, which brings it to 4.2%. A wider feed follower damped the loop too, but it slowed the
+high decision to about 7 ns at typical.
+
+With the current core, block_window gives t_decide_ns of 2.3, 3.2 and 3.6 ns at typical, slow_cold
+and slow_hot (2.7, 4.4 and 4.8 ns before), and testmode gives an early margin of 4.8 ns at slow_hot
+and 5.4 ns at fast_hot (3.8 and 4.9 ns with the old comparator). A 60-sample mismatch sweep of the
+thresholds at the comparator input, run outside the sign-off benches, kept sigma at 0.078 uA (low)
+and 0.057 uA (high) at typical and at 0.081 and 0.065 uA at slow_cold. The low threshold moved by
+at most 0.03 uA. The comparator now draws 113 uA at typical in block_window instead of 61 uA. The
+1 ns decision budget stays open.
 
 ## Operating points of the first cut
 Node voltages from an operating point of the whole filter with the input idle.
