@@ -175,8 +175,10 @@ cut, which was by then already drawn.
    * - The 15 ns check has 3.2 ns to spare at slow_hot before extraction. above_lo rose 11.8 ns after
        the second step.
      - medium
-     - testmode prints early_margin_ns within the idle sequence.
-     - project row early_margin (at least 2 ns) at every corner
+     - testmode prints early_margin_ns within the idle sequence. The window comparator's shunt
+       amplifier is faster (2.3 ns at typical and 3.2 ns at slow_cold for 0.5 uA of overdrive,
+       against 2.7 and 4.4 ns).
+     - project row early_check_margin (at least 2 ns) at every corner; 4.8 ns at slow_hot, the least
    * - The early-margin measure read in the wrong sequence voids the run. The +8 uA part crosses
        10 uA about 5 ns sooner, the -8 uA part never does.
      - medium
@@ -203,8 +205,11 @@ cut, which was by then already drawn.
    * - The comparator's own feedback loops are not shown stable. comp_in rings for a few ns after
        test_en switches at fast_cold.
      - medium
-     - block_window prints each loop's response to a step of test current.
-     - project rows on the low_out and high_gate loops at every corner
+     - block_window steps the test current of a third comparator in test mode and prints how far
+       high_gate and low_out swing back past their final values. The shunt amplifier was also made
+       faster, and a small NMOS capacitor on high_gate keeps the follower loop damped.
+     - project rows follower_loop_ring and shunt_loop_ring (at most 10%) at every corner; 4.2% at
+       fast_cold, the most
    * - The cutoff must be centred once the core is extracted. Wiring adds capacitance to nodes A and B.
      - medium
      - The MIMs were set on the extracted core so that the lowest and highest cutoffs (40.1 MHz at

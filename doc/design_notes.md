@@ -216,7 +216,7 @@ Node voltages from an operating point of the whole filter with the input idle.
 | output copy drain | 0.291 | 0.236 | 0.173 | 0.275 |
 
 ## Offset budget
-Estimated from the kit's mismatch coefficients (NMOS 3.9 mV um, PMOS 2.2 mV um) and gm/I at typical.
+This budget is the first cut's. Estimated from the kit's mismatch coefficients (NMOS 3.9 mV um, PMOS 2.2 mV um) and gm/I at typical.
 Each term is the output offset that one group's ratio error gives, one sigma.
 
 | Group | Devices | Area each | Sigma at iout |
@@ -233,6 +233,12 @@ Each term is the output offset that one group's ratio error gives, one sigma.
 The 40-sample mismatch run at slow_cold gave a sigma of 0.57 uA and a mean of -0.31 uA, so the
 offset row reads -2.01 to +1.38 uA at 3 sigma. The mean comes mostly from node X feeding the DAC
 model's 1 Mohm (about -0.25 uA) and from in_buf's own bias.
+
+In the second cut the integrator units are 6/1 um with 4 kohm of degeneration, the feedback mirror
+is cascoded without resistors, and the output copy is part of the core's array. The 40-sample run at
+slow_cold on the extracted core (the whole sign-off run of 2026-12-25) gave a mean of -0.21 uA and a
+sigma of 0.62 uA, so the offset row reads -2.08 to +1.65 uA at 3 sigma, and the gain error -0.280 to
++0.044 dB.
 
 ## Trim
 The cutoff at each trim code, from the ac bench at typical: code 0 35.9 MHz, code 4 50.3 MHz and
