@@ -133,13 +133,17 @@ class LatchupLUb(Case):
 
 
 class WideSpace(Case):
-    def test_metal2_space_and_side(self):
+    def both_sides(self, layer, wide, thin, run, inside, outside, figure):
+        """A space just inside the rule counts once and one just outside not at all, wide line left or right."""
         for left in (True, False):
-            with self.subTest(wide_left=left):
-                for space, count in ((0.23, 1), (0.25, 0)):
+            for space, count in ((inside, 1), (outside, 0)):
+                with self.subTest(layer=layer, wide_left=left, space=space):
                     layout = new_layout()
-                    lines(layout, METAL2, 0.5, 0.25, space, 2.0, wide_left=left)
-                    self.check(layout, mx_wide_space=count)
+                    lines(layout, layer, wide, thin, space, run, wide_left=left)
+                    self.check(layout, **{figure: count})
+
+    def test_metal2_space_and_side(self):
+        self.both_sides(METAL2, 0.5, 0.25, 2.0, 0.23, 0.25, "mx_wide_space")
 
     def test_metal2_width(self):
         layout = new_layout()
@@ -170,12 +174,7 @@ class WideSpace(Case):
         self.check(layout, mx_wide_space=4)
 
     def test_metal1(self):
-        for left in (True, False):
-            with self.subTest(wide_left=left):
-                for space, count in ((0.21, 1), (0.23, 0)):
-                    layout = new_layout()
-                    lines(layout, METAL1, 0.35, 0.2, space, 2.0, wide_left=left)
-                    self.check(layout, m1_wide_space=count)
+        self.both_sides(METAL1, 0.35, 0.2, 2.0, 0.21, 0.23, "m1_wide_space")
         layout = new_layout()
         lines(layout, METAL1, 0.28, 0.28, 0.21, 2.0)  # neither line above 0.3 um
         self.check(layout)
@@ -185,12 +184,7 @@ class WideSpace(Case):
 
     def test_wide10_every_metal(self):
         for layer in (METAL1, METAL2, METAL3, METAL4, METAL5):
-            for left in (True, False):
-                with self.subTest(layer=layer, wide_left=left):
-                    for space, count in ((0.55, 1), (0.65, 0)):
-                        layout = new_layout()
-                        lines(layout, layer, 10.5, 0.5, space, 12, wide_left=left)
-                        self.check(layout, m_wide10_space=count)
+            self.both_sides(layer, 10.5, 0.5, 12, 0.55, 0.65, "m_wide10_space")
 
     def test_wide10_width_and_run(self):
         layout = new_layout()
@@ -202,12 +196,7 @@ class WideSpace(Case):
             self.check(layout, m_wide10_space=count)
 
     def test_topmetal2(self):
-        for left in (True, False):
-            with self.subTest(wide_left=left):
-                for space, count in ((4.5, 1), (5.5, 0)):
-                    layout = new_layout()
-                    lines(layout, TOPMETAL2, 6, 2.5, space, 60, wide_left=left)
-                    self.check(layout, tm2_wide_space=count)
+        self.both_sides(TOPMETAL2, 6, 2.5, 60, 4.5, 5.5, "tm2_wide_space")
         layout = new_layout()
         lines(layout, TOPMETAL2, 4.5, 2.5, 4.5, 60)  # neither line above 5 um
         self.check(layout)
