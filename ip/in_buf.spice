@@ -14,6 +14,7 @@ Xn_cg nodea vcg iin vss sg13_lv_nmos w=80u l=0.5u ng=10 as=17.6p ad=15.2p ps=100
 Xn_sink iin vbn vss vss sg13_lv_nmos w=80u l=8u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
 
 * return source into node A, five PMOS bias units
+* 0.75% over five units, for the 0.25 uA that node X loses into the DAC's 1 Mohm.
 Xp_ret ret_mid vbp vdd vdd sg13_lv_pmos w=40.3u l=2u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 Xp_ret_casc nodea vbpc ret_mid vdd sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 

@@ -8,6 +8,7 @@ xmcn_out iout gate_n_out copy_drain vss sg13_lv_nmos w=19.2u l=0.5u ng=4 as=5.08
 xmcn_test comp_in gate_n_test copy_drain vss sg13_lv_nmos w=19.2u l=0.5u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
 
 * return, four PMOS bias units (2 I_U)
+* 1.25% over four units, to match the core's output copy, which runs 1.3% over two units.
 xmret return_drain vbp vdd vdd sg13_lv_pmos w=32.4u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmcp_out iout gate_p_out return_drain vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmcp_test comp_in gate_p_test return_drain vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
