@@ -35,7 +35,8 @@ The core (both integrators, the feedback inverter, the node-B source and the x2 
 simulated from its drawn layout, extracted with wiring capacitance. bias_gen, in_buf and out_mirror
 are schematics with estimated wire loads, which is why signoff reports each row "on the schematic".
 The trim is at code 4. Every figure comes from the whole sign-off run `signoff run
-signoff/banmira.toml` of 2026-12-25 on this tree (its table is `build/signoff/banmira/spec/table.md`).
+signoff/banmira.toml` of 2026-12-25 on this tree (its table is `build/signoff/banmira/spec/table.md`),
+and `.ci/run` on a clean clone the same day gave the same values.
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C),
 fast_hot (ff, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -20 C). The passives are typical at typical,
 wcs at slow_cold, slow_hot and fast_hot, and bcs at fast_cold. The margin is the distance from the worst corner's
@@ -152,6 +153,6 @@ layout from source and run the whole sign-off of both configurations:
     make test
 
 `.ci/run` installs what is missing and calls `make test`. One bench at one corner is
-`make bench BENCH=ac CORNER=slow_cold`, and `make crossings` repeats the crossing runs. The last
-whole sign-off of both configurations took 651 s of wall time on 8 cores and ended SIGNOFF OPEN for
-banmira and SIGNOFF PASS for core.
+`make bench BENCH=ac CORNER=slow_cold`, and `make crossings` repeats the crossing runs. `.ci/run` on a
+clean clone with an empty HOME took 567 s of wall time on 8 cores, gave the same figures for every
+row as the run quoted above, and ended SIGNOFF OPEN for banmira and SIGNOFF PASS for core.
