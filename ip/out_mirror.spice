@@ -3,7 +3,7 @@
 
 * output copy cascodes
 * The x2 copy itself sits in the core, in one array with integrator 2's diode.
-* Cascodes keep the unit's density, so vbnc holds copy_drain near 0.30 V.
+* Cascodes keep the unit's density, so vbnc holds copy_drain at the integrator drains' level.
 xmcn_out iout gate_n_out copy_drain vss sg13_lv_nmos w=19.2u l=0.5u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
 xmcn_test comp_in gate_n_test copy_drain vss sg13_lv_nmos w=19.2u l=0.5u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
 
