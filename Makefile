@@ -6,7 +6,7 @@ TYPICAL_BENCHES := ac step thd power startup noise testmode
 CORNER ?= typical
 CROSSING_BENCHES := block_bias block_inbuf core_ac block_window ac
 
-.PHONY: all seq layout plot smoke unit typical bench crossings signoff test clean
+.PHONY: all seq layout plot smoke seq-rtl flow unit typical bench crossings signoff test clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -37,6 +37,15 @@ smoke: seq
 	cd build/smoke && timeout 60 ngspice -b seq_smoke.sp > seq_smoke.log 2>&1
 	@awk '/^(pass_good|fail_high|fail_slow) = / { seen++; if ($$3 + 0 != 1) bad++; print } \
 	  END { if (seen != 3 || bad) { print "smoke: expected pass_good, fail_high and fail_slow = 1"; exit 1 } }' build/smoke/seq_smoke.log
+
+# sequencer RTL bench and reset test, as signoff's seq_rtl bench runs them
+seq-rtl:
+	mkdir -p build/seq_rtl
+	SIGNOFF_DIR=build/seq_rtl python3 tests/seq_rtl.py
+
+# sequencer through the stock OpenROAD flow and timed at the slow and fast corners
+flow:
+	flow/run.sh build/flow
 
 # known-answer tests of the project's own measurement code
 unit:

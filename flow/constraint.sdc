@@ -1,0 +1,26 @@
+current_design banmira_seq
+
+set clock_period 5.0
+set port_budget 1.0
+
+create_clock -name clk -period $clock_period [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# Port budgets
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+
+set_input_delay {*}$outside -max $port_budget [get_ports rst_n]
+set_input_delay {*}$outside -min 0.0 [get_ports rst_n]
+set_output_delay {*}$outside -max $port_budget [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# start and the window flags are asynchronous and enter through two-flop
+# synchronisers, so only their wire to the first flop is bounded and no hold is checked.
+set asynchronous_inputs [get_ports {start above_lo above_hi}]
+set_input_delay -clock clk 0.0 $asynchronous_inputs
+set_max_delay -ignore_clock_latency -from $asynchronous_inputs $port_budget
+set_false_path -hold -from $asynchronous_inputs

@@ -1,0 +1,163 @@
+`timescale 1ns/1ps
+
+// Reset of banmira_seq in Icarus
+module seq_reset_tb;
+
+    localparam real CLOCK_PERIOD = 5.0;
+    localparam int VERDICT_CYCLES = 60;
+
+    // rst_n starts high and every reset here is a falling edge, because Icarus
+    // leaves the outputs unknown under a reset held low from time 0.
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic start = 1'b0;
+    logic above_lo = 1'b0;
+    logic above_hi = 1'b0;
+    wire  inject;
+    wire  test_en;
+    wire  test_pass;
+    wire  test_fail;
+
+    banmira_seq dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .start(start),
+        .above_lo(above_lo),
+        .above_hi(above_hi),
+        .inject(inject),
+        .test_en(test_en),
+        .test_pass(test_pass),
+        .test_fail(test_fail)
+    );
+
+    always #(CLOCK_PERIOD / 2) clk = ~clk;
+
+    // A window that follows inject, so the sequence reaches a PASS
+    always @(inject) begin
+        above_lo <= #2.7 (inject === 1'b1);
+    end
+
+    string case_name = "power-up";
+    int    unknowns = 0;
+    int    failures = 0;
+    bit    armed = 1'b0;
+
+    function automatic int unknown_outputs();
+        return $isunknown(inject) + $isunknown(test_en) + $isunknown(test_pass) + $isunknown(test_fail);
+    endfunction
+
+    // Unknowns from the first reset on, at every output change and every falling clock edge
+    always @(inject or test_en or test_pass or test_fail) begin
+        if (armed && unknown_outputs() > 0) begin
+            unknowns += unknown_outputs();
+            $display("unknown: %s: outputs %b%b%b%b at %0.3f ns", case_name,
+                inject, test_en, test_pass, test_fail, $realtime);
+        end
+    end
+
+    always @(negedge clk) begin
+        if (armed && unknown_outputs() > 0) begin
+            unknowns += unknown_outputs();
+            $display("unknown: %s: outputs %b%b%b%b at %0.3f ns", case_name,
+                inject, test_en, test_pass, test_fail, $realtime);
+        end
+    end
+
+    task automatic expect_cleared(input string when);
+        if (inject !== 1'b0 || test_en !== 1'b0 || test_pass !== 1'b0 || test_fail !== 1'b0) begin
+            failures++;
+            $display("miss: %s: outputs %b%b%b%b (inject test_en test_pass test_fail) %s",
+                case_name, inject, test_en, test_pass, test_fail, when);
+        end
+    endtask
+
+    task automatic reset_now(input string name, input real width_ns);
+        case_name = name;
+        rst_n = 1'b0;
+        armed = 1'b1;
+        #0.1;
+        expect_cleared("just after reset fell");
+        #(width_ns - 0.1);
+        expect_cleared("while reset was low");
+        rst_n = 1'b1;
+        repeat (3) begin
+            @(negedge clk);
+            expect_cleared("after reset rose");
+        end
+    endtask
+
+    task automatic pulse_start();
+        @(negedge clk);
+        #0.5;
+        start = 1'b1;
+        repeat (3) @(negedge clk);
+        start = 1'b0;
+    endtask
+
+    task automatic wait_inject();
+        int waited;
+        waited = 0;
+        while (inject !== 1'b1 && waited < VERDICT_CYCLES) begin
+            @(negedge clk);
+            waited++;
+        end
+        if (inject !== 1'b1) begin
+            failures++;
+            $display("miss: %s: inject never rose", case_name);
+        end
+    endtask
+
+    task automatic wait_verdict();
+        int waited;
+        waited = 0;
+        while (test_pass !== 1'b1 && test_fail !== 1'b1 && waited < VERDICT_CYCLES) begin
+            @(negedge clk);
+            waited++;
+        end
+        if (test_pass !== 1'b1 || test_fail !== 1'b0) begin
+            failures++;
+            $display("miss: %s: no PASS (test_pass %b test_fail %b)", case_name, test_pass, test_fail);
+        end
+    endtask
+
+    initial begin
+        // The first rising clock edge is at 2.5 ns.
+        #1.0;
+        reset_now("before the first clock", 11.0);
+
+        pulse_start();
+        wait_inject();
+        @(negedge clk);
+        #1.2;
+        reset_now("in the first step", 7.0);
+
+        pulse_start();
+        wait_inject();
+        @(posedge clk);
+        reset_now("on a clock edge", 9.0);
+
+        pulse_start();
+        wait_inject();
+        @(negedge clk);
+        #0.3;
+        reset_now("a 0.5 ns pulse", 0.5);
+
+        pulse_start();
+        wait_verdict();
+        @(negedge clk);
+        #1.7;
+        reset_now("after the verdict", 7.0);
+
+        // The sequence must run again from the start after the last reset.
+        case_name = "run after the resets";
+        pulse_start();
+        wait_verdict();
+        repeat (5) @(negedge clk);
+
+        $display("reset_unknowns = %0d", unknowns);
+        $display("reset_failures = %0d", failures);
+        $display("seq_reset_tb finished");
+        $finish;
+    end
+
+endmodule

@@ -91,10 +91,57 @@ cascode as load) at typical, slow_cold and fast_cold. The project's own rule scr
 | DC current ratio, node A to copy_drain | 0.97 to 1.03 | 1.001 | 1.001 | 1.001 |
 | area (um²) | | 6761 | | |
 
-The model rows, the sequencer's RTL bench, reset test and flow, the circuit and logic faults and
-the datasheet are not built yet. They are listed with every figure not yet met, and the reason for
-each, in `signoff/pending`, which the sign-off run prints. The block benches were also run at the
-crossings of the specified ranges (`doc/crossings.md`).
+The model rows, the circuit faults and the datasheet are not built yet. They are listed with every
+figure not yet met, and the reason for each, in `signoff/pending`, which the sign-off run prints.
+The block benches were also run at the crossings of the specified ranges (`doc/crossings.md`).
+
+## Sequencer
+
+The sequencer has a self-checking testbench in Icarus (`tests/seq_tb.sv`). A behavioural filter gives
+the test current as the closed-form step response of a second-order low-pass with a chosen cutoff,
+DC gain and offset, evaluated every 10 ps, and two comparators with a delay of 2.3 to 3.2 ns turn it
+into above_lo and above_hi. A reference model of the test sequence, written in the testbench,
+predicts inject, test_en, test_pass and test_fail at every clock edge, and each part also carries
+the verdict that the test must give it. Every output is compared at every falling clock edge, and
+an output that changes away from a rising edge or a reset counts as a failure too.
+
+| Parts and cases | Expected |
+|---|---|
+| 37, 50 and 68 MHz, nominal, and each at -0.7 dB and -3 uA with a 3.2 ns comparator and at +0.7 dB and +3 uA with a 2.3 ns one | PASS |
+| settling at 8 uA (-8 uA offset), at 8.8 uA (-5.2 dB) and at 24 uA (+8 uA offset) | FAIL |
+| 30 MHz with +7 uA, settling at 23 uA but inside the window 15 ns after the step | FAIL, from the settled check alone |
+| 12 and 19 MHz, too slow for the early check | FAIL |
+| baseline at 11 uA (+11 uA offset, -4.4 dB) | FAIL, from the baseline check alone |
+| reset in the baseline, the first step, the gap, the second step, between the early sample and the verdict, and after a FAIL, then a new start | outputs clear at once, and the new run gives the part's verdict |
+| a second start after a PASS and after a FAIL, a start in the first step, a start held high | ignored |
+
+The tightest part is the one at 37 MHz, -0.7 dB and -3 uA, which reads 10.55 uA at the early
+sample through the slow comparator. The reset test (`tests/seq_reset_tb.sv`) drops rst_n before
+the first clock, in the first step, on a rising clock edge, as a 0.5 ns pulse and after the
+verdict, and counts every unknown output from the first reset on. Its rst_n starts high, because a
+reset held low from time 0 leaves the outputs unknown in Icarus.
+
+The flow script (`flow/run.sh`) runs the stock OpenROAD flow on the sequencer with a 200 MHz clock,
+repairing against the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. It then times
+the routed design in OpenSTA with one corner loaded at a time, the flow's extracted parasitics and a
+5% derate. start, above_lo and above_hi each enter a two-flop synchroniser, so the SDC bounds their
+path to the first flop at 1 ns and checks no hold on it. rst_n and the outputs get 1 ns against the
+mean clock arrival.
+
+| Figure | Limit | Value |
+|---|---|---|
+| RTL bench failures, 26 scenarios | 0 | 0 |
+| unknown outputs after reset | 0 | 0 |
+| worst setup slack, slow and fast (ns) | at least 0 | 0.715 (slow, the bound on an asynchronous input) |
+| worst hold slack, slow and fast (ns) | at least 0 | 0.094 (fast) |
+| detailed router violations | 0 | 0 |
+| cells, with 11 hold buffers | | 103 |
+| die (um) | | 107.3 by 107.3 |
+
+These figures come from `signoff sim signoff/banmira.toml seq_rtl --corner typical` and the same
+for `flow` on this tree, not from the whole sign-off run above. The RTL benches took 3 s and the
+flow 50 s. The planted logic fault makes the settled check read only above_lo, so the 30 MHz part
+at +7 uA passes and the bench counts three failures.
 
 ## Layout
 
@@ -132,15 +179,17 @@ the built GDS.
 | signoff/ | the sign-off configurations (banmira, and core for the drawn core alone), the locked limits and the pending list |
 | crossings/ | the crossing corners, run by hand, and the headroom deck with the script that writes it |
 | doc/ | design review, design notes, crossing runs and the layout picture |
-| tests/ | known-answer tests of the rule script; tests/cases/ holds a smoke deck for the sequencer; tests/faults/ holds the planted layout fault |
+| flow/ | the sequencer's OpenROAD flow configuration, SDC, timing script and the script that reads its figures |
+| tests/ | the sequencer's RTL bench and reset test with the script that runs them, and known-answer tests of the project's scripts; tests/cases/ holds a smoke deck for the sequencer and the test inputs; tests/faults/ holds the planted layout and logic faults |
 
 ## Running it
 
 The project needs these tools, all present on this machine's image: `signoff` (the sign-off
 command), ngspice 45 with its XSPICE d_cosim and Icarus shim, Icarus Verilog 13, KLayout with its
-Python module, Magic and Netgen (which signoff drives for LVS and extraction), and the IHP SG13G2 kit
-under `$PDK_ROOT`. signoff is the project's sign-off, and only a run whose last line is SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+Python module, Magic and Netgen (which signoff drives for LVS and extraction), OpenROAD, Yosys with
+read_slang, the stock OpenROAD flow under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`.
+signoff is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh clone, one command draws the core and runs the main job, the response and results of
 every bench at the typical corner (the table lands in `build/signoff/banmira.typical/spec/table.md`):
@@ -152,6 +201,7 @@ layout from source and run the whole sign-off of both configurations:
 
     make test
 
+`make seq-rtl` runs the sequencer's RTL bench and reset test, and `make flow` its OpenROAD flow.
 `.ci/run` installs what is missing and calls `make test`. One bench at one corner is
 `make bench BENCH=ac CORNER=slow_cold`, and `make crossings` repeats the crossing runs. `.ci/run` on a
 clean clone with an empty HOME took 567 s of wall time on 8 cores, gave the same figures for every
