@@ -337,7 +337,7 @@ module seq_tb;
     endtask
 
     initial begin
-        // Parts at the cutoff, gain and offset corners: pass
+        // Good parts at the cutoff, gain and offset corners
         run_part("nominal 50 MHz", 50.0, 0.0, 0.0, 2.7, 1'b1);
         run_part("cutoff 37 MHz", 37.0, 0.0, 0.0, 2.7, 1'b1);
         run_part("cutoff 68 MHz", 68.0, 0.0, 0.0, 2.7, 1'b1);
