@@ -55,9 +55,11 @@ module banmira_seq (
 
     // Synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
+        // The start synchroniser resets high, so a start held high through reset
+        // does not read as a rise when reset ends.
         if (!rst_n) begin
-            start_sync <= '0;
-            start_last <= 1'b0;
+            start_sync <= '1;
+            start_last <= 1'b1;
             above_lo_sync <= '0;
             above_hi_sync <= '0;
         end else begin

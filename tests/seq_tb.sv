@@ -158,7 +158,7 @@ module seq_tb;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_before = 1'b0;
+            start_before = 1'b1;
             rise_one_ago = 1'b0;
             rise_two_ago = 1'b0;
             ref_edge = -1;
@@ -403,6 +403,21 @@ module seq_tb;
         repeat (40) @(negedge clk);
         start = 1'b0;
         repeat (10) @(negedge clk);
+        wait_verdict();
+
+        begin_part("start held high through a reset", 50.0, 0.0, 0.0, 2.7, 1'b1);
+        @(negedge clk);
+        #0.5;
+        start = 1'b1;
+        wait_verdict();
+        assert_reset();
+        repeat (3) @(negedge clk);
+        release_reset();
+        repeat (60) @(negedge clk);
+        check_cleared("after a reset with start held high");
+        start = 1'b0;
+        repeat (4) @(negedge clk);
+        pulse_start();
         wait_verdict();
 
         scenario = "end";
