@@ -6,7 +6,7 @@ TYPICAL_BENCHES := ac step thd power startup noise testmode
 CORNER ?= typical
 CROSSING_BENCHES := block_bias block_inbuf core_ac block_window ac
 
-.PHONY: all seq layout plot smoke unit typical bench crossings signoff test clean
+.PHONY: all seq layout plot smoke unit typical bench crossings spectra signoff test clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -55,6 +55,10 @@ bench: seq layout
 crossings: seq layout
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --out build/crossings
 	$(SIGNOFF) sim crossings/crossings.toml stack --schematic --out build/crossings_stack
+
+# model spectrum and mismatch histograms at 1.08 V (doc/model_*.png, build/spectra/figures.txt), outside CI
+spectra: layout
+	python3 model/spectra.py
 
 signoff: seq layout
 	$(SIGNOFF) run $(CONFIG)

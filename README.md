@@ -91,10 +91,61 @@ cascode as load) at typical, slow_cold and fast_cold. The project's own rule scr
 | DC current ratio, node A to copy_drain | 0.97 to 1.03 | 1.001 | 1.001 | 1.001 |
 | area (um²) | | 6761 | | |
 
-The model rows, the sequencer's RTL bench, reset test and flow, the circuit and logic faults and
-the datasheet are not built yet. They are listed with every figure not yet met, and the reason for
+The sequencer's RTL bench, reset test and flow, the circuit and logic faults and the datasheet are
+not built yet. They are listed with every figure not yet met, and the reason for
 each, in `signoff/pending`, which the sign-off run prints. The block benches were also run at the
 crossings of the specified ranges (`doc/crossings.md`).
+
+## Model
+
+`model/banmira.py` is the behavioural model of the filter, and it runs as the command bench `model`
+at every corner, once at the corner's own supply and once at 1.08 V. It fits each block from runs
+of its own through the corner's header and netlist. The extracted core sits among its real
+neighbours (bias_gen at code 4, in_buf, out_mirror, the DAC and the next stage), and two AC runs
+inject a current at node A and at g2. We invert the port impedances into admittances and fit
+
+    i_a = Y1 v_a - Gfb v_b,   i_b = Gc1 v_a + Y2 v_b,   i_cd = Go v_b
+    Y1 = g1 + s C1,   Y2 = g2 + s C2,   Gc1, Gfb and Go with their own poles and zeros
+
+so the filter is H = H_in H_core H_out, with in_buf and out_mirror fitted from their own
+subcircuits. The fit shows no lead zero in the loop. Each copy has a right half-plane zero from its
+gate-drain capacitance (near 750 MHz for Gc1 at typical), and the feedback path has a pole pair near
+410 MHz. The time constants are 7.1 ns at node A and 2.6 ns at node B at typical, which is what
+sets Q.
+
+Mismatch is drawn for every MOS instance of the drawn schematics from the kit's Pelgrom figures
+(1000 samples, seed 1). A device's current error is (dβ - gm/I dVth)/(1 + (gm + gmb) R), where R is
+its rppd, and it enters as a current at the device's drain node. The fitted DC loop turns these
+currents into offset, and each device's g follows its own β and current into the gain error and
+cutoff. Distortion comes from DC sweeps of the core's ports, fitted as polynomials and run in a
+two-state loop with fixed-step RK4. Noise at 1 MHz comes from `.noise` of each block on ideal bias
+lines, plus bias_gen's own noise summed through the loop, where most of it cancels. One run takes
+about 8 s on one core.
+
+| Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| model -3 dB frequency (MHz) | 51.25 | 46.49 | 40.16 | 40.11 | 64.47 |
+| transistor -3 dB frequency, same run (MHz) | 51.77 | 47.09 | 40.40 | 40.08 | 65.10 |
+| cutoff error, row model_cutoff at most 5 (%) | 1.02 | 1.26 | 0.60 | 0.06 | 0.97 |
+| yield at 1.08 V, row model_yield at least 99 (%) | 100 | 100 | 100 | 100 | 100 |
+| DC gain error, mean and sigma (dB) | -0.081, 0.053 | -0.091, 0.056 | -0.131, 0.049 | -0.236, 0.049 | -0.078, 0.057 |
+| offset, mean and sigma (uA) | 0.03, 0.68 | -0.07, 0.70 | -0.16, 0.58 | -0.18, 0.60 | 0.15, 0.77 |
+| cutoff sigma (MHz) | 0.43 | 0.41 | 0.31 | 0.30 | 0.56 |
+| THD at 1.08 V, model (dBc) | -50.2 | -48.4 | -47.6 | -53.7 | -53.1 |
+| THD at 1.08 V, thd bench (dBc) | -47.7 | -44.7 | -45.8 | -48.1 | -49.9 |
+| input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.1 | 10.8 |
+
+At slow_cold the model's sigmas (0.056 dB and 0.70 uA) sit beside those of the 40-sample
+transistor run (0.054 dB and 0.62 uA), and at typical its noise beside the noise bench's 10.8 pA/√Hz.
+The model's THD reads 1.8 to 5.6 dB lower than the thd bench. It holds only the core's static curves
+in a two-state loop, so in_buf's and out_mirror's own distortion and the copies' excess phase are
+left out. The figures come from `signoff sim signoff/banmira.toml model --corner CORNER`, THD and
+yield from its run at 1.08 V. `make spectra` runs the bench at each corner at 1.08 V and draws the
+65,536-point spectrum of the 10 MHz tone and the histograms of the 1000 samples.
+
+![Model spectra at 1.08 V](doc/model_spectrum.png)
+
+![Model mismatch histograms at 1.08 V](doc/model_histograms.png)
 
 ## Layout
 
@@ -131,8 +182,9 @@ the built GDS.
 | layout/ | the core's layout script, its picture script and the rule script for LU.b and wide-line spacing |
 | signoff/ | the sign-off configurations (banmira, and core for the drawn core alone), the locked limits and the pending list |
 | crossings/ | the crossing corners, run by hand, and the headroom deck with the script that writes it |
-| doc/ | design review, design notes, crossing runs and the layout picture |
-| tests/ | known-answer tests of the rule script; tests/cases/ holds a smoke deck for the sequencer; tests/faults/ holds the planted layout fault |
+| model/ | the behavioural model and its command bench (banmira.py), ngspice runs and measurements (measure.py), and the spectrum and histogram script (spectra.py) |
+| doc/ | design review, design notes, crossing runs, the layout picture and the model's plots |
+| tests/ | known-answer tests of the rule script and of the model; tests/cases/ holds a smoke deck for the sequencer and the model's test inputs; tests/faults/ holds the planted layout fault |
 
 ## Running it
 
@@ -147,12 +199,13 @@ every bench at the typical corner (the table lands in `build/signoff/banmira.typ
 
     make typical
 
-and one runs the tests, which run the rule script's known-answer tests, build the sequencer and the
-layout from source and run the whole sign-off of both configurations:
+and one runs the tests, which run the known-answer tests of the rule script and the model, build the
+sequencer and the layout from source and run the whole sign-off of both configurations:
 
     make test
 
 `.ci/run` installs what is missing and calls `make test`. One bench at one corner is
-`make bench BENCH=ac CORNER=slow_cold`, and `make crossings` repeats the crossing runs. `.ci/run` on a
+`make bench BENCH=ac CORNER=slow_cold`, `make crossings` repeats the crossing runs, and `make spectra`
+redraws the model's plots (neither runs in CI). `.ci/run` on a
 clean clone with an empty HOME took 567 s of wall time on 8 cores, gave the same figures for every
 row as the run quoted above, and ended SIGNOFF OPEN for banmira and SIGNOFF PASS for core.
