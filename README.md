@@ -108,10 +108,10 @@ inject a current at node A and at g2. We invert the port impedances into admitta
     Y1 = g1 + s C1,   Y2 = g2 + s C2,   Gc1, Gfb and Go with their own poles and zeros
 
 so the filter is H = H_in H_core H_out, with in_buf and out_mirror fitted from their own
-subcircuits. The fit shows no lead zero in the loop. Each copy has a right half-plane zero from its
-gate-drain capacitance (near 750 MHz for Gc1 at typical), and the feedback path has a pole pair near
-410 MHz. The time constants are 7.1 ns at node A and 2.6 ns at node B at typical, which is what
-sets Q.
+subcircuits. The fit finds no left half-plane zero in the loop. Each copy has a right half-plane
+zero from its gate-drain capacitance (near 750 MHz for Gc1 at typical), and the feedback path has a
+pole pair near 410 MHz. The time constants are 7.1 ns at node A and 2.6 ns at node B at typical,
+which is what sets Q.
 
 Mismatch is drawn for every MOS instance of the drawn schematics from the kit's Pelgrom figures
 (1000 samples, seed 1). A device's current error is (dβ - gm/I dVth)/(1 + (gm + gmb) R), where R is
