@@ -197,6 +197,13 @@ and 0.057 uA (high) at typical and at 0.081 and 0.065 uA at slow_cold. The low t
 at most 0.03 uA. The comparator now draws 113 uA at typical in block_window instead of 61 uA. The
 1 ns decision budget stays open.
 
+### Sequencer: start held high through a reset
+The self-checking RTL bench showed that a start held high while rst_n fell and rose again ran a
+new test once reset ended. Reset cleared the start synchroniser to 0, so the held level read as a
+rise three edges later. The synchroniser and the flop behind it now reset to 1, so only a start
+that is seen low and then high after reset runs the test. The bench keeps the case (start held
+high through a reset, then released and pulsed), which the old reset values fail with six misses.
+
 ## Operating points of the first cut
 Node voltages from an operating point of the whole filter with the input idle.
 
