@@ -187,9 +187,12 @@ cut, which was by then already drawn.
    * - The model cannot fit blocks that extraction flattened. With the core's layout key the
        integrators are no longer subcircuits in the bench netlist.
      - medium
-     - The core keeps nodea, g2 and copy_drain as ports, so the model can be fitted from port-level
-       runs of the extracted core. The model itself is not built yet.
-     - pending (model)
+     - The core keeps nodea, g2 and copy_drain as ports. The model injects a current at node A and
+       at g2 of the extracted core among its real neighbours, inverts the port impedances into
+       admittances and fits the loop from them. in_buf and out_mirror are fitted from their own
+       subcircuits.
+     - row model_cutoff (model.cutoff_err_pct at most 5) at every corner; the planted fault with the
+       trim bus reversed at the top level, which only the assembled filter shows
    * - A pair drawn out of centroid order is caught by nothing. LVS merges fingers and the mismatch
        run draws no gradients.
      - low
