@@ -5,8 +5,9 @@ CONFIG := signoff/banmira.toml
 TYPICAL_BENCHES := ac step thd power startup noise testmode
 CORNER ?= typical
 CROSSING_BENCHES := block_bias block_inbuf core_ac block_window ac
+PLOT_CORNERS := slow_cold slow_hot fast_hot fast_cold
 
-.PHONY: all seq layout plot smoke unit typical bench crossings signoff test clean
+.PHONY: all seq layout plot plots smoke unit typical bench crossings signoff test clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -27,6 +28,14 @@ build/gds/core.gds: layout/core.py
 # layout picture for the README, from the built GDS
 plot: layout
 	$(KLAYOUT) -r layout/plot.py
+
+# datasheet plots of the transistor filter, outside CI
+plots: seq layout
+	$(SIGNOFF) sim $(CONFIG) ac step testmode --corner typical --out build/plots/typical
+	for corner in $(PLOT_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) ac step --corner $$corner --out build/plots/$$corner || exit 1; \
+	done
+	python3 doc/plots.py build/plots doc
 
 # sequencer alone in d_cosim against stand-in comparator outputs
 # ngspice lower-cases the path in sim_args, so the deck runs in build/smoke with a relative one.

@@ -20,6 +20,7 @@ ac dec 50 100k 2g
 * gain with its sign: current out of iout over the source current into iin
 let h = i(vpout)
 let gdb = db(h)
+wrdata ac_response.dat gdb
 let f = real(frequency)
 let hre = real(h)
 meas ac dc_gain find hre at=100k

@@ -17,6 +17,7 @@ Isrc 0 dac pwl(0 0 50n 0 51n 10u)
 .control
 tran 20p 250n
 let iout = i(vpout)
+wrdata step_response.dat iout
 meas tran before avg iout from=40n to=50n
 meas tran after avg iout from=220n to=250n
 meas tran peak max iout from=50n to=150n
