@@ -2,15 +2,21 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/banmira.toml
-TYPICAL_BENCHES := ac step thd power startup noise testmode
+TYPICAL_BENCHES := ac step thd power startup noise testmode compliance trim model seq_rtl
 CORNER ?= typical
 CROSSING_BENCHES := block_bias block_inbuf core_ac block_window ac
+PLOT_CORNERS := slow_cold slow_hot fast_hot fast_cold
 
-.PHONY: all seq layout plot smoke seq-rtl flow unit typical bench crossings spectra signoff test clean
+.PHONY: all deps seq layout plot plots smoke seq-rtl flow unit typical bench crossings spectra signoff test clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 all: seq layout
+
+# Python packages that the model, the measurement scripts, their tests and the plots import
+deps:
+	python3 -c 'import numpy, matplotlib' 2>/dev/null || python3 -m pip install --quiet numpy matplotlib
+	python3 -c 'import klayout.db' 2>/dev/null || python3 -m pip install --quiet klayout
 
 seq: build/seq.vvp
 
@@ -27,6 +33,14 @@ build/gds/core.gds: layout/core.py
 # layout picture for the README, from the built GDS
 plot: layout
 	$(KLAYOUT) -r layout/plot.py
+
+# datasheet plots of the transistor filter, outside CI
+plots: deps seq layout
+	$(SIGNOFF) sim $(CONFIG) ac step testmode --corner typical --out build/plots/typical
+	for corner in $(PLOT_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) ac step --corner $$corner --out build/plots/$$corner || exit 1; \
+	done
+	python3 doc/plots.py build/plots doc
 
 # sequencer alone in d_cosim against stand-in comparator outputs
 # ngspice lower-cases the path in sim_args, so the deck runs in build/smoke with a relative one.
@@ -48,15 +62,15 @@ flow:
 	flow/run.sh build/flow
 
 # known-answer tests of the project's own measurement code
-unit:
+unit: deps
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
 # typical-corner response and results table, in build/signoff/banmira.typical/spec/table.md
-typical: seq layout
+typical: deps seq layout
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner typical --out build/signoff/banmira.typical
 
 # one bench at one corner: make bench BENCH=ac CORNER=slow_cold
-bench: seq layout
+bench: deps seq layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches at the crossings of the specified ranges, outside CI (doc/crossings.md)
@@ -66,14 +80,14 @@ crossings: seq layout
 	$(SIGNOFF) sim crossings/crossings.toml stack --schematic --out build/crossings_stack
 
 # model spectrum and mismatch histograms at 1.08 V (doc/model_*.png, build/spectra/figures.txt), outside CI
-spectra: layout
+spectra: deps layout
 	python3 model/spectra.py
 
-signoff: seq layout
+signoff: deps seq layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/core.toml
 
-test: unit smoke signoff
+test: deps unit smoke signoff
 
 clean:
 	rm -rf build
