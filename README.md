@@ -91,6 +91,11 @@ cascode as load) at typical, slow_cold and fast_cold. The project's own rule scr
 | DC current ratio, node A to copy_drain | 0.97 to 1.03 | 1.001 | 1.001 | 1.001 |
 | area (um²) | | 6761 | | |
 
+The compliance and trim benches run at every corner and carry no rows. The output keeps its DC
+gain within 0.1 dB of its 0.55 V value from 0.36 to 0.94 V at typical and from 0.41 to 0.79 V at
+slow_hot and fast_hot, against the plan's 0.35 V to vdd - 0.35 V. Trim code 0 lowers the cutoff by
+16.8 to 18.2% and code 7 raises it by 0.7 to 7.4%. The design notes give both per corner.
+
 The model rows, the sequencer's RTL bench, reset test and flow, the circuit and logic faults and
 the datasheet are not built yet. They are listed with every figure not yet met, and the reason for
 each, in `signoff/pending`, which the sign-off run prints. The block benches were also run at the
@@ -107,6 +112,16 @@ and every port is labelled on Metal3 in the top cell. The picture is made by `la
 the built GDS.
 
 ![Drawn core](doc/core_layout.png)
+
+## Plots
+
+The plots are drawn by `doc/plots.py` from runs of the ac, step and testmode benches (`make plots`).
+
+![AC response at the five corners](doc/ac_response.png)
+
+![Step response at the five corners](doc/step_response.png)
+
+![Production test at typical](doc/testmode.png)
 
 ## Ports
 
@@ -127,12 +142,12 @@ the built GDS.
 |---|---|
 | ip/ | hand-written SPICE: bias_gen, in_buf, integrator, fb_inverter, core, out_mirror and the top level banmira |
 | rtl/ | the test sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one a figure group, with a shared fixture; block benches block_*.sp and core_ac.sp |
+| benches/ | ngspice testbenches, one a figure group, with a shared fixture; block benches block_*.sp and core_ac.sp; compliance.py, the compliance bench's search |
 | layout/ | the core's layout script, its picture script and the rule script for LU.b and wide-line spacing |
 | signoff/ | the sign-off configurations (banmira, and core for the drawn core alone), the locked limits and the pending list |
-| crossings/ | the crossing corners, run by hand, and the headroom deck with the script that writes it |
-| doc/ | design review, design notes, crossing runs and the layout picture |
-| tests/ | known-answer tests of the rule script; tests/cases/ holds a smoke deck for the sequencer; tests/faults/ holds the planted layout fault |
+| crossings/ | the crossing corners, run by hand, the headroom deck with the script that writes it, and the output stack deck |
+| doc/ | design review, design notes, crossing runs, the layout picture and the datasheet plots with their script |
+| tests/ | known-answer tests of the rule script and of the compliance search; tests/cases/ holds a smoke deck for the sequencer and the search's test sweeps; tests/faults/ holds the planted layout fault |
 
 ## Running it
 
@@ -153,6 +168,8 @@ layout from source and run the whole sign-off of both configurations:
     make test
 
 `.ci/run` installs what is missing and calls `make test`. One bench at one corner is
-`make bench BENCH=ac CORNER=slow_cold`, and `make crossings` repeats the crossing runs. `.ci/run` on a
+`make bench BENCH=ac CORNER=slow_cold`, and `make crossings` repeats the crossing runs. `make plots`
+runs the ac and step benches at the five corners and testmode at typical into `build/plots`, and
+redraws the plots in `doc/`. `.ci/run` on a
 clean clone with an empty HOME took 567 s of wall time on 8 cores, gave the same figures for every
 row as the run quoted above, and ended SIGNOFF OPEN for banmira and SIGNOFF PASS for core.

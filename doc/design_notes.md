@@ -197,6 +197,138 @@ and 0.057 uA (high) at typical and at 0.081 and 0.065 uA at slow_cold. The low t
 at most 0.03 uA. The comparator now draws 113 uA at typical in block_window instead of 61 uA. The
 1 ns decision budget stays open.
 
+## Output compliance
+
+The plan asks for an output compliance of 0.35 V to vdd - 0.35 V. The compliance bench
+(`benches/compliance.sp`) sweeps the load voltage behind the 500 ohm load from 0 V to vdd with
++5 uA and then -5 uA at the DAC, takes the DC gain at each point, and reports the range around
+0.55 V in which the gain stays within 0.1 dB of its value at 0.55 V. The search itself is
+`benches/compliance.py`. These are its figures for the circuit as it stands (extracted core):
+
+| Corner | low_v (V) | high_v (V) | plan (V) | gain at 0.55 V (dB) | iin (V) |
+|---|---|---|---|---|---|
+| typical | 0.363 | 0.935 | 0.35 to 0.85 | -0.08 | 0.257 |
+| slow_cold | 0.356 | 0.844 | 0.35 to 0.73 | -0.10 | 0.217 |
+| slow_hot | 0.408 | 0.790 | 0.35 to 0.73 | -0.13 | 0.304 |
+| fast_hot | 0.407 | 0.790 | 0.35 to 0.73 | -0.24 | 0.304 |
+| fast_cold | 0.328 | 1.072 | 0.35 to 0.97 | -0.08 | 0.221 |
+
+The upper end meets the plan at every corner and the lower end misses it by 6 to 58 mV at four of
+them. Note that the gain criterion sees the PMOS return only through the output resistance against
+500 ohm. The return's current still moves with the load, and that shows up as offset instead. With
+no input, the output current at 0.35 V and at vdd - 0.35 V differs from its value at 0.55 V by the
+amounts below. These figures and the headroom table below come from the output stack deck on the
+schematic core, `signoff sim -j 2 crossings/out_stack.toml out_stack --schematic`.
+
+| Corner | at 0.35 V (uA) | at vdd - 0.35 V (uA) |
+|---|---|---|
+| typical | +0.46 | -0.58 |
+| slow_cold | +0.25 | -0.29 |
+| slow_hot | +0.95 | -0.73 |
+| fast_hot | +1.06 | -0.72 |
+| fast_cold | +0.25 | -0.51 |
+
+### Headroom of the output stack
+The output stack deck probes the branch at a 0.55 V load with no input (Vds against PSP's vdss, as
+in the headroom table above). The branch is saturated from copy_drain plus the NMOS cascode's
+vdss up to return_drain less the PMOS cascode's vdss.
+
+| | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| copy_drain (V) | 0.327 | 0.282 | 0.371 | 0.390 | 0.292 |
+| output copy in the core, Vds - vdss (mV) | 48 | 20 | 55 | 71 | 42 |
+| NMOS cascode 19.2/0.5, vdss (mV) | 140 | 120 | 163 | 165 | 123 |
+| return_drain (V) | 0.899 | 0.826 | 0.796 | 0.772 | 1.035 |
+| return 32.4/2, Vsd - vdss (mV) | 54 | 33 | 8 | 36 | 61 |
+| PMOS cascode 32/0.5, vdss (mV) | 166 | 146 | 188 | 189 | 148 |
+| saturated load range (V) | 0.47 to 0.73 | 0.40 to 0.68 | 0.53 to 0.61 | 0.56 to 0.58 | 0.42 to 0.89 |
+
+The output copy sits about 0.1 V up on its rppd, so at fast_hot copy_drain cannot fall below about
+0.32 V before the copy itself leaves saturation. Any cascode above it adds its own vdss, and no MOS
+cascode gets that much below 4kT/q, about 0.12 V at 85 C. A saturated stack therefore starts near 0.44 V at
+fast_hot whatever the cascode. For square-law devices the lower edge is vbnc less the cascode's
+threshold, so a wider cascode only moves margin between itself and the copy. At the top, the return
+units (2 um long, 12.5 uA each) have a vdss of 0.27 V at fast_hot, so return_drain cannot rise above
+0.81 V, and a cascode brings the upper edge to about 0.69 V at best against the 0.73 V asked. The
+0.1 dB criterion is looser than saturation, because the gain holds until the copy itself leaves
+saturation. At fast_hot the gain is 0.1 dB down at 0.41 V, where the copy still has about 30 mV.
+
+### Attempt 1: wider and shorter output cascodes
+Twice the width (NMOS 38.4/0.5 um and PMOS 64/0.5 um, in both positions) gave 0.393 to 0.802 V at
+fast_hot, 0.390 to 0.800 V at slow_hot, 0.345 to 0.944 V at typical, 0.322 to 0.844 V at slow_cold
+and 0.309 to 1.079 V at fast_cold. The cascodes then run at half the copy's density, which lifts
+copy_drain by 37 mV at fast_hot, and the DC gain there rose from -0.24 to -0.16 dB. Shorter
+cascodes did not help further. At 0.25 um and twice the width fast_hot reached 0.384 V but
+slow_cold fell back to 0.369 V and the output current with no input moved by +0.4 to +0.7 uA at
+every corner, and at 0.13 um the gain at 0.55 V fell to -0.36 dB at fast_hot. The wider version
+failed testmode at typical, slow_cold and slow_hot, because the idle run read above 10 uA at the
+baseline check. The cascode gates switch between a rail and vbnc or vbpc on test_en, and twice the
+gate charge pulled vbnc from 0.713 to 0.50 V and pushed vbpc from 0.356 to 0.59 V at typical (0.58
+and 0.51 V with the present sizes). About 40 ns later, when the baseline is sampled, they were
+still 30 and 67 mV off. Not kept.
+
+### Attempt 2: local cascode gate levels
+We first moved the output cascode gates with ideal sources at fast_hot, keeping the present sizes.
+An NMOS gate 40 mV below vbnc lowered copy_drain with it and made things worse (low_v 0.415 V, gain
+at 0.55 V -0.34 dB). Gates 40 and 80 mV above vbnc left low_v at 0.405 and 0.407 V, and moved the
+output current with no input by -0.34 and -0.63 uA. A PMOS gate 40 mV either side of vbpc moved
+high_v by at most 3 mV and the output current by 0.3 to 0.5 uA. The gate level alone does not move
+the lower edge, because the copy under the cascode sets it.
+
+We then made the gate levels locally, as replicas of bias_gen's vbnc and vbpc legs at four times
+the current (25 uA each), with the wider cascodes of attempt 1 on them. The test_en kick stayed on
+the local lines, and the shared vbnc moved by 10 mV and was back within 20 ns. Three side effects
+showed up. The cutoff at fast_hot fell from 40.09 to 39.75 MHz, because the output cascode gates no
+longer loaded vbnc and vbpc, and MOS capacitors of the old gate size brought it back to 39.96 MHz.
+The wider PMOS cascodes raised the return current by 0.44 uA (their lower Vsg leaves the return
+units more Vsd). The wider test cascode slowed the comparator, with t_decide at slow_hot going from
+3.65 to 4.77 ns and the follower ring at fast_cold from 4.2 to 6.9%. So the last form kept only the
+output NMOS cascode at twice the width, on a local leg 35 mV below vbnc (its rppd 9.2 um long
+instead of 15.4 um) so that copy_drain stays at the integrator drains' level. The test cascode and
+the PMOS pair stayed at their present sizes on vbnc and vbpc.
+
+| Corner | low_v (V) | high_v (V) | gain at 0.55 V (dB) | shift at 0.35 V (uA) | THD at 1.08 V (dBc) |
+|---|---|---|---|---|---|
+| typical | 0.349 | 0.935 | -0.06 | +0.37 | -48.1 |
+| slow_cold | 0.352 | 0.847 | -0.11 | +0.22 | -43.8 |
+| slow_hot | 0.391 | 0.788 | -0.10 | +0.83 | -46.5 |
+| fast_hot | 0.392 | 0.789 | -0.22 | +0.92 | -48.0 |
+| fast_cold | 0.314 | 1.072 | -0.06 | +0.20 | -50.1 |
+
+The output current with no input stayed within 0.08 uA of its present value at every corner, and
+the ac, thd, step, startup and testmode benches met their rows at every corner. block_window did not,
+because lo_at_9 read 1 at slow_hot and fast_hot. Its stand-in vbnc is a diode on a 0.3 V source and
+sits at 0.599 V at fast_hot against 0.676 V on the local leg (bias_gen gives 0.710 V), so in that
+bench the two positions see different cascode gates. We did not keep it. It gains 15 mV at the hot
+corners and still misses the plan there by 40 mV, it costs 0.9 dB of THD at slow_cold and 25 uA, and
+its match between the two positions rests on two bias legs tracking, which the block bench cannot
+judge without a new stand-in.
+
+### Margin of the +8 uA screen at fast_hot
+In the +8 uA run of testmode at fast_hot the test current settles at 22.1 uA against the 22 uA
+reference, and above_hi rises only at 590 ns, helped by the ring that test_en's kick leaves on vbnc
+and vbpc. With the test cascode's gate on a local line, as in one form of attempt 2, that ring was
+gone, the current settled at 21.97 uA, and the run reported PASS where it must report FAIL. The
+screen passes today by about 0.1 uA at fast_hot, which is listed as an open item.
+
+### Attempt 3: a different return stack
+With the PMOS cascodes used as plain switches (their gates at vss when selected), the return units
+alone carry the load. At fast_hot high_v rose to 0.808 V, but the output current with no input moved
+from -0.21 to +0.79 uA, and it shifted by -0.93 uA at 0.73 V and +1.22 uA at 0.35 V. The 2 um units
+alone have only about 190 kohm near 0.55 V. A return four times wider (129.6/2 um) on a gate from a
+matching diode, fed by an ideal 50.6 uA and with the cascodes of attempt 1 at 0.25 um, gave a high_v
+of 0.90 V and a shift of -0.39 uA at 0.73 V. It was not built. Its gate needs a chain from vbp (a
+PMOS unit, an NMOS mirror and the wide PMOS diode), and to keep the return's share of the offset
+near its 0.11 uA each added mirror must match to about 0.1%. At gm/I of 10 per volt that takes
+about 3000 um² of gate on each NMOS and 1000 um² on each PMOS of those mirrors. Neither form was kept.
+
+### Where this leaves the output
+out_mirror is unchanged, and so is every size that bears on mismatch. The lower edge cannot reach
+0.35 V at slow_hot or fast_hot from out_mirror alone. It would take a lower saturation voltage of
+the output copy in the core (less voltage on its rppd or a wider copy), and the core is drawn. The
+upper edge meets the plan by the gain criterion, but the DC current moves by about 0.7 uA at
+vdd - 0.35 V at the hot corners. The output compliance stays an open item.
+
 ## Operating points of the first cut
 Node voltages from an operating point of the whole filter with the input idle.
 
@@ -241,6 +373,22 @@ sigma of 0.62 uA, so the offset row reads -2.08 to +1.65 uA at 3 sigma, and the 
 +0.044 dB.
 
 ## Trim
-The cutoff at each trim code, from the ac bench at typical: code 0 35.9 MHz, code 4 50.3 MHz and
-code 7 58.6 MHz, and at slow_cold codes 0 and 7 give 37.8 and 63.8 MHz. That is about 6% a code around
-the middle, -29% and +17% at the ends.
+The trim bench (`benches/trim.sp`) runs the AC response at every code through `alterparam` and
+prints the cutoff of each and the range relative to code 4. Cutoff in MHz (extracted core):
+
+| Code | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| 0 | 42.35 | 39.21 | 33.24 | 33.11 | 53.53 |
+| 1 | 45.51 | 42.01 | 35.76 | 35.53 | 57.39 |
+| 2 | 48.03 | 44.12 | 37.74 | 37.43 | 60.47 |
+| 3 | 50.10 | 45.81 | 39.28 | 38.93 | 63.01 |
+| 4 | 51.79 | 47.10 | 40.41 | 40.09 | 65.12 |
+| 5 | 53.24 | 48.08 | 41.10 | 40.96 | 66.96 |
+| 6 | 54.44 | 48.63 | 41.23 | 41.58 | 68.56 |
+| 7 | 55.41 | 48.62 | 40.72 | 41.92 | 69.97 |
+| range (%) | -18.2, +7.0 | -16.8, +3.2 | -17.7, +0.7 | -17.4, +4.6 | -17.8, +7.4 |
+
+Code 0 takes the cutoff down by 17 to 18% at every corner, but code 7 adds only 0.7 to 7.4%,
+against the plan's ±15%. At slow_cold and slow_hot the cutoff stops rising after code 6, and at
+slow_hot code 7 sits 0.5 MHz below code 6. The first cut, without degeneration, gave about -29% and
++17% at typical.
