@@ -5,7 +5,6 @@ CONFIG := signoff/banmira.toml
 TYPICAL_BENCHES := ac step thd power startup noise testmode
 CORNER ?= typical
 CROSSING_BENCHES := block_bias block_inbuf core_ac block_window ac
-PLOT_CORNERS := slow_cold slow_hot fast_hot fast_cold
 
 .PHONY: all seq layout plot plots smoke unit typical bench crossings signoff test clean
 
@@ -30,11 +29,11 @@ plot: layout
 	$(KLAYOUT) -r layout/plot.py
 
 # datasheet plots of the transistor filter, outside CI
+# ac and step run at their rows' corners. Naming the corners with --corner would also judge
+# the typical-only rows there and fail.
 plots: seq layout
-	$(SIGNOFF) sim $(CONFIG) ac step testmode --corner typical --out build/plots/typical
-	for corner in $(PLOT_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) ac step --corner $$corner --out build/plots/$$corner || exit 1; \
-	done
+	$(SIGNOFF) sim -j 2 $(CONFIG) ac step --out build/plots/corners
+	$(SIGNOFF) sim $(CONFIG) testmode --corner typical --out build/plots/typical
 	python3 doc/plots.py build/plots doc
 
 # sequencer alone in d_cosim against stand-in comparator outputs

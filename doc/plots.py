@@ -24,8 +24,8 @@ def read_columns(path, count):
     return scale, [data[:, column] for column in range(1, data.shape[1], 2)]
 
 
-def run_file(runs, corner, bench, name):
-    path = os.path.join(runs, corner, "spec", bench, corner, name)
+def run_file(runs, folder, corner, bench, name):
+    path = os.path.join(runs, folder, "spec", bench, corner, name)
     if not os.path.isfile(path):
         raise FileNotFoundError(f"{path} is missing; run make plots")
     return path
@@ -34,7 +34,7 @@ def run_file(runs, corner, bench, name):
 def ac_plot(runs, out):
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     for corner in CORNERS:
-        frequency, (gain_db,) = read_columns(run_file(runs, corner, "ac", "ac_response.dat"), 1)
+        frequency, (gain_db,) = read_columns(run_file(runs, "corners", corner, "ac", "ac_response.dat"), 1)
         axes.semilogx(frequency, gain_db, linewidth=1, label=corner)
     ideal = -10 * np.log10(1 + (frequency / 50e6) ** 4)
     axes.semilogx(frequency, ideal, "k--", linewidth=1, label="ideal, 50 MHz")
@@ -51,7 +51,7 @@ def ac_plot(runs, out):
 def step_plot(runs, out):
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     for corner in CORNERS:
-        time, (current,) = read_columns(run_file(runs, corner, "step", "step_response.dat"), 1)
+        time, (current,) = read_columns(run_file(runs, "corners", corner, "step", "step_response.dat"), 1)
         window = (time >= 40e-9) & (time <= 150e-9)
         axes.plot((time[window] - 50e-9) * 1e9, current[window] * 1e6, linewidth=1, label=corner)
     axes.set_xlabel("time after the input step (ns)")
@@ -63,7 +63,7 @@ def step_plot(runs, out):
 
 
 def testmode_plot(runs, out):
-    path = run_file(runs, "typical", "testmode", "testmode.dat")
+    path = run_file(runs, "typical", "typical", "testmode", "testmode.dat")
     time, traces = read_columns(path, len(TEST_SIGNALS))
     supply = max(trace.max() for trace in traces)
     figure, axes = plt.subplots(figsize=(8.0, 4.0))
