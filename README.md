@@ -91,6 +91,11 @@ cascode as load) at typical, slow_cold and fast_cold. The project's own rule scr
 | DC current ratio, node A to copy_drain | 0.97 to 1.03 | 1.001 | 1.001 | 1.001 |
 | area (um²) | | 6761 | | |
 
+The compliance and trim benches run at every corner and carry no rows. The output keeps its DC
+gain within 0.1 dB of its 0.55 V value from 0.36 to 0.94 V at typical and from 0.41 to 0.79 V at
+slow_hot and fast_hot, against the plan's 0.35 V to vdd - 0.35 V. Trim code 0 lowers the cutoff by
+16.8 to 18.2% and code 7 raises it by 0.7 to 7.4%. The design notes give both per corner.
+
 ## Sequencer
 
 The sequencer has a self-checking testbench in Icarus (`tests/seq_tb.sv`). A behavioural filter gives
@@ -202,6 +207,16 @@ the built GDS.
 
 ![Drawn core](doc/core_layout.png)
 
+## Plots
+
+The plots are drawn by `doc/plots.py` from runs of the ac, step and testmode benches (`make plots`).
+
+![AC response at the five corners](doc/ac_response.png)
+
+![Step response at the five corners](doc/step_response.png)
+
+![Production test at typical](doc/testmode.png)
+
 ## Ports
 
 | Port | Direction | Level | Notes |
@@ -221,14 +236,14 @@ the built GDS.
 |---|---|
 | ip/ | hand-written SPICE: bias_gen, in_buf, integrator, fb_inverter, core, out_mirror and the top level banmira |
 | rtl/ | the test sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one a figure group, with a shared fixture; block benches block_*.sp and core_ac.sp |
+| benches/ | ngspice testbenches, one a figure group, with a shared fixture; block benches block_*.sp and core_ac.sp; compliance.py, the compliance bench's search |
 | layout/ | the core's layout script, its picture script and the rule script for LU.b and wide-line spacing |
 | signoff/ | the sign-off configurations (banmira, and core for the drawn core alone), the locked limits and the pending list |
-| crossings/ | the crossing corners, run by hand, and the headroom deck with the script that writes it |
+| crossings/ | the crossing corners, run by hand, the headroom deck with the script that writes it, and the output stack deck |
 | model/ | the behavioural model and its command bench (banmira.py), ngspice runs and measurements (measure.py), and the spectrum and histogram script (spectra.py) |
-| doc/ | design review, design notes, crossing runs, the layout picture and the model's plots |
+| doc/ | datasheet, design review, design notes, crossing runs, the layout picture, and the datasheet plots with the script that makes the transistor ones (plots.py) |
 | flow/ | the sequencer's OpenROAD flow configuration, SDC, timing script and the script that reads its figures |
-| tests/ | the sequencer's RTL bench and reset test with the script that runs them, and known-answer tests of the project's scripts; tests/cases/ holds a smoke deck for the sequencer and the test inputs; tests/faults/ holds the planted layout and logic faults |
+| tests/ | the sequencer's RTL bench and reset test with the script that runs them, and known-answer tests of the project's scripts; tests/cases/ holds a smoke deck for the sequencer and the test inputs; tests/faults/ holds the planted faults |
 
 ## Running it
 
@@ -251,7 +266,9 @@ sequencer and the layout from source and run the whole sign-off of both configur
 
 `make seq-rtl` runs the sequencer's RTL bench and reset test, and `make flow` its OpenROAD flow.
 `.ci/run` installs what is missing and calls `make test`. One bench at one corner is
-`make bench BENCH=ac CORNER=slow_cold`, `make crossings` repeats the crossing runs, and `make spectra`
-redraws the model's plots (neither runs in CI). `.ci/run` on a
+`make bench BENCH=ac CORNER=slow_cold`, `make crossings` repeats the crossing runs, `make spectra`
+redraws the model's plots, and `make plots` runs the ac and step benches at the five corners and
+testmode at typical into `build/plots` and redraws the transistor plots in `doc/` (none of these
+runs in CI). `.ci/run` on a
 clean clone with an empty HOME took 567 s of wall time on 8 cores, gave the same figures for every
 row as the run quoted above, and ended SIGNOFF OPEN for banmira and SIGNOFF PASS for core.
