@@ -1,0 +1,289 @@
+# Banmira datasheet
+
+Banmira is a current-mode second-order Butterworth low-pass filter with a 50 MHz cutoff, in IHP
+SG13G2 for a 1.2 V supply (1.08 to 1.32 V, -20 to 85 C). It sits between the auxiliary transmit
+DAC's current output and the next stage and takes out the DAC's images and edges. The signal stays a
+current from pin to pin. Two wide-swing cascode current-mirror lossy integrators, each with a
+cap_cmim on its gate node, sit in a loop closed by a cascoded PMOS current inverter, so the filter
+needs no op-amp and no resistor in the signal path. A current into `iin` comes out of `iout` at
+0 dB.
+
+The filter tests itself. In test mode a small sequencer steps an on-chip 16 uA current into the
+input and a window comparator judges the output current against 10 and 22 uA, so a tester needs
+only a clock, a start pin and two result pins.
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | one supply for the filter and the comparator |
+| iref | in | 10 uA into the pin | reference current, fed in the benches through 1 Mohm and 100 fF |
+| trim2, trim1, trim0 | in | static CMOS | cutoff trim, code 4 (100) nominal, unit current I_U = 13 + 3·code uA |
+| iin | in | signal current into the pin, ±10 uA peak | a low-impedance node at 0.22 to 0.30 V |
+| iout | out | signal current out of the pin | DC at the load's level, see the compliance table |
+| inject | in | CMOS, from the sequencer | steers the 16 uA step into the input |
+| test_en | in | CMOS, from the sequencer | steers the output branch into the window comparator |
+| above_lo, above_hi | out | CMOS, to the sequencer | the output current is above 10 uA, above 22 uA |
+
+The sequencer (`rtl/banmira_seq.sv`) is a separate digital block:
+
+| Port | Direction | Notes |
+|---|---|---|
+| clk | in | bench clock, 200 MHz |
+| rst_n | in | asynchronous reset, active low, clears every output |
+| start | in | a rising edge runs the test once, synchronised by two flops |
+| above_lo, above_hi | in | from the filter, each synchronised by two flops |
+| inject, test_en | out | to the filter |
+| test_pass, test_fail | out | both low until the verdict, then exactly one high until reset |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -20 to 85 C |
+| reference current | 10 uA |
+| input | DAC current source, 1 Mohm and 100 fF at the pin, ±10 uA peak signal |
+| output load | the next stage's node at 0.55 V through 500 ohm and 200 fF |
+| trim | code 4 unless stated |
+| bench clock | 200 MHz, 100 ps edges through 50 ohm |
+
+The corners of the sign-off are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot
+(ss, 1.08 V, 85 C), fast_hot (ff, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -20 C). The resistors and
+MIMs are typical at typical, wcs at the three 1.08 V corners and bcs at fast_cold.
+
+## Results
+
+Every figure below names where it comes from. "Extracted" means the whole filter with the core
+simulated from its drawn and extracted layout and bias_gen, in_buf and out_mirror as schematics with
+estimated wire loads. Unless a line says otherwise, figures come from the whole sign-off run
+`signoff run signoff/banmira.toml` made by `.ci/run` on a clean clone on 2026-12-25, whose table is
+`build/signoff/banmira/spec/table.md`. Minimum and maximum are over the five corners, and typical is
+the typical corner.
+
+| Parameter | Min | Typ | Max | Unit | Specification | Source |
+|---|---|---|---|---|---|---|
+| -3 dB frequency, trim code 4 | 40.1 | 51.8 | 65.1 | MHz | 37 to 68 | ac, extracted |
+| deviation from the ideal 0 dB, 50 MHz Butterworth, 1 to 100 MHz | | 0.42 | | dB | at most 1.5, typical | ac, extracted |
+| deviation from a Butterworth at the measured cutoff, f3db/10 to 2 f3db | 0.08 | 0.08 | 0.37 | dB | at most 1.0 | ac, extracted |
+| DC current gain, with its sign | -0.24 | -0.08 | -0.08 | dB | within 0.3 dB at fast_hot (project row) | ac, extracted |
+| gain at eight times the cutoff | -37.5 | -36.5 | -35.2 | dB | at most -33 (project row) | ac, extracted |
+| input impedance at 1 MHz | 0.66 | 0.80 | 0.99 | kohm | at most 3 | ac, extracted |
+| THD, 10 MHz, 10 uA peak, at 1.08 V | -49.9 | -47.7 | -44.7 | dBc | at most -40 | thd, extracted |
+| supply power, input idle, 1.2 V | | 0.595 | | mW | at most 1.1, typical | power, extracted |
+| overshoot for a 10 uA step | 4.1 | 5.2 | 6.0 | % | at most 10 | step, extracted |
+| start-up, supply at 90% to iout within 1 uA | 218 | 248 | 288 | ns | at most 1000 | startup, extracted |
+| iout after start-up with +10 uA in | 9.43 | 9.90 | 10.01 | uA | 8.91 to 11.22 (project row) | startup, extracted |
+| input-referred noise at 1 MHz, from `.noise` | | 10.8 | | pA/√Hz | at most 10 (stretch, missed) | noise, extracted |
+| test sequence reports PASS, and FAIL at +8 and -8 uA | 1 | 1 | 1 | | 1 | testmode, extracted, sequencer RTL in d_cosim |
+
+The gain error and offset come from the mismatch bench, 40 fixed-seed samples at slow_cold on the
+extracted core, each with ±10 uA input steps and then the test sequence in co-simulation. The figures
+are the mean less and plus three sigma.
+
+| Parameter | mean - 3σ | mean | mean + 3σ | σ | Specification |
+|---|---|---|---|---|---|
+| DC current gain error (dB) | -0.280 | -0.118 | +0.044 | 0.054 | ±0.7 |
+| output offset current (uA) | -2.08 | -0.21 | +1.65 | 0.62 | ±3 |
+
+Every one of the 40 samples meets both rows and reads PASS in the test. The noise figure comes from
+`.noise` of the whole filter at typical, because ngspice's devices are silent in a transient run and
+it has no periodic noise analysis. The filter is not clocked in normal mode, so no noise folding is
+left out.
+
+### Power by block
+
+From a copy of the power bench with each block's supply fed through its own 0 V source, run by hand
+at typical (`signoff sim`, extracted core, input idle, normal mode). The reference current itself is
+not counted.
+
+| Block | Power (mW) |
+|---|---|
+| bias_gen | 0.184 |
+| in_buf | 0.083 |
+| core | 0.120 |
+| out_mirror, with the idle comparator | 0.196 |
+| whole filter | 0.595 |
+
+## Input node and output compliance
+
+The input node is the source of a common-gate device, and its DC level is what the DAC's output sees.
+The output is a cascoded branch. We define the compliance as the range of load voltage, contiguous
+with 0.55 V, over which the DC current gain stays within 0.1 dB of its value at 0.55 V. The
+compliance bench (`benches/compliance.sp`, with its search in `benches/compliance.py`) sweeps the
+load from 0 V to vdd at +5 and -5 uA and runs at every corner in the sign-off (extracted core).
+
+| Corner | iin (V) | gain at 0.55 V (dB) | Low end (V) | High end (V) | Plan (V) |
+|---|---|---|---|---|---|
+| typical | 0.257 | -0.08 | 0.363 | 0.935 | 0.35 to 0.85 |
+| slow_cold | 0.217 | -0.10 | 0.356 | 0.844 | 0.35 to 0.73 |
+| slow_hot | 0.304 | -0.13 | 0.408 | 0.790 | 0.35 to 0.73 |
+| fast_hot | 0.304 | -0.24 | 0.407 | 0.790 | 0.35 to 0.73 |
+| fast_cold | 0.221 | -0.08 | 0.328 | 1.072 | 0.35 to 0.97 |
+
+The high end clears the plan's vdd - 0.35 V at every corner, but the low end misses its 0.35 V at
+four corners by 6 to 58 mV. The output copy in the core sits about 0.1 V up on its degeneration
+resistor and needs its own saturation voltage above that, and the cascode adds at least another
+0.12 V, so at the hot corners a saturated branch cannot start much below 0.44 V. Three attempts on
+out_mirror are recorded in the design notes, and the item stays open. Note that the gain criterion
+sees the PMOS return only weakly. With no input, the output's DC current moves by up to +1.06 uA at
+0.35 V and -0.73 uA at vdd - 0.35 V against its value at 0.55 V (fast_hot and slow_hot, from the
+output stack deck on the schematic core, run by hand). A next stage that holds the pin between 0.41
+and 0.79 V keeps the DC gain within 0.1 dB at every corner, and the sign-off holds this band with
+rows of its own (output_band_low and output_band_high).
+
+## Trim
+
+The cutoff at every code, from the trim bench (`benches/trim.sp`, the AC response at each code in
+one run), in MHz, extracted core.
+
+| Code | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| 0 | 42.35 | 39.21 | 33.24 | 33.11 | 53.53 |
+| 1 | 45.51 | 42.01 | 35.76 | 35.53 | 57.39 |
+| 2 | 48.03 | 44.12 | 37.74 | 37.43 | 60.47 |
+| 3 | 50.10 | 45.81 | 39.28 | 38.93 | 63.01 |
+| 4 | 51.79 | 47.10 | 40.41 | 40.09 | 65.12 |
+| 5 | 53.24 | 48.08 | 41.10 | 40.96 | 66.96 |
+| 6 | 54.44 | 48.63 | 41.23 | 41.58 | 68.56 |
+| 7 | 55.41 | 48.62 | 40.71 | 41.92 | 69.97 |
+| code 0 against code 4 (%) | -18.2 | -16.8 | -17.7 | -17.4 | -17.8 |
+| code 7 against code 4 (%) | +7.0 | +3.2 | +0.7 | +4.6 | +7.4 |
+
+Code 4 is the nominal one. Code 0 lowers the cutoff by 17 to 18% at every corner, but the codes
+above 4 raise it by only 1 to 7%, and at slow_hot code 7 sits 0.5 MHz below code 6. The
+integrators' source degeneration makes their gm follow the unit current less than a square law, so
+the upper codes compress, which is short of the plan's ±15% and listed as open. The trim is static
+and meant for a one-time setting at test.
+
+## Self-test
+
+The test needs only the bench clock, `rst_n`, `start` and the two result pins. A rising `start`
+raises `test_en`, which steers the output branch (the x2 copy and its return together) from `iout`
+into the window comparator, so the test judges exactly the current that the pin would carry. The
+on-chip 16 uA step comes from the same PMOS array as the 10 uA and 22 uA references, and is sourced
+into the input node, so a good filter gives a test current of +16 uA.
+
+| Step | Edges (5 ns each) | inject | Check | Must read |
+|---|---|---|---|---|
+| baseline | 8 from the edge that raises test_en | low | last edge | below 10 uA |
+| first step | 8 from E0 | high | E0 + 8, settled | 10 to 22 uA |
+| gap | 8 | low | | |
+| second step | from E1 | high | E1 + 3, 15 ns after the step | 10 to 22 uA |
+| verdict | E1 + 5 | low | | test_pass or test_fail latches |
+
+The comparator outputs pass through a two-flop synchroniser, so a value captured at edge N is
+judged at edge N + 2. The verdict holds until `rst_n` falls, and a second `start` before reset is
+ignored. Reset clears every output at once.
+
+The test screens a filter whose DC gain or offset puts the settled step outside 10 to 22 uA (for
+example a gain below about -4 dB, or an offset beyond about ±6 uA), a filter too slow to reach
+10 uA within 15 ns (a cutoff below about 19 MHz), a missing bias or step, and a comparator stuck at
+either level. It does not screen a filter that is too fast: a cutoff above 68 MHz still reads
+inside the window at 15 ns, because the ideal step at 15 ns is within a few percent of its final
+value for any cutoff above about 30 MHz. It also does not measure the cutoff, the THD, the noise or
+the input impedance, and it reads the output with the test cascode in place of the pin's load, so
+an `iout` compliance fault is not seen.
+
+The test passes at every corner and in every one of the 40 mismatch samples (extracted core, with
+the sequencer's RTL in co-simulation), and it fails a part held at +8 uA (24 uA after the step) and
+at -8 uA (8 uA after the step) at every corner. The early check keeps at least 4.8 ns between
+above_lo rising and the edge that samples it (testmode, slow_hot). At fast_hot the +8 uA part
+settles at 22.1 uA (testmode waveforms, run by hand), only 0.1 uA above the high reference, so the
+high screen is tight there. This is
+listed as open.
+
+The sequencer's own sign-off, from the same run:
+
+| Figure | Limit | Value |
+|---|---|---|
+| RTL bench failures, 27 scenarios against a reference model | 0 | 0 |
+| unknown outputs after reset in Icarus, reset asserted at five points | 0 | 0 |
+| worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate (ns) | at least 0 | 0.678 |
+| worst hold slack, same corners (ns) | at least 0 | 0.094 |
+| detailed router violations | 0 | 0 |
+
+The flow is the stock OpenROAD flow on the ihp-sg13g2 platform with a 200 MHz clock (`flow/run.sh`).
+In the sign-off run it placed 104 cells in a block of 107.7 by 107.7 um.
+
+## Model
+
+A behavioural model (`model/banmira.py`) carries the records too long for a transistor run. At each
+corner it fits each block from its own runs through the corner's models and netlists: the extracted
+core among its real neighbours, from currents injected at node A and at g2, and in_buf and
+out_mirror from their own subcircuits. It then compares its cutoff with an AC run of the whole
+filter (the `model` bench, in every sign-off run).
+
+| Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold | Specification |
+|---|---|---|---|---|---|---|
+| model -3 dB frequency (MHz) | 51.25 | 46.49 | 40.16 | 40.11 | 64.47 | |
+| transistor -3 dB frequency, same run (MHz) | 51.77 | 47.09 | 40.40 | 40.08 | 65.10 | |
+| cutoff error (%) | 1.02 | 1.26 | 0.60 | 0.06 | 0.97 | at most 5 |
+| yield of 1000 samples at 1.08 V (%) | 100 | 100 | 100 | 100 | 100 | at least 99 (stretch) |
+| DC gain error at 1.08 V, mean and σ (dB) | -0.086, 0.054 | -0.091, 0.056 | -0.131, 0.049 | -0.236, 0.049 | -0.073, 0.058 | |
+| offset at 1.08 V, mean and σ (uA) | -0.05, 0.67 | -0.07, 0.70 | -0.16, 0.58 | -0.18, 0.60 | 0.02, 0.76 | |
+| cutoff σ at 1.08 V (MHz) | 0.42 | 0.41 | 0.31 | 0.30 | 0.56 | |
+| THD at 1.08 V (dBc) | -50.2 | -48.4 | -47.6 | -53.7 | -53.1 | |
+| input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.1 | 10.8 | |
+
+The yield counts the samples that meet the cutoff, gain error, offset and THD rows. At slow_cold the
+model's sigma stands beside the 40-sample transistor run:
+
+| Figure | model, 1000 samples | transistor, 40 samples | ratio |
+|---|---|---|---|
+| DC current gain error σ (dB) | 0.056 | 0.054 | 1.03 |
+| offset σ (uA) | 0.70 | 0.62 | 1.13 |
+| DC current gain error mean (dB) | -0.091 | -0.118 | |
+| offset mean (uA) | -0.07 | -0.21 | |
+
+The model's THD reads 1.8 to 5.6 dB lower than the transistor thd bench, because its two-state loop
+holds only the core's static curves and leaves out in_buf's and out_mirror's distortion and the
+copies' excess phase. Treat it as a lower bound.
+
+`make spectra` runs the model at 1.08 V at each corner and draws the 65,536-point spectrum of the
+10 MHz, 10 uA tone and the histograms of the 1000 samples. It ran outside CI with the model as committed, and its figures equal
+those of the model bench's 1.08 V runs in the sign-off run:
+
+| Corner | THD (dBc) | HD2 (dBc) | HD3 (dBc) | cutoff mean (MHz) | cutoff σ (MHz) | yield (%) |
+|---|---|---|---|---|---|---|
+| typical | -50.2 | -51.3 | -56.6 | 50.65 | 0.42 | 100 |
+| slow_cold | -48.4 | -53.2 | -50.2 | 46.51 | 0.41 | 100 |
+| slow_hot | -47.6 | -48.5 | -55.1 | 40.17 | 0.31 | 100 |
+| fast_hot | -53.7 | -56.8 | -56.5 | 40.11 | 0.30 | 100 |
+| fast_cold | -53.1 | -54.9 | -57.9 | 63.27 | 0.56 | 100 |
+
+![Model spectra at 1.08 V](model_spectrum.png)
+
+![Model histograms at 1.08 V](model_histograms.png)
+
+## Area
+
+The drawn core (both integrators with their MIMs, the feedback inverter, the node-B source and the
+x2 output copy) is 88.8 by 76.2 um (6,761 um², from the built GDS of `layout/core.py`), with 412 fF
+of extracted wiring capacitance. It passes the kit's DRC
+and LVS, and the project's own LU.b and wide-line spacing script. bias_gen, in_buf and out_mirror are
+not drawn. They hold 5,740 um² of gate and resistor area, mostly long-channel arrays, and we
+estimate them at two to three times that once drawn, so the whole filter comes to about 0.02 mm². The
+sequencer's cells take 1,909 um².
+
+![Drawn core](core_layout.png)
+
+## Plots
+
+The transistor plots come from `make plots` (the ac and step benches at their corners and testmode
+at typical, extracted core), drawn by `doc/plots.py`, on this tree outside the sign-off run. The
+model's plots are above.
+
+![AC response at the five corners](ac_response.png)
+
+![Step response at the five corners](step_response.png)
+
+![Production test at typical](testmode.png)
+
+## Open items
+
+The pending list (`signoff/pending`) holds every figure of the plan that is not met, with its
+reason, and the sign-off run prints it. In short: the output compliance's low end, the trim range
+above code 4, the integrator cascodes' headroom at fast_hot (the DC gain there is met), the high
+screen's margin at fast_hot, the comparator's speed against the plan's 1 ns, in_buf's gain, the
+feedback pole, bias_gen's power, test_en's kick on the output branch, and the noise stretch row.
