@@ -239,14 +239,19 @@ cut, which was by then already drawn.
    * - Output compliance. At fast_hot both output cascodes are saturated only for a load voltage of
        0.55 to 0.60 V. At 0.35 V the gain is -0.70 dB, at 0.73 V the offset is -0.94 uA.
      - medium
-     - None in this cut. The output cascodes sit at the integrators' density so that the x2 copy
-       sees the diode's Vds, which ties copy_drain to vbnc.
-     - pending (output-compliance)
+     - The compliance bench now measures the band at every corner: 0.41 to 0.79 V at the hot
+       corners against the plan's 0.35 V to vdd - 0.35 V. Three attempts on out_mirror (wider
+       cascodes, local cascode gate levels, another return stack) are recorded in the design notes
+       and none was kept. The output copy's own saturation in the core sets the low end.
+     - project rows output_band_low and output_band_high (compliance bench) at every corner;
+       pending (output-compliance)
    * - Trim code 0 at slow_cold with ±10 uA and with the step. vbnc follows I_U, and the integrator
        main devices sit 40 to 96 mV inside vdss.
      - medium
-     - None in this cut. The degeneration also shrinks the trim range (design notes).
-     - pending (trim-range); headroom deck at slow_cold_code0
+     - None in this cut. The degeneration also shrinks the trim range. The trim bench gives the
+       cutoff at every code and corner (-16.8 to -18.2% at code 0, +0.7 to +7.4% at code 7).
+     - project rows trim_down and trim_up_sign (trim bench) at every corner; pending (trim-range);
+       headroom deck at slow_cold_code0
    * - The vbpc leg ran in triode at every corner (-134 to -272 mV) and carried 15 to 30% less than
        I_U / 4, which put vbpc about 45 mV high and the PMOS units 7 to 8 mV inside vdss at slow_hot.
      - medium
