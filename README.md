@@ -285,7 +285,7 @@ sequencer and the layout from source and run the whole sign-off of both configur
 redraws the model's plots, and `make plots` runs the ac and step benches at the five corners and
 testmode at typical into `build/plots` and redraws the transistor plots in `doc/` (none of these
 runs in CI). `.ci/run` on a
-clean clone with an empty HOME took 640 s of wall time on 8 cores and ended SIGNOFF PASS for
+clean clone with an empty HOME took 659 s of wall time on 8 cores and ended SIGNOFF PASS for
 both configurations. Its banmira run caught the three planted faults of that configuration (the
 inject steering gates swapped, caught by startup_level; the trim bus reversed at the top level,
 caught by model_cutoff; the settled check reading only above_lo, caught by logic_bench), and its core
