@@ -1,16 +1,14 @@
 # Known-answer tests of benches/compliance.py
-import importlib.util
 import os
 import subprocess
 import sys
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from script_module import ROOT, load
+
 SCRIPT = os.path.join(ROOT, "benches", "compliance.py")
 CASES = os.path.join(ROOT, "tests", "cases")
-spec = importlib.util.spec_from_file_location("compliance", SCRIPT)
-compliance = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(compliance)
+compliance = load("benches/compliance.py")
 
 # 0.1 dB below and above a gain of 1
 LOW_BOUND = 10 ** (-0.1 / 20)

@@ -1,15 +1,13 @@
 # Known-answer tests of flow/figures.py on reports written in the flow's formats
-import importlib.util
 import io
 import os
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from script_module import ROOT, load
+
 CASES = os.path.join(ROOT, "tests", "cases")
-spec = importlib.util.spec_from_file_location("figures", os.path.join(ROOT, "flow", "figures.py"))
-figures = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(figures)
+figures = load("flow/figures.py")
 
 
 def path(name):

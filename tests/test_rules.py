@@ -1,5 +1,4 @@
 # Known-answer tests of layout/rules.py on small layouts drawn here
-import importlib.util
 import math
 import os
 import subprocess
@@ -9,11 +8,10 @@ import unittest
 
 import klayout.db as db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from script_module import ROOT, load
+
 SCRIPT = os.path.join(ROOT, "layout", "rules.py")
-spec = importlib.util.spec_from_file_location("rules", SCRIPT)
-rules = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(rules)
+rules = load("layout/rules.py")
 
 ACTIV, CONT, NSD_BLOCK, PSD = (1, 0), (6, 0), (7, 21), (14, 0)
 NWELL, PWELL_BLOCK, DIGISUB, IND = (31, 0), (46, 21), (60, 0), (27, 0)

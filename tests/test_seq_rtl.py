@@ -1,13 +1,11 @@
 # Known-answer tests of tests/seq_rtl.py on logs written in the benches' format
-import importlib.util
 import os
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from script_module import ROOT, load
+
 CASES = os.path.join(ROOT, "tests", "cases")
-spec = importlib.util.spec_from_file_location("seq_rtl", os.path.join(ROOT, "tests", "seq_rtl.py"))
-seq_rtl = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(seq_rtl)
+seq_rtl = load("tests/seq_rtl.py")
 
 
 def case(name):
