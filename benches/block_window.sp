@@ -171,6 +171,10 @@ let half = v(vdd)/2
 meas dc settle_trip when v(settle_lo)=half
 let trip_below = settle_trip - 0.5u
 let trip_above = settle_trip + 0.5u
+let ramp_up_cross = 5n + (settle_trip - 4u)/2u*1n
+let ramp_down_cross = 25n + (16u - settle_trip)/2u*1n
+set ramp_up_cross = $&ramp_up_cross
+set ramp_down_cross = $&ramp_down_cross
 alter @isettle[pwl] = [ 0 0 5n 0 5.2n 16u 25n 16u 25.2n $&trip_below 45n $&trip_below 45.2n $&trip_above ]
 tran 5p 65n
 meas tran gate_start avg v(xsettle.high_gate) from=4n to=5n
@@ -198,4 +202,16 @@ if low_out_ring_pct lt 0
   let low_out_ring_pct = 0
 end
 print high_gate_overshoot_pct high_gate_ring_pct low_out_overshoot_pct low_out_ring_pct
+
+* ramp delay: the test current ramps through the low threshold at 2 uA/ns, up and then down
+* The search times this crossing, so the delay from the current's own crossing (the DC trip
+* point above) to above_lo at mid-supply is part of every search decision.
+alter @isettle[pwl] = [ 0 4u 5n 4u 11n 16u 25n 16u 31n 4u 45n 4u ]
+tran 5p 45n
+let half = v(vdd)/2
+meas tran ramp_rise when v(settle_lo)=half rise=1 td=5n
+meas tran ramp_fall when v(settle_lo)=half fall=1 td=25n
+let ramp_delay_ns = (ramp_rise - $ramp_up_cross)*1e9
+let ramp_delay_fall_ns = (ramp_fall - $ramp_down_cross)*1e9
+print ramp_delay_ns ramp_delay_fall_ns
 .endc

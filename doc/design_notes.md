@@ -197,6 +197,35 @@ and 0.057 uA (high) at typical and at 0.081 and 0.065 uA at slow_cold. The low t
 at most 0.03 uA. The comparator now draws 113 uA at typical in block_window instead of 61 uA. The
 1 ns decision budget stays open.
 
+### Comparator delay on a ramp
+The search times the test current's crossing of a reference, so what counts is the comparator's
+delay at the slope of the step (about 2 uA/ns at 50 MHz), not at a 0.5 uA overdrive step.
+block_window now ramps the test current through the low threshold at 2 uA/ns, up and then down,
+and takes the delay from the current's own crossing of the DC trip point to above_lo at mid-supply.
+On the schematic (`signoff sim signoff/banmira.toml block_window --corner C`, one run a corner):
+
+| Corner | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| ramp_delay_ns, rising | 1.33 | 1.83 | 1.99 | 1.52 | 1.10 |
+| ramp_delay_fall_ns, falling | 1.37 | 1.84 | 2.06 | 1.52 | 1.08 |
+
+The delay spreads by 0.9 ns over the corners, against the search budget's ±0.2 ns, and misses the
+1.5 ns row at slow_cold, slow_hot and fast_hot. Probing the ramp at slow_hot showed where it goes:
+the feed follower delivers the trip current about 0.45 ns late (comp_in has the test cascodes' drains
+on it), low_out reaches low_node's level 0.4 ns after that, the replica inverter takes another
+0.4 ns to reach low1's trip, and the two buffers 0.35 ns. Every stage runs on a few uA, so every
+stage slows with gm at slow_hot. Three attempts at slow_hot, none kept:
+
+| Attempt | rising (ns) | falling (ns) | Result |
+|---|---|---|---|
+| feedback rppd halved (64 um) | 1.79 | 1.84 | 0.9 ns typical, 0.90 ns fast_cold, so the spread stays 0.9 ns; fast_cold shunt ring 5.4% |
+| and the replica inverter doubled | 1.87 | 1.92 | slower, because low_out then drives twice the gate |
+| feedback rppd quartered (32 um) | 1.81 | 1.85 | no gain over 64 um, so R is not the limit; a skewed first buffer saved 0.1 ns rising and lost it falling |
+
+The comparator is unchanged. A delay that does not spread needs a faster front end at a higher
+current (comp_in's capacitance against the follower's gm sets the first 0.45 ns), or a search that
+does not time the comparator at all. The row stays on the pending list.
+
 ### Sequencer: start held high through a reset
 The self-checking RTL bench showed that a start held high while rst_n fell and rose again ran a
 new test once reset ended. Reset cleared the start synchroniser to 0, so the held level read as a
