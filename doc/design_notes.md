@@ -218,7 +218,7 @@ stage slows with gm at slow_hot. Three attempts at slow_hot, none kept:
 
 | Attempt | rising (ns) | falling (ns) | Result |
 |---|---|---|---|
-| feedback rppd halved (64 um) | 1.79 | 1.84 | 0.9 ns typical, 0.90 ns fast_cold, so the spread stays 0.9 ns; fast_cold shunt ring 5.4% |
+| feedback rppd halved (64 um) | 1.79 | 1.84 | 1.16 ns at typical and 0.90 ns at fast_cold, so the spread stays 0.9 ns, and the shunt ring at fast_cold rises to 5.4% |
 | and the replica inverter doubled | 1.87 | 1.92 | slower, because low_out then drives twice the gate |
 | feedback rppd quartered (32 um) | 1.81 | 1.85 | no gain over 64 um, so R is not the limit; a skewed first buffer saved 0.1 ns rising and lost it falling |
 
