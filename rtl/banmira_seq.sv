@@ -1,34 +1,70 @@
 `timescale 1ns/1ps
 
 // This is the production self-test sequencer of the Banmira filter. A rising
-// start raises test_en, holds a baseline and then applies the 16 uA step on
-// inject twice, with a gap between. The window comparator must read below 10 uA
-// at the end of the baseline, inside the window once the first step has settled,
-// and inside again 15 ns after the second step. Each check is tagged at the edge
-// where the synchroniser captures the comparator and judged two edges later, and
-// the verdict holds on test_pass or test_fail until reset.
-module banmira_seq (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic start,
-    input  logic above_lo,
-    input  logic above_hi,
-    output logic inject,
-    output logic test_en,
-    output logic test_pass,
-    output logic test_fail
+// start raises test_en and applies the 16 uA step on inject twice, and the
+// window comparator must read low at the end of the baseline, inside once the
+// first step has settled and inside again shortly after the second. A rising
+// search first sets the trim by two three-trial successive-approximation
+// searches on a rising and a falling step, checks the code found against the
+// 45 and 55 MHz limits and then runs the test at that code, or fails at once.
+// Each verdict holds until reset, and the trim follows the pins until a search runs.
+module banmira_seq #(
+    parameter int EARLY_CHECK_CYCLES = 3,
+    parameter bit EARLY_READS_HIGH = 1'b1,
+    parameter int SETTLE_CYCLES = 8,
+    parameter int SEARCH_SAMPLE_HALF = 3
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       search,
+    input  logic [2:0] trim_pins,
+    input  logic       above_lo,
+    input  logic       above_hi,
+    output logic       inject,
+    output logic       test_en,
+    output logic       test_pass,
+    output logic       test_fail,
+    output logic [2:0] trim,
+    output logic [2:0] ref_sel,
+    output logic       search_done,
+    output logic       in_range
 );
 
-    // Edges counted from the one that raises test_en
+    // Test edges, counted from the one that raises test_en
     localparam int BASELINE_CYCLES = 8;
     localparam int STEP_CYCLES = 8;
     localparam int GAP_CYCLES = 8;
-    localparam int EARLY_CHECK_CYCLES = 3;
 
     localparam int FIRST_STEP_EDGE = BASELINE_CYCLES;
     localparam int GAP_EDGE = FIRST_STEP_EDGE + STEP_CYCLES;
     localparam int SECOND_STEP_EDGE = GAP_EDGE + GAP_CYCLES;
     localparam int EARLY_CHECK_EDGE = SECOND_STEP_EDGE + EARLY_CHECK_CYCLES;
+
+    // Trial edges, counted from the one that sets the trial up
+    // An odd sample count lands on a falling edge, whose capture flop adds
+    // half a cycle ahead of the two-flop synchroniser.
+    localparam bit SAMPLE_ON_FALL = SEARCH_SAMPLE_HALF % 2 == 1;
+    localparam int SAMPLE_READY_CYCLES = SEARCH_SAMPLE_HALF / 2 + 2 + int'(SAMPLE_ON_FALL);
+    localparam int STEP_EDGE = SETTLE_CYCLES;
+    localparam int DECISION_EDGE = SETTLE_CYCLES + SAMPLE_READY_CYCLES;
+
+    localparam int LAST_EDGE = DECISION_EDGE > EARLY_CHECK_EDGE + 3 ? DECISION_EDGE : EARLY_CHECK_EDGE + 3;
+    localparam int COUNT_BITS = $clog2(LAST_EDGE + 1);
+
+    // Trials in order: rising search, falling search, then the window check
+    // against the fast limit and the slow limit, each rising then falling
+    localparam int TRIAL_FALL_SEARCH = 3;
+    localparam int TRIAL_FAST_RISE = 6;
+    localparam int TRIAL_FAST_FALL = 7;
+    localparam int TRIAL_SLOW_RISE = 8;
+    localparam int TRIAL_SLOW_FALL = 9;
+
+    // Low comparator references, ref_sel[1:0]
+    localparam logic [1:0] REFERENCE_TEST = 2'd0;
+    localparam logic [1:0] REFERENCE_SEARCH = 2'd1;
+    localparam logic [1:0] REFERENCE_FAST = 2'd2;
+    localparam logic [1:0] REFERENCE_SLOW = 2'd3;
 
     typedef enum logic [1:0] {
         CHECK_NONE,
@@ -39,42 +75,113 @@ module banmira_seq (
 
     logic [1:0] start_sync;
     logic       start_last;
+    logic [1:0] search_sync;
+    logic       search_last;
     logic [1:0] above_lo_sync;
     logic [1:0] above_hi_sync;
+    logic       above_lo_fall;
+    logic [1:0] above_lo_fall_sync;
 
     logic       start_rise;
+    logic       search_rise;
     logic       window_low;
     logic       window_inside;
+    logic       early_ok;
+    logic       search_reading;
 
-    logic       running;
-    logic [4:0] cycle;
-    check_t     check_sampled;
-    check_t     check_ready;
-    logic       baseline_ok;
-    logic       settled_ok;
+    logic                  running;
+    logic [COUNT_BITS-1:0] cycle;
+    check_t                check_sampled;
+    check_t                check_ready;
+    logic                  baseline_ok;
+    logic                  settled_ok;
+
+    logic       searched;
+    logic       searching;
+    logic [3:0] trial;
+    logic [2:0] trim_code;
+    logic [2:0] rise_code;
+    logic       first_reading;
+    logic       too_fast;
+
+    logic       trial_falling;
+    logic       trial_fast;
+    logic [1:0] trial_bit;
+    logic [2:0] decided_code;
+    logic [3:0] code_sum;
+    logic [3:0] next_trial;
+    logic       next_falling;
+    logic [1:0] next_reference;
 
     // Synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
-        // The start synchroniser resets high, so a start held high through reset
-        // does not read as a rise when reset ends.
+        // The start and search synchronisers reset high, so a pin held high
+        // through reset does not read as a rise when reset ends.
         if (!rst_n) begin
             start_sync <= '1;
             start_last <= 1'b1;
+            search_sync <= '1;
+            search_last <= 1'b1;
             above_lo_sync <= '0;
             above_hi_sync <= '0;
+            above_lo_fall_sync <= '0;
         end else begin
             start_sync <= {start_sync[0], start};
             start_last <= start_sync[1];
+            search_sync <= {search_sync[0], search};
+            search_last <= search_sync[1];
             above_lo_sync <= {above_lo_sync[0], above_lo};
             above_hi_sync <= {above_hi_sync[0], above_hi};
+            above_lo_fall_sync <= {above_lo_fall_sync[0], above_lo_fall};
         end
     end
 
+    // Search sample on the falling edge
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            above_lo_fall <= 1'b0;
+        else
+            above_lo_fall <= above_lo;
+    end
+
     assign start_rise = start_sync[1] && !start_last;
+    assign search_rise = search_sync[1] && !search_last;
     assign window_low = !above_lo_sync[1];
     assign window_inside = above_lo_sync[1] && !above_hi_sync[1];
+    assign early_ok = EARLY_READS_HIGH ? window_inside : !window_low;
+    assign search_reading = SAMPLE_ON_FALL ? above_lo_fall_sync[1] : above_lo_sync[1];
 
-    // Sequence and checks
+    assign trim = searched ? trim_code : trim_pins;
+
+    // Trial decision
+    // A rising trial is fast when the comparator already reads high, a falling
+    // one when it already reads low.
+    function automatic logic is_falling(input logic [3:0] index);
+        return (index >= 4'(TRIAL_FALL_SEARCH) && index < 4'(TRIAL_FAST_RISE))
+            || index == 4'(TRIAL_FAST_FALL) || index == 4'(TRIAL_SLOW_FALL);
+    endfunction
+
+    function automatic logic [1:0] reference_of(input logic [3:0] index);
+        if (index < 4'(TRIAL_FAST_RISE)) return REFERENCE_SEARCH;
+        if (index < 4'(TRIAL_SLOW_RISE)) return REFERENCE_FAST;
+        return REFERENCE_SLOW;
+    endfunction
+
+    assign trial_falling = is_falling(trial);
+    assign trial_fast = trial_falling ? !search_reading : search_reading;
+    assign trial_bit = trial < 4'(TRIAL_FALL_SEARCH) ? 2'(2 - trial) : 2'(5 - trial);
+
+    always_comb begin
+        decided_code = trim_code;
+        if (trial_fast) decided_code[trial_bit] = 1'b0;
+    end
+
+    assign code_sum = {1'b0, rise_code} + {1'b0, decided_code} + 4'd1;
+    assign next_trial = trial + 4'd1;
+    assign next_falling = is_falling(next_trial);
+    assign next_reference = reference_of(next_trial);
+
+    // Sequence, search and checks
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             running <= 1'b0;
@@ -87,29 +194,90 @@ module banmira_seq (
             settled_ok <= 1'b0;
             test_pass <= 1'b0;
             test_fail <= 1'b0;
+            searched <= 1'b0;
+            searching <= 1'b0;
+            trial <= '0;
+            trim_code <= '0;
+            rise_code <= '0;
+            first_reading <= 1'b0;
+            too_fast <= 1'b0;
+            ref_sel <= '0;
+            search_done <= 1'b0;
+            in_range <= 1'b0;
         end else begin
             check_sampled <= CHECK_NONE;
             check_ready <= check_sampled;
 
             // We load 1 here, so at every later edge the count equals that
-            // edge's number counted from the one that raised test_en.
-            if (!running && !test_pass && !test_fail && start_rise) begin
+            // edge's number counted from the one that started the test or the trial.
+            if (!searched && !running && !test_pass && !test_fail && search_rise) begin
+                searched <= 1'b1;
+                searching <= 1'b1;
+                test_en <= 1'b1;
+                trial <= '0;
+                trim_code <= 3'b100;
+                ref_sel <= {1'b0, REFERENCE_SEARCH};
+                cycle <= COUNT_BITS'(1);
+            end else if (!running && !searching && !test_pass && !test_fail && start_rise) begin
                 running <= 1'b1;
                 test_en <= 1'b1;
-                cycle <= 5'd1;
+                cycle <= COUNT_BITS'(1);
+            end else if (searching) begin
+                cycle <= cycle + COUNT_BITS'(1);
+                if (cycle == COUNT_BITS'(STEP_EDGE))
+                    inject <= !trial_falling;
+
+                if (cycle == COUNT_BITS'(DECISION_EDGE)) begin
+                    cycle <= COUNT_BITS'(1);
+                    trial <= next_trial;
+                    inject <= next_falling;
+                    ref_sel <= {next_falling, next_reference};
+
+                    if (trial < 4'(TRIAL_FAST_RISE)) begin
+                        trim_code <= decided_code;
+                        if (trial_bit != 2'd0)
+                            trim_code[trial_bit - 2'd1] <= 1'b1;
+                    end
+
+                    case (trial)
+                        4'(TRIAL_FALL_SEARCH - 1): begin
+                            rise_code <= decided_code;
+                            trim_code <= 3'b100;
+                        end
+                        4'(TRIAL_FAST_RISE - 1): trim_code <= code_sum[3:1];
+                        4'(TRIAL_FAST_RISE), 4'(TRIAL_SLOW_RISE): first_reading <= trial_fast;
+                        4'(TRIAL_FAST_FALL): too_fast <= first_reading && trial_fast;
+                        4'(TRIAL_SLOW_FALL): begin
+                            // Too slow when both slow-limit trials read slow
+                            searching <= 1'b0;
+                            search_done <= 1'b1;
+                            inject <= 1'b0;
+                            ref_sel <= {1'b0, REFERENCE_TEST};
+                            if (too_fast || (!first_reading && !trial_fast)) begin
+                                in_range <= 1'b0;
+                                test_en <= 1'b0;
+                                test_fail <= 1'b1;
+                            end else begin
+                                in_range <= 1'b1;
+                                running <= 1'b1;
+                            end
+                        end
+                        default: ;
+                    endcase
+                end
             end else if (running) begin
-                cycle <= cycle + 5'd1;
+                cycle <= cycle + COUNT_BITS'(1);
                 case (cycle)
-                    5'(FIRST_STEP_EDGE): begin
+                    COUNT_BITS'(FIRST_STEP_EDGE): begin
                         inject <= 1'b1;
                         check_sampled <= CHECK_BASELINE;
                     end
-                    5'(GAP_EDGE): begin
+                    COUNT_BITS'(GAP_EDGE): begin
                         inject <= 1'b0;
                         check_sampled <= CHECK_SETTLED;
                     end
-                    5'(SECOND_STEP_EDGE): inject <= 1'b1;
-                    5'(EARLY_CHECK_EDGE): check_sampled <= CHECK_EARLY;
+                    COUNT_BITS'(SECOND_STEP_EDGE): inject <= 1'b1;
+                    COUNT_BITS'(EARLY_CHECK_EDGE): check_sampled <= CHECK_EARLY;
                     default: ;
                 endcase
             end
@@ -121,8 +289,8 @@ module banmira_seq (
                     running <= 1'b0;
                     inject <= 1'b0;
                     test_en <= 1'b0;
-                    test_pass <= baseline_ok && settled_ok && window_inside;
-                    test_fail <= !(baseline_ok && settled_ok && window_inside);
+                    test_pass <= baseline_ok && settled_ok && early_ok;
+                    test_fail <= !(baseline_ok && settled_ok && early_ok);
                 end
                 default: ;
             endcase

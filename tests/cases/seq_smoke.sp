@@ -28,10 +28,25 @@ vlo above_lo 0 pwl(0 0
 vhi above_hi 0 pwl(0 0
 + 327.5n 0 327.6n {vdd} 367.5n {vdd} 367.6n 0 407.5n 0 407.6n {vdd} 430n {vdd} 430.1n 0)
 
-xseq clk rst_n start above_lo above_hi inject test_en test_pass test_fail seq_cosim
+* Trim pins at code 4, and the search unused
+vt2 trim_pin2 0 {vdd}
+vt1 trim_pin1 0 0
+vt0 trim_pin0 0 0
+
+xseq clk rst_n start above_lo above_hi inject test_en test_pass test_fail
++ 0 trim_pin2 trim_pin1 trim_pin0 trim2 trim1 trim0 ref_sel2 ref_sel1 ref_sel0
++ search_done in_range seq_cosim
+ctrim2 trim2 0 5f
+ctrim1 trim1 0 5f
+ctrim0 trim0 0 5f
+cref2 ref_sel2 0 5f
+cref1 ref_sel1 0 5f
+cref0 ref_sel0 0 5f
+cdone search_done 0 5f
+crange in_range 0 5f
 
 .control
-save clk test_pass test_fail
+save clk test_pass test_fail trim2 trim1 trim0
 tran 20p 750n
 meas tran supply max v(clk)
 meas tran good_pass find v(test_pass) at=220n
@@ -44,6 +59,10 @@ let half = supply / 2
 let pass_good = good_pass gt half and good_fail lt half
 let fail_high = high_fail gt half and high_pass lt half
 let fail_slow = slow_fail gt half and slow_pass lt half
-print pass_good fail_high fail_slow
+meas tran code2 find v(trim2) at=100n
+meas tran code1 find v(trim1) at=100n
+meas tran code0 find v(trim0) at=100n
+let trim_from_pins = code2 gt half and code1 lt half and code0 lt half
+print pass_good fail_high fail_slow trim_from_pins
 .endc
 .end
