@@ -5,34 +5,48 @@ module seq_reset_tb;
 
     localparam real CLOCK_PERIOD = 5.0;
     localparam int VERDICT_CYCLES = 60;
+    localparam int SEARCH_CYCLES = 200;
 
     // rst_n starts high and every reset here is a falling edge, because Icarus
     // leaves the outputs unknown under a reset held low from time 0.
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic start = 1'b0;
+    logic search = 1'b0;
+    logic [2:0] trim_pins = 3'b101;
     logic above_lo = 1'b0;
     logic above_hi = 1'b0;
     wire  inject;
     wire  test_en;
     wire  test_pass;
     wire  test_fail;
+    wire  [2:0] trim;
+    wire  [2:0] ref_sel;
+    wire  search_done;
+    wire  in_range;
 
     banmira_seq dut (
         .clk(clk),
         .rst_n(rst_n),
         .start(start),
+        .search(search),
+        .trim_pins(trim_pins),
         .above_lo(above_lo),
         .above_hi(above_hi),
         .inject(inject),
         .test_en(test_en),
         .test_pass(test_pass),
-        .test_fail(test_fail)
+        .test_fail(test_fail),
+        .trim(trim),
+        .ref_sel(ref_sel),
+        .search_done(search_done),
+        .in_range(in_range)
     );
 
     always #(CLOCK_PERIOD / 2) clk = ~clk;
 
-    // A window that follows inject, so the sequence reaches a PASS
+    // A window that follows inject, so the sequence reaches a PASS and a
+    // search reads every trial fast
     always @(inject) begin
         above_lo <= #2.7 (inject === 1'b1);
     end
@@ -42,32 +56,39 @@ module seq_reset_tb;
     int    failures = 0;
     bit    armed = 1'b0;
 
+    // Every output bit, in the order of the messages below
+    wire [11:0] outputs = {inject, test_en, test_pass, test_fail, trim, ref_sel, search_done, in_range};
+
     function automatic int unknown_outputs();
-        return $isunknown(inject) + $isunknown(test_en) + $isunknown(test_pass) + $isunknown(test_fail);
+        int count;
+        count = 0;
+        for (int index = 0; index < $bits(outputs); index++)
+            count += $isunknown(outputs[index]);
+        return count;
     endfunction
 
     // Unknowns from the first reset on, at every output change and every falling clock edge
-    always @(inject or test_en or test_pass or test_fail) begin
+    always @(outputs) begin
         if (armed && unknown_outputs() > 0) begin
             unknowns += unknown_outputs();
-            $display("unknown: %s: outputs %b%b%b%b at %0.3f ns", case_name,
-                inject, test_en, test_pass, test_fail, $realtime);
+            $display("unknown: %s: outputs %b (inject test_en test_pass test_fail trim ref_sel search_done in_range) at %0.3f ns",
+                case_name, outputs, $realtime);
         end
     end
 
     always @(negedge clk) begin
         if (armed && unknown_outputs() > 0) begin
             unknowns += unknown_outputs();
-            $display("unknown: %s: outputs %b%b%b%b at %0.3f ns", case_name,
-                inject, test_en, test_pass, test_fail, $realtime);
+            $display("unknown: %s: outputs %b (inject test_en test_pass test_fail trim ref_sel search_done in_range) at %0.3f ns",
+                case_name, outputs, $realtime);
         end
     end
 
     task automatic expect_cleared(input string when);
-        if (inject !== 1'b0 || test_en !== 1'b0 || test_pass !== 1'b0 || test_fail !== 1'b0) begin
+        if (outputs !== {4'b0000, trim_pins, 3'b000, 2'b00}) begin
             failures++;
-            $display("miss: %s: outputs %b%b%b%b (inject test_en test_pass test_fail) %s",
-                case_name, inject, test_en, test_pass, test_fail, when);
+            $display("miss: %s: outputs %b (inject test_en test_pass test_fail trim ref_sel search_done in_range) %s",
+                case_name, outputs, when);
         end
     endtask
 
@@ -92,6 +113,42 @@ module seq_reset_tb;
         start = 1'b1;
         repeat (3) @(negedge clk);
         start = 1'b0;
+    endtask
+
+    task automatic pulse_search();
+        @(negedge clk);
+        #0.5;
+        search = 1'b1;
+        repeat (3) @(negedge clk);
+        search = 1'b0;
+    endtask
+
+    // Up to the first edge that selects the given reference for the low comparator
+    task automatic wait_reference(input logic [2:0] select);
+        int waited;
+        waited = 0;
+        while (ref_sel !== select && waited < SEARCH_CYCLES) begin
+            @(negedge clk);
+            waited++;
+        end
+        if (ref_sel !== select) begin
+            failures++;
+            $display("miss: %s: ref_sel never reached %b", case_name, select);
+        end
+    endtask
+
+    task automatic wait_search_done();
+        int waited;
+        waited = 0;
+        while (search_done !== 1'b1 && waited < SEARCH_CYCLES) begin
+            @(negedge clk);
+            waited++;
+        end
+        if (search_done !== 1'b1 || test_fail !== 1'b1 || trim !== 3'b000) begin
+            failures++;
+            $display("miss: %s: search_done %b, test_fail %b, trim %b after the search", case_name,
+                search_done, test_fail, trim);
+        end
     endtask
 
     task automatic wait_inject();
@@ -147,6 +204,26 @@ module seq_reset_tb;
         @(negedge clk);
         #1.7;
         reset_now("after the verdict", 7.0);
+
+        // Search trials, with a window that reads every trial fast, so the
+        // search ends at code 0 and fails the fast limit
+        pulse_search();
+        wait_reference(3'b101);
+        repeat (5) @(negedge clk);
+        #0.9;
+        reset_now("in a falling search trial", 6.0);
+
+        pulse_search();
+        wait_reference(3'b010);
+        repeat (9) @(negedge clk);
+        #2.1;
+        reset_now("in the window check", 8.0);
+
+        pulse_search();
+        wait_search_done();
+        @(negedge clk);
+        #0.6;
+        reset_now("after the search's verdict", 7.0);
 
         // The sequence must run again from the start after the last reset.
         case_name = "run after the resets";
