@@ -22,10 +22,10 @@ aseq [search_d trim_pin2_d trim_pin1_d trim_pin0_d above_hi_d above_lo_d start_d
 + test_fail_d test_pass_d test_en_d inject_d] seq
 * The search times the filter from the clock edge that launches inject, so the
 * launch must match silicon, not XSPICE's 1 ns default. The delay plus half the
-* 50 ps output edge gives 0.245 ns, the typical clock-to-Q of sg13g2_dfrbp_1
-* (0.251 ns rising, 0.231 ns falling at 0.1 ns clock slew and 10 fF) in
-* sg13g2_stdcell_typ_1p20V_25C.lib.
-.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"] delay=220p
+* 50 ps output edge gives 0.22 ns, the typical clock-to-Q of sg13g2_dfrbpq_1, the
+* inject flop in the routed sequencer (0.221 ns rising, 0.215 ns falling at 0.1 ns
+* clock slew and 10 fF, sg13g2_stdcell_typ_1p20V_25C.lib).
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"] delay=195p
 
 * Output bridges
 aout [inject_d test_en_d test_pass_d test_fail_d trim0_d trim1_d trim2_d

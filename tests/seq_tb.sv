@@ -14,8 +14,8 @@ module seq_tb;
     localparam int VERDICT_CYCLES = 200;
     localparam int WATCHDOG_CYCLES = 80000;
 
-    // Launch of inject, the typical clock-to-Q of sg13g2_dfrbp_1 as in the co-simulation
-    localparam real LAUNCH_NS = 0.245;
+    // Launch of inject, the typical clock-to-Q of sg13g2_dfrbpq_1 as in the co-simulation
+    localparam real LAUNCH_NS = 0.22;
 
     // Search timing, as the sequencer's defaults
     localparam int SETTLE_CYCLES = 8;

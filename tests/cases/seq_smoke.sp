@@ -17,8 +17,9 @@ vstart start 0 pwl(0 0 20n 0 20.1n {vdd} 230n {vdd} 230.1n 0
 + 520n 0 520.1n {vdd} 730n {vdd} 730.1n 0)
 
 * Stand-in comparator
-* In the first slot start is seen at the edge at 32.5 ns, so inject rises at
-* 72.5 ns and 152.5 ns, falls at 112.5 ns, and the verdict latches at 177.5 ns.
+* In the first slot start is seen at the edge at 32.5 ns, so inject rises 0.22 ns
+* after the edges at 72.5 ns and 152.5 ns, falls after the one at 112.5 ns, and the
+* verdict latches at the edge at 177.5 ns.
 * The good part reads inside 5 ns after each step, the high part reads above
 * 22 uA, and the slow part reads inside only 25 ns after a step.
 vlo above_lo 0 pwl(0 0

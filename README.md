@@ -115,13 +115,72 @@ specified ranges (`doc/crossings.md`).
 
 ## Sequencer
 
+The sequencer (`rtl/banmira_seq.sv`) runs the production test on a rising start, and on a rising
+search it first sets the trim by a cutoff search, checks the code found against the 45 and 55 MHz
+limits and then runs the test at that code. Its ports beside clk, rst_n, start, above_lo, above_hi,
+inject, test_en, test_pass and test_fail are these.
+
+| Port | Direction | Function |
+|---|---|---|
+| search | in | a rising edge, synchronised like start, runs the search, the window check and the test |
+| trim_pins[2:0] | in | the trim pins, passed to trim until a search runs |
+| trim[2:0] | out | the filter's trim code, also on three pins for the tester: the pins' code until a search runs, then the code found, held until reset |
+| ref_sel[2:0] | out | the low comparator's reference: bit 2 is high in a falling trial, and bits 1:0 select the test's 10 uA (0), the search level (1), the fast limit (2) or the slow limit (3) |
+| search_done | out | high from the end of the window check until reset |
+| in_range | out | the window check's result, valid while search_done is high |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| EARLY_CHECK_CYCLES | 3 | edges from E1 to the early sample (4 for the fourth order) |
+| EARLY_READS_HIGH | 1 | the early check reads inside the window (0: above_lo only) |
+| SETTLE_CYCLES | 8 | cycles that a trial holds inject before its step |
+| SEARCH_SAMPLE_HALF | 3 | half-periods from the step's edge E to the search sample (7.5 ns) |
+
+A search runs ten trials with test_en high. Each trial sets its code and ref_sel at its first edge,
+holds inject low (rising trial) or high (falling trial) for SETTLE_CYCLES, toggles inject at edge E
+and samples above_lo SEARCH_SAMPLE_HALF half-periods later. An odd count samples on the falling
+edge, in a flop that two rising-edge flops resynchronise, so the trial decides at E + 4 and lasts
+12 cycles. A trial reads fast when above_lo is already high after a rising step or already low
+after a falling one.
+
+| Trials | Step | ref_sel | Decision |
+|---|---|---|---|
+| 1 to 3 | rising | 001 | bits 2, 1 and 0 of the rising code, from 100, each cleared when its trial reads fast |
+| 4 to 6 | falling | 101 | bits 2, 1 and 0 of the falling code, in the same way |
+| 7 and 8 | rising, falling | 010, 110 | at the code found, (rising + falling + 1) >> 1: too fast if both read fast |
+| 9 and 10 | rising, falling | 011, 111 | too slow if both read slow |
+
+The last trial leaves inject low. search_done then rises, and in_range is high unless the part is
+too fast or too slow. In range, the test starts at that edge with test_en still high and latches
+its verdict as usual. Out of range, test_fail latches at once. Search, check and test take
+151 cycles (0.76 us) from the rise of search. A second search, and a start during a search, are
+ignored, as are both after a verdict until reset. Reset clears every output and returns trim to
+the pins.
+
 The sequencer has a self-checking testbench in Icarus (`tests/seq_tb.sv`). A behavioural filter gives
 the test current as the closed-form step response of a second-order low-pass with a chosen cutoff,
 DC gain and offset, evaluated every 10 ps, and two comparators with a delay of 2.3 to 3.2 ns turn it
-into above_lo and above_hi. A reference model of the test sequence, written in the testbench,
-predicts inject, test_en, test_pass and test_fail at every clock edge, and each part also carries
-the verdict that the test must give it. Every output is compared at every falling clock edge, and
-an output that changes away from a rising edge or a reset counts as a failure too.
+into above_lo and above_hi. inject reaches the filter 0.22 ns after its clock edge, the clock-to-Q
+that the co-simulation uses. The cutoff follows trim by a factor of 1.2^(1/3) a code from the
+part's cutoff at code 4, so code 0 is 22% lower and code 7 is 20% higher. A reference model of the
+test sequence and the search, written in the testbench, predicts every output at every clock edge,
+and each part also carries the verdict that the test must give it. Every output is compared at
+every falling clock edge, and an output that changes away from a rising edge, a reset or a change
+of the trim pins counts as a failure too.
+
+Searched parts see a low comparator delay of 1.25 ns, so the sample at 7.5 ns sees the current
+6.03 ns after the step. The references are the ideal step's current there at the marked cutoff,
+and a falling trial compares against 16 uA less the level.
+
+| Reference | Cutoff | Rising trial (uA) | Falling trial (uA) |
+|---|---|---|---|
+| search | 51.5 MHz | 11.28 | 4.72 |
+| fast limit | 55 MHz | 12.00 | 4.00 |
+| slow limit | 45 MHz | 9.81 | 6.19 |
+
+A closed-form prediction of both searches and the window check gives each searched part's code and
+in_range, and trim, search_done and in_range must match it after the verdict. The searched parts
+hold code 3 on the trim pins, which the search must override.
 
 | Parts and cases | Expected |
 |---|---|
@@ -132,33 +191,68 @@ an output that changes away from a rising edge or a reset counts as a failure to
 | baseline at 11 uA (+11 uA offset, -4.4 dB) | FAIL, from the baseline check alone |
 | reset in the baseline, the first step, the gap, the second step, between the early sample and the verdict, and after a FAIL, then a new start | outputs clear at once, and the new run gives the part's verdict |
 | a second start after a PASS and after a FAIL, a start in the first step, a start held high | ignored |
+| trim pins at code 1 and no search | trim follows the pins, PASS |
 
-The tightest part is the one at 37 MHz, -0.7 dB and -3 uA, which reads 10.55 uA at the early
-sample through the slow comparator. The reset test (`tests/seq_reset_tb.sv`) drops rst_n before
-the first clock, in the first step, on a rising clock edge, as a 0.5 ns pulse and after the
-verdict, and counts every unknown output from the first reset on. Its rst_n starts high, because a
-reset held low from time 0 leaves the outputs unknown in Icarus.
+| Searched part, cutoff at code 4 | No offset | +3 uA and -3 uA |
+|---|---|---|
+| 50 MHz | code 4 (50.0 MHz), PASS | code 4 (50.0 MHz), PASS |
+| 45 MHz | code 6 (50.8 MHz), PASS | code 4 (45.0 MHz), PASS |
+| 56 MHz | code 2 (49.6 MHz), PASS | code 4 (56.0 MHz), PASS |
+| 64 MHz | code 0 (50.2 MHz), PASS | code 3 (60.2 MHz), PASS |
+| 40.1 MHz | code 7 (48.1 MHz), PASS | code 5 (42.6 MHz), PASS |
+| 75 MHz, too fast at code 0 | code 0 (58.8 MHz), out of range, FAIL | code 1 (62.5 MHz), PASS |
+| 35 MHz, too slow at code 7 | code 7 (42.0 MHz), out of range, FAIL | code 6 (39.5 MHz), PASS |
+
+| Search cases | Expected |
+|---|---|
+| reset in a rising search trial, a falling search trial and the window check, each at 50 MHz, then a new search | outputs clear at once and trim returns to the pins, then code 4 and PASS |
+| a second search during a search, then a start and a search after its verdict | ignored |
+| a start during a search, a search after a test's verdict and during a test, a search held high through a reset | ignored |
+
+With these levels an offset of 3 uA moves the search threshold to 38.9 MHz on one edge and
+69.1 MHz on the other. The mean of the two codes takes this back only while both stay inside the
+trim range, and the window check, which needs both edges to agree, then judges neither limit. So
+the 40.1 MHz part ends at 42.6 MHz, and the parts outside the trim range pass at ±3 uA. Every part
+keeps at least 1% of cutoff from each decision, because the prediction neglects what is left of
+earlier steps. The tightest test-only part is the one at 37 MHz, -0.7 dB and -3 uA, which reads
+10.40 uA at the early sample through the slow comparator.
+
+The reset test (`tests/seq_reset_tb.sv`) drops rst_n before the first clock, in the first step, on
+a rising clock edge, as a 0.5 ns pulse and after the verdict. With a window that reads every trial
+fast, it drops rst_n in a falling search trial, in the window check and after the search's FAIL. It
+counts every unknown output bit from the first reset on. Its rst_n starts high, because a reset
+held low from time 0 leaves the outputs unknown in Icarus.
+
+The co-simulation subcircuit (`benches/seq_cosim.inc`) launches its outputs 0.195 ns after the
+clock with 50 ps edges, so inject crosses mid-supply 0.22 ns after the clock edge, the typical
+clock-to-Q of sg13g2_dfrbpq_1 (the inject flop of the routed sequencer) at 0.1 ns clock slew and
+10 fF. The benches tie search low and trim_pins to the fixture's trim nets. With this launch,
+testmode at the typical corner passes with an early-check margin of 7.31 ns, against the 7.5 ns of
+the results table, which was run with a 10 ps launch.
 
 The flow script (`flow/run.sh`) runs the stock OpenROAD flow on the sequencer with a 200 MHz clock,
 repairing against the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. It then times
 the routed design in OpenSTA with one corner loaded at a time, the flow's extracted parasitics and a
-5% derate. start, above_lo and above_hi each enter a two-flop synchroniser, so the SDC bounds their
-path to the first flop at 1 ns and checks no hold on it. rst_n and the outputs get 1 ns against the
-mean clock arrival.
+5% derate. start, search, above_lo and above_hi each enter a two-flop synchroniser, so the SDC bounds
+their path to the first flop at 1 ns and checks no hold on it. The search's falling-edge flop on
+above_lo has the same bound, and its half-cycle path to the resynchroniser is timed. The trim pins
+are static, so their path to the trim outputs is not timed. rst_n and the outputs get 1 ns against
+the mean clock arrival.
 
 | Figure | Limit | Value |
 |---|---|---|
-| RTL bench failures, 27 scenarios | 0 | 0 |
+| RTL bench failures, 57 scenarios | 0 | 0 |
 | unknown outputs after reset | 0 | 0 |
-| worst setup slack, slow and fast (ns) | at least 0 | 0.678 |
-| worst hold slack, slow and fast (ns) | at least 0 | 0.094 |
+| worst setup slack, slow and fast (ns) | at least 0 | 0.676 |
+| worst hold slack, slow and fast (ns) | at least 0 | 0.086 |
 | detailed router violations | 0 | 0 |
-| cells | | 104 |
-| die (um) | | 107.7 by 107.7 |
+| cells | | 332 |
+| die (um) | | 159.2 by 159.2 |
 
-These figures come from the whole sign-off run above. The RTL benches take about 3 s and the flow
-about 50 s. The planted logic fault makes the settled check read only above_lo, so the 30 MHz part
-at +7 uA passes and the bench counts three failures.
+These figures come from `make seq-rtl` and `make flow` on this tree, not from the whole sign-off
+run above. The RTL benches take about 3 s and the flow about a minute. The planted logic faults
+make the settled check read only above_lo, so the 30 MHz part at +7 uA passes and the bench counts
+three failures, and take the search's trials LSB first, for which the bench counts 61 failures.
 
 ## Model
 
