@@ -1,13 +1,12 @@
 `timescale 1ns/1ps
 
 // This is the production self-test sequencer of the Banmira filter. A rising
-// start raises test_en and applies the 16 uA step on inject twice, and the
-// window comparator must read low at the end of the baseline, inside once the
-// first step has settled and inside again shortly after the second. A rising
-// search first sets the trim by two three-trial successive-approximation
-// searches on a rising and a falling step, checks the code found against the
-// 45 and 55 MHz limits and then runs the test at that code, or fails at once.
-// Each verdict holds until reset, and the trim follows the pins until a search runs.
+// start applies the 16 uA test step on inject twice and judges the window
+// comparator at the end of the baseline, once the first step has settled and
+// shortly after the second. A rising search first sets the trim by successive
+// approximation on a rising and a falling step, checks the code found against
+// the 45 and 55 MHz limits, and then runs the test at that code or fails at once.
+// Each verdict holds until reset, and trim follows the pins until a search runs.
 module banmira_seq #(
     parameter int EARLY_CHECK_CYCLES = 3,
     parameter bit EARLY_READS_HIGH = 1'b1,
