@@ -159,7 +159,8 @@ the pins.
 
 The sequencer has a self-checking testbench in Icarus (`tests/seq_tb.sv`). A behavioural filter gives
 the test current as the closed-form step response of a second-order low-pass with a chosen cutoff,
-DC gain and offset, evaluated every 10 ps, and two comparators with a delay of 2.3 to 3.2 ns turn it
+DC gain and offset, evaluated on a 10 ps grid that skips the steps in which the current cannot
+reach a reference, and two comparators with a delay of 2.3 to 3.2 ns turn it
 into above_lo and above_hi. inject reaches the filter 0.22 ns after its clock edge, the clock-to-Q
 that the co-simulation uses. The cutoff follows trim by a factor of 1.2^(1/3) a code from the
 part's cutoff at code 4, so code 0 is 22% lower and code 7 is 20% higher. A reference model of the
