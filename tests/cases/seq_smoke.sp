@@ -17,8 +17,9 @@ vstart start 0 pwl(0 0 20n 0 20.1n {vdd} 230n {vdd} 230.1n 0
 + 520n 0 520.1n {vdd} 730n {vdd} 730.1n 0)
 
 * Stand-in comparator
-* In the first slot start is seen at the edge at 32.5 ns, so inject rises at
-* 72.5 ns and 152.5 ns, falls at 112.5 ns, and the verdict latches at 177.5 ns.
+* In the first slot start is seen at the edge at 32.5 ns, so inject rises 0.22 ns
+* after the edges at 72.5 ns and 152.5 ns, falls after the one at 112.5 ns, and the
+* verdict latches at the edge at 177.5 ns.
 * The good part reads inside 5 ns after each step, the high part reads above
 * 22 uA, and the slow part reads inside only 25 ns after a step.
 vlo above_lo 0 pwl(0 0
@@ -28,10 +29,25 @@ vlo above_lo 0 pwl(0 0
 vhi above_hi 0 pwl(0 0
 + 327.5n 0 327.6n {vdd} 367.5n {vdd} 367.6n 0 407.5n 0 407.6n {vdd} 430n {vdd} 430.1n 0)
 
-xseq clk rst_n start above_lo above_hi inject test_en test_pass test_fail seq_cosim
+* Trim pins at code 4, and the search unused
+vt2 trim_pin2 0 {vdd}
+vt1 trim_pin1 0 0
+vt0 trim_pin0 0 0
+
+xseq clk rst_n start above_lo above_hi inject test_en test_pass test_fail
++ 0 trim_pin2 trim_pin1 trim_pin0 trim2 trim1 trim0 ref_sel2 ref_sel1 ref_sel0
++ search_done in_range seq_cosim
+ctrim2 trim2 0 5f
+ctrim1 trim1 0 5f
+ctrim0 trim0 0 5f
+cref2 ref_sel2 0 5f
+cref1 ref_sel1 0 5f
+cref0 ref_sel0 0 5f
+cdone search_done 0 5f
+crange in_range 0 5f
 
 .control
-save clk test_pass test_fail
+save clk test_pass test_fail trim2 trim1 trim0
 tran 20p 750n
 meas tran supply max v(clk)
 meas tran good_pass find v(test_pass) at=220n
@@ -44,6 +60,10 @@ let half = supply / 2
 let pass_good = good_pass gt half and good_fail lt half
 let fail_high = high_fail gt half and high_pass lt half
 let fail_slow = slow_fail gt half and slow_pass lt half
-print pass_good fail_high fail_slow
+meas tran code2 find v(trim2) at=100n
+meas tran code1 find v(trim1) at=100n
+meas tran code0 find v(trim0) at=100n
+let trim_from_pins = code2 gt half and code1 lt half and code0 lt half
+print pass_good fail_high fail_slow trim_from_pins
 .endc
 .end
