@@ -265,7 +265,8 @@ cut, which was by then already drawn.
        55 ns. The test still passes.
      - low
      - None in this cut.
-     - testmode at every corner; pending (test-switch)
+     - testmode at every corner; the mode shift measured again with crossings/mode_shift.sp
+       (0.62 uA at fast_hot, no input); pending (test-switch)
    * - The feedback diode's cascode sits 77 mV inside vdss at fast_hot, because one vbpc serves the
        8/2 um PMOS units and the 16/0.4 um feedback pair. The mirror ratio errs by 0.42%.
      - low

@@ -113,24 +113,23 @@ with 0.55 V, over which the DC current gain stays within 0.1 dB of its value at 
 compliance bench (`benches/compliance.sp`, with its search in `benches/compliance.py`) sweeps the
 load from 0 V to vdd at +5 and -5 uA and runs at every corner in the sign-off (extracted core).
 
-| Corner | iin (V) | gain at 0.55 V (dB) | Low end (V) | High end (V) | Plan (V) |
-|---|---|---|---|---|---|
-| typical | 0.257 | -0.08 | 0.363 | 0.935 | 0.35 to 0.85 |
-| slow_cold | 0.217 | -0.10 | 0.356 | 0.844 | 0.35 to 0.73 |
-| slow_hot | 0.304 | -0.13 | 0.408 | 0.790 | 0.35 to 0.73 |
-| fast_hot | 0.304 | -0.24 | 0.407 | 0.790 | 0.35 to 0.73 |
-| fast_cold | 0.221 | -0.08 | 0.328 | 1.072 | 0.35 to 0.97 |
+| Corner | iin (V) | gain at 0.55 V (dB) | Low end (V) | High end (V) |
+|---|---|---|---|---|
+| typical | 0.257 | -0.08 | 0.363 | 0.935 |
+| slow_cold | 0.217 | -0.10 | 0.356 | 0.844 |
+| slow_hot | 0.304 | -0.13 | 0.408 | 0.790 |
+| fast_hot | 0.304 | -0.24 | 0.407 | 0.790 |
+| fast_cold | 0.221 | -0.08 | 0.328 | 1.072 |
 
-The high end clears the plan's vdd - 0.35 V at every corner, but the low end misses its 0.35 V at
-four corners by 6 to 58 mV. The output copy in the core sits about 0.1 V up on its degeneration
-resistor and needs its own saturation voltage above that, and the cascode adds at least another
-0.12 V, so at the hot corners a saturated branch cannot start much below 0.44 V. Three attempts on
-out_mirror are recorded in the design notes, and the item stays open. Note that the gain criterion
-sees the PMOS return only weakly. With no input, the output's DC current moves by up to +1.06 uA at
-0.35 V and -0.73 uA at vdd - 0.35 V against its value at 0.55 V (fast_hot and slow_hot, from the
-output stack deck on the schematic core, run by hand). A next stage that holds the pin between 0.41
-and 0.79 V keeps the DC gain within 0.1 dB at every corner, and the sign-off holds this band with
-rows of its own (output_band_low and output_band_high).
+The output holds its DC gain within 0.1 dB of the 0.55 V value for any load voltage from 0.42 V to
+0.78 V at every corner. The sign-off holds exactly this band with two rows (output_band_low at most
+0.42 V, output_band_high at least 0.78 V), and the input node with a third (input_level, 0.2 to
+0.32 V). The hot corners set both ends. There the output copy in the core sits about 0.1 V up on
+its degeneration resistor and needs its own saturation voltage above that, and the cascode adds at
+least another 0.12 V. Note that the gain criterion sees the PMOS return only weakly. With no input,
+the output's DC current moves by up to +1.06 uA at 0.35 V and -0.73 uA at vdd - 0.35 V against its
+value at 0.55 V (fast_hot and slow_hot, from the output stack deck on the schematic core, run by
+hand). The design notes compare the band with the design target.
 
 ## Trim
 

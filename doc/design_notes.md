@@ -365,6 +365,24 @@ the output copy in the core (less voltage on its rppd or a wider copy), and the 
 upper edge meets the plan by the gain criterion, but the DC current moves by about 0.7 uA at
 vdd - 0.35 V at the hot corners. The output compliance stays an open item.
 
+
+### Branch current between modes
+test_en steers the output branch from the pin's cascode to the test cascode. The branch should
+carry the same current in both positions, so that the test judges the pin's current. The mode-shift
+deck (`crossings/mode_shift.sp`, `signoff sim crossings/out_stack.toml mode_shift --corner C`,
+extracted core, no input, run by hand) compares the two operating points:
+
+| Corner | copy_drain, normal (V) | copy_drain, test (V) | comp_in (V) | net branch current, test less normal (uA) |
+|---|---|---|---|---|
+| typical | 0.327 | 0.321 | 0.451 | +0.09 |
+| slow_cold | 0.282 | 0.274 | 0.396 | +0.16 |
+| fast_hot | 0.390 | 0.342 | 0.390 | +0.62 |
+
+At fast_hot comp_in sits at copy_drain's normal level, so the test cascode is in triode and pulls
+copy_drain down by 48 mV. The output copy then loses 0.58 uA, and the test reads the part 0.62 uA
+high. An earlier reading of the second cut gave 0.32 uA here. The figure above replaces it on the
+pending list (test-switch).
+
 ## Operating points of the first cut
 Node voltages from an operating point of the whole filter with the input idle.
 
