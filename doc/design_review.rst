@@ -8,7 +8,9 @@ third the faults that the first simulations of the circuit found in the plan its
 the cases found when the first cut was read as netlists, operating points and waveforms and run at
 crossings of the specified ranges, with the repairs made before the core was drawn. The fifth holds
 what a reviewer who saw only the specification, the plan and the changed netlists found in the second
-cut, which was by then already drawn.
+cut, which was by then already drawn. The sixth holds the cases that a reviewer who saw only the
+specification, the plan and the landed netlists and results found in the plan's trim, cutoff search
+and fourth-order version, before any of them was built.
 
 .. list-table:: Findings of the plan review
    :header-rows: 1
@@ -278,3 +280,52 @@ cut, which was by then already drawn.
      - The deck is now written by crossings/stack_deck.py from one device list, each device against
        its own vdss, with the feedback cascodes and the vbpc sink added.
      - the headroom deck
+
+.. list-table:: Cases from the review of the plan beyond the specification
+   :header-rows: 1
+   :widths: 40 8 32 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The search reads the filter's offset and gain as cutoff. Against a fixed 10 uA reference the
+       crossing lies at (10 - offset)/(16 G) of the step, so a part at +1.65 uA reads 17% fast and
+       one at -2.08 uA and -0.28 dB 20% slow. The launch flop's clock-to-Q (0.165 to 0.385 ns) and
+       XSPICE's 1 ns bridge default were not counted.
+     - high
+     - The sequencer runs the search twice, on rising and on falling steps, and takes the mean of the
+       two codes, since offset and gain move the two crossings in opposite directions. The
+       co-simulation benches launch inject at the kit's clock-to-Q (0.22 ns, sg13g2_dfrbpq_1 in the
+       typical Liberty). The mean holds only while both codes stay inside the trim range. At
+       +3 uA and -3 uA a part outside the range reads in range (the RTL bench's expected verdicts).
+     - RTL bench parts at 0, +3 and -3 uA (seq_rtl); the search bench on transistors at five corners
+       and on mismatch samples is not built yet (pending, search)
+   * - The window check after the search fails good parts at the trim's ends. A nominal part at
+       fast_hot ends at code 7 near 48 MHz, below a threshold near 52 MHz, so a fourth trial at the
+       search threshold reads slow and FAIL. At fast_cold code 0 lands 0.4% from the threshold.
+     - high
+     - The check judges the code found against the window's own limits, with a rising and a falling
+       trial at the 55 MHz reference and at the 45 MHz reference, and never against the search
+       threshold. A part is out of range only where both trials at a limit agree.
+     - RTL bench parts that end at code 0 and at code 7 inside the window (seq_rtl);
+       search.in_range at every corner is not built yet (pending, search)
+   * - The fourth order's early check at 20 ns lands on its overshoot. A part at +0.7 dB and +3 uA,
+       which meets its rows, reads above 22 uA for cutoffs from 41 to 49 MHz.
+     - high
+     - The sequencer has a parameter for the early check's edge (EARLY_CHECK_CYCLES) and one that
+       makes it read above_lo only (EARLY_READS_HIGH). The fourth-order version, which sets them, is
+       not built yet.
+     - the fourth-order version's testmode and RTL bench parameter set, not built yet
+   * - The high-Q stage has no DC balance. With the unity positive-feedback copy cancelling diode 1
+       at node A, only the feedback inverter's current is left, so the only DC solution has
+       integrator 2 off.
+     - high
+     - A sink of one I_D2 at stage 2's node A, counted in the offset budget. Not built yet.
+     - the fourth-order version's startup rows and a start-up run with the feedback copy's ratio at
+       ±3 sigma, not built yet
+   * - Stage 2's x1 output copy does not fit out_mirror. Its return sources 2 I_U, so a copy at I_U
+       leaves 25 uA at iout with no input, and stage 2's integrators carry the 10 uA peak on 25 uA.
+     - medium
+     - Stage 2 runs at 2 I_U. Not built yet.
+     - the fourth-order version's power, thd and mismatch offset, not built yet
