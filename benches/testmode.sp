@@ -26,9 +26,13 @@ Vstart start 0 pwl(0 0 100n 0 100.1n {vdd} 130n {vdd} 130.1n 0
 + 500n 0 500.1n {vdd} 530n {vdd} 530.1n 0 900n 0 900.1n {vdd} 930n {vdd} 930.1n 0)
 Isrc 0 dac pwl(0 0 400n 0 401n 8u 800n 8u 801n -8u)
 
+.option klu
 .save v(test_pass) v(test_fail) v(vdd) v(clk) v(inject) v(above_lo) v(test_en) v(above_hi)
 .control
-tran 20p 1.2u
+* Without a maximum step ngspice holds every step to TSTEP (20 ps). The clock edges and the
+* sources carry breakpoints, and the truncation error sets the step elsewhere, so 500 ps is
+* only a ceiling for the quiet spans.
+tran 20p 1.2u 0 500p
 wrdata testmode.dat v(clk) v(inject) v(test_en) v(above_lo) v(above_hi) v(test_pass) v(test_fail)
 meas tran pass_a find v(test_pass) at=380n
 meas tran fail_a find v(test_fail) at=380n
