@@ -22,7 +22,6 @@ Isrc 0 dac pwl(0 0 150n 0 151n 10u 300n 10u 301n -10u 450n -10u 451n 0)
 Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 Vstart start 0 pwl(0 0 550n 0 550.1n {vdd} 580n {vdd} 580.1n 0)
 
-.option klu
 .save i(vpout) v(test_pass) v(test_fail) v(vdd)
 .control
 * Without a maximum step ngspice holds every step to TSTEP (20 ps). The clock edges and the

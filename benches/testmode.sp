@@ -26,7 +26,6 @@ Vstart start 0 pwl(0 0 100n 0 100.1n {vdd} 130n {vdd} 130.1n 0
 + 500n 0 500.1n {vdd} 530n {vdd} 530.1n 0 900n 0 900.1n {vdd} 930n {vdd} 930.1n 0)
 Isrc 0 dac pwl(0 0 400n 0 401n 8u 800n 8u 801n -8u)
 
-.option klu
 .save v(test_pass) v(test_fail) v(vdd) v(clk) v(inject) v(above_lo) v(test_en) v(above_hi)
 .control
 * Without a maximum step ngspice holds every step to TSTEP (20 ps). The clock edges and the
