@@ -399,3 +399,75 @@ Code 0 takes the cutoff down by 17 to 18% at every corner, but code 7 adds only 
 against the plan's ±15%. At slow_cold and slow_hot the cutoff stops rising after code 6, and at
 slow_hot code 7 sits 0.5 MHz below code 6. The first cut, without degeneration, gave about -29% and
 +17% at typical.
+
+## Simulation time
+The mismatch and testmode benches run the sequencer in co-simulation over 900 ns and 1.2 us, and
+they were the longest transients of the sign-off run. Their `tran 20p TSTOP` lines gave no maximum
+step, and ngspice then holds every step to TSTEP. A run took about 52,000 (mismatch) or 70,000
+(testmode) time points. Both decks now give a maximum step of 500 ps (`tran 20p 900n 0 500p` and
+`tran 20p 1.2u 0 500p`). The sources, the clock, the resets and starts, the saved vectors, the
+measures and their windows are unchanged, and so is the wrdata line.
+
+This is safe because every clock edge and every corner of the PWL sources is a breakpoint, and the
+truncation error still sets the step through the filter's and the comparator's transitions. The
+ceiling only acts in the quiet spans between clock edges. The mismatch figures are averages over
+settled 30 ns windows and two levels at 880 ns, and they move by at most 4 udB (gain error) and
+0.1 nA (offset). The early-check margin moves by up to 20 ps. The sequencer's input bridge sees the
+clock cross vdd/2 only at the next accepted time point, which the longer steps shift by a few ps,
+and inject and above_lo shift with it.
+
+Ceilings of 100 ps and 300 ps were also tried on the typical testmode deck, run directly with
+ngspice (build/speed_exp/tm_t100 and tm_t300). They took 49 s and 38 s of CPU time and moved the
+margin by -12 and -30 ps. Above about 300 ps the ceiling saves little, because each 5 ns clock period
+still takes about 70 time points, most of them in the short steps that follow its four breakpoints.
+KLU (`.option klu`) gave no gain at 500 ps and warned of a singular matrix in the first step of the
+operating point, and the decks keep the default solver. testmode.dat now holds 16,778 rows instead
+of 69,990 at typical. The testmode plot drawn from it by `doc/plots.py` differs from the old one by
+at most 0.12 of full scale in a single pixel (anti-aliasing).
+
+The figures below come from `signoff sim signoff/banmira.toml testmode --corner CORNER` and
+`signoff sim -j 1 signoff/banmira.toml mismatch --corner CORNER --samples N`, on the extracted core
+with the other blocks as schematics. "Before" is the decks of commit f022f98, run through a copy of
+the configuration that names them, and "after" is the decks of this change. The testmode runs are
+build/speed_tm_old_typ and build/speed_tm_after_typ (typical), build/speed_tm_old_corners and
+build/speed_tm_after_corners (slow_cold and fast_cold), and build/speed_tm_old_hot and
+build/speed_tm_after_hot (slow_hot and fast_hot).
+
+| testmode figure | Row | Corner | Before | After | Change |
+|---|---|---|---|---|---|
+| idle_pass, high_fail, low_fail, pass | 1 | all five | 1 | 1 | none |
+| early_margin_ns | at least 2 ns | typical | 7.467 | 7.462 | -6 ps |
+| early_margin_ns | at least 2 ns | slow_cold | 6.479 | 6.472 | -7 ps |
+| early_margin_ns | at least 2 ns | fast_cold | 8.955 | 8.935 | -20 ps |
+| early_margin_ns | at least 2 ns | slow_hot | 4.762 | 4.764 | +2 ps |
+| early_margin_ns | at least 2 ns | fast_hot | 5.358 | 5.347 | -11 ps |
+
+No move exceeds 0.3% of the margin above the 2 ns limit. The mismatch runs are
+build/speed_mm_old_typ and build/speed_mm_after_typ (two samples at typical), and
+build/speed_mm_old_sc and build/speed_mm_after_sc (three samples at slow_cold). passed and screen_ok
+read 1 in every sample before and after.
+
+| Sample | Corner | gain_err_db before | gain_err_db after | offset_ua before | offset_ua after |
+|---|---|---|---|---|---|
+| 1 | typical | -0.071384 | -0.071384 | -0.39914 | -0.39914 |
+| 2 | typical | -0.022833 | -0.022837 | -0.21565 | -0.21565 |
+| 1 | slow_cold | -0.108541 | -0.108541 | -0.46295 | -0.46295 |
+| 2 | slow_cold | -0.053455 | -0.053455 | -0.33797 | -0.33797 |
+| 3 | slow_cold | -0.148602 | -0.148602 | +0.25442 | +0.25442 |
+
+CPU time is the user and system time of the whole `signoff sim` command from `/usr/bin/time`. Each
+before run and its after run were made one after the other on this 8-core machine, with at most two
+ngspice runs of this work at once and one thread each. The typical before runs were repeated
+(build/speed_tm_old_typ2, build/speed_mm_old_typ2).
+
+| Run | Before (s) | After (s) | After against before |
+|---|---|---|---|
+| testmode, typical | 117.3 (repeat 113.7) | 35.0 | 0.30 |
+| testmode, slow_cold and fast_cold | 226.4 | 68.7 | 0.30 |
+| testmode, slow_hot and fast_hot | 221.3 | 64.6 | 0.29 |
+| mismatch, typical, 2 samples | 165.5 (repeat 160.3) | 45.5 | 0.28 |
+| mismatch, slow_cold, 3 samples | 246.7 | 67.2 | 0.27 |
+
+One mismatch sample takes 22 to 23 s of CPU time instead of 80 to 83 s, and one testmode corner 31
+to 35 s instead of 110 to 117 s. The 40-sample run and the five testmode corners together come to
+about 18 CPU-minutes on this machine instead of about 64.
