@@ -447,6 +447,55 @@ against the plan's ±15%. At slow_cold and slow_hot the cutoff stops rising afte
 slow_hot code 7 sits 0.5 MHz below code 6. The first cut, without degeneration, gave about -29% and
 +17% at typical.
 
+## Cutoff search
+The sequencer sets the trim itself when `search` rises. It runs three successive-approximation
+trials on rising 16 uA steps and three on falling ones, MSB first, takes the mean of the two codes,
+checks the code found against the 45 and 55 MHz limits, and then runs the production test at that
+code (README, section Sequencer, has the trials and the ports). A trial holds inject for 8 cycles so
+the filter settles at the new code, launches the step at a rising edge, and samples above_lo on the
+falling edge 7.5 ns later. The whole search with its check and the test takes 151 cycles (0.76 us).
+
+We sample at 7.5 ns because the step's half-value crossing (4.4 ns at 51.5 MHz), the comparator
+delay and the launch do not fit in 5 ns. The clock gives only 2.5 ns steps, so the threshold is set
+by the reference levels instead. The RTL bench takes a 1.25 ns comparator and a 0.22 ns launch, so
+the sample sees the current 6.03 ns after the step, where an ideal part at 51.5 MHz reads 11.28 uA
+(falling trials use 16 uA less the level). A rising and a falling trial at one code see the
+offset with opposite signs, so the mean of the two codes does not see the offset, to first order.
+
+### Search error budget
+The plan's budget, worked with the figures that the benches now give. Each 0.1 ns at the 6 ns
+instant is 1.7% of cutoff, and the step rises at about 1.85 uA/ns there.
+
+| Term | Bench figure | Cutoff error |
+|---|---|---|
+| half a trim step | steps of 5.0 to 8.4% (trim bench, extracted core) | ±2.5 to ±4.2% |
+| comparator delay on a 2 uA/ns ramp | 1.08 to 2.06 ns over the corners (block_window, schematic) | ±8.2% |
+| low reference | ±0.35 uA at 3σ, 0.19 ns | ±3.2% |
+| launch | clock-to-Q 0.165 to 0.385 ns (kit Liberty); 0.22 ns typical in the co-simulation | ±1.8% |
+| offset and gain | mean of a rising and a falling search | cancelled while both codes stay in range |
+| sum in quadrature, and worst case | | ±9.9%, ±17.4% |
+
+The sum misses the plan's ±7% by the comparator term alone. Its spread over the corners (0.98 ns)
+is five times the 0.2 ns that the budget allows, and the ramp-delay row is on the pending list with
+three recorded attempts.
+
+### Offset breaks the mean of the two codes
+The RTL bench showed a second fault, in the plan's decision rather than in a circuit. At the 6 ns
+instant an offset δ moves the rising trials' threshold by -δ/16 of the step and the falling
+trials' by +δ/16, which is about 9.5% of cutoff per uA. At ±3 uA the two thresholds sit at
+38.9 and 69.1 MHz, so for most parts one code ends at 0 and the other at 7. Their mean is then 3 or
+4 whatever the part's cutoff. A part at 45 or 56 MHz at code 4 keeps code 4, and a part outside
+the trim range reads in range, because the window check needs both edges to agree. The mean holds
+only while both codes stay inside the trim range, which for a part centred at code 4 is an offset
+below about 2 uA. The 40-sample mismatch run reaches +1.65 and -2.08 uA at 3σ.
+
+A decision that does not see the offset needs the settled levels. A reference DAC on the low
+comparator would let the sequencer find the settled baseline and step levels by successive
+approximation and place the trial references between them, so that offset and gain drop out of
+every trial instead of averaging out. That changes the architecture of the test circuit and has
+not had the plan's review, so it is not built. The search bench on transistors and its rows stay on
+the pending list until then.
+
 ## Simulation time
 The mismatch and testmode benches run the sequencer in co-simulation over 900 ns and 1.2 us, and
 they were the longest transients of the sign-off run. Their `tran 20p TSTOP` lines gave no maximum
