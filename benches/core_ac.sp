@@ -15,6 +15,11 @@ Ivbnc vdd vbnc 6.25u
 Xr_vbnc vbnc vbnc_gate 0 rppd w=1u l=61.6u
 Xn_vbnc vbnc_gate vbnc_gate 0 0 sg13_lv_nmos w=1.3u l=5.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* trim selects at code 4
+Von2 cap_on2 0 0
+Von1 cap_on1 0 {vdd}
+Von0 cap_on0 0 {vdd}
+
 * DAC at node A: 1 Mohm and 100 fF, AC current into the node
 Rdac nodea 0 1meg
 Cdac nodea 0 100f
@@ -28,7 +33,7 @@ Rload next_drain vload 500
 Cload next_drain vload 200f
 Vload vload 0 0.55
 
-Xdut vdd 0 nodea g2 copy_drain vbp vbpc vbnc core
+Xdut vdd 0 nodea g2 copy_drain vbp vbpc vbnc cap_on2 cap_on1 cap_on0 core
 
 .save i(vout)
 .control

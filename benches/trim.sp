@@ -41,5 +41,12 @@ echo "f3db_code7_mhz = $cutoffs[8]"
 let range_low_pct = 100*($cutoffs[1]/$cutoffs[5] - 1)
 let range_high_pct = 100*($cutoffs[8]/$cutoffs[5] - 1)
 print range_low_pct range_high_pct
+
+* smallest and largest step between neighbouring codes
+compose cutoff values $cutoffs
+let steps = 100*(cutoff[1,7]/cutoff[0,6] - 1)
+let step_min_pct = vecmin(steps)
+let step_max_pct = vecmax(steps)
+print step_min_pct step_max_pct
 .endc
 .end

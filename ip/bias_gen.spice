@@ -1,23 +1,23 @@
-* bias_gen: reference mirror, trimmed cascode bias, test current array
+* bias_gen: reference mirror, cascode bias, trim selects, test current array
 
-.subckt bias_gen vdd vss iref trim2 trim1 trim0 vbn vbp vbpc vbnc istep ilo ihi
+.subckt bias_gen vdd vss iref trim2 trim1 trim0 vbn vbp vbpc vbnc istep ilo ihi cap_on2 cap_on1 cap_on0
 
 * reference diode, 1 uA a finger, L = 10u for output resistance and matching
 Xn_ref iref iref vss vss sg13_lv_nmos w=16u l=10u ng=10 as=3.52p ad=3.04p ps=23.6u pd=19.8u
 
-* trimmed unit current, I_U = 13 + 3 * code uA
+* unit current, I_U = 25 uA from two legs
 * Copy finger widths are tuned at typical. The reference source's 1 Mohm takes
 * about 0.4 uA from the pin, and the copies run at a higher Vds than the diode.
-Xn_leg_base vbp iref vss vss sg13_lv_nmos w=20.93u l=10u ng=13 as=4.2182p ad=4.2182p ps=27.78u pd=27.78u
-Xn_leg0 leg0 iref vss vss sg13_lv_nmos w=4.83u l=10u ng=3 as=1.1592p ad=1.1592p ps=7.88u pd=7.88u
-* switch, a few mV at 3 uA
-Xn_sw0 vbp trim0 leg0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xn_leg1 leg1 iref vss vss sg13_lv_nmos w=9.66u l=10u ng=6 as=2.3184p ad=1.8354p ps=15.76u pd=11.94u
-* switch, a few mV at 6 uA
-Xn_sw1 vbp trim1 leg1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xn_leg2 leg2 iref vss vss sg13_lv_nmos w=19.32u l=10u ng=12 as=4.1538p ad=3.6708p ps=27.7u pd=23.88u
-* switch, a few mV at 12 uA
-Xn_sw2 vbp trim2 leg2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xn_unit1 vbp iref vss vss sg13_lv_nmos w=20.93u l=10u ng=13 as=4.2182p ad=4.2182p ps=27.78u pd=27.78u
+Xn_unit2 vbp iref vss vss sg13_lv_nmos w=19.32u l=10u ng=12 as=4.1538p ad=3.6708p ps=27.7u pd=23.88u
+
+* trim capacitor selects, high while trim bit k is low
+Xn_sel0 cap_on0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_sel0 cap_on0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_sel1 cap_on1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_sel1 cap_on1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_sel2 cap_on2 trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_sel2 cap_on2 trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vbp diode, two PMOS bias units
 Xp_vbp vbp_mid vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u

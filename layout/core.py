@@ -11,8 +11,20 @@ SIZES = {
     "integrator.Xccasc": dict(w=9.6, l=0.5, ng=2),
     "integrator.Xrd": dict(w=1.0, l=15.4),
     "integrator.Xrc": dict(w=1.0, l=15.4),
-    "Xint1.side": 20.5,
-    "Xint2.side": 9.75,
+    "Xint1.side": 17.62,
+    "Xint2.side": 7.27,
+    "Xca0": 5.63,
+    "Xca1": 8.14,
+    "Xca2": 11.7,
+    "Xcb0": 3.4,
+    "Xcb1": 4.93,
+    "Xcb2": 7.1,
+    "Xsa0": dict(w=0.8, l=0.13, ng=1),
+    "Xsa1": dict(w=1.6, l=0.13, ng=1),
+    "Xsa2": dict(w=3.2, l=0.13, ng=2),
+    "Xsb0": dict(w=0.3, l=0.13, ng=1),
+    "Xsb1": dict(w=0.6, l=0.13, ng=1),
+    "Xsb2": dict(w=1.2, l=0.13, ng=1),
     "Xout": dict(w=6.08, l=1.0, ng=2),
     "Xro": dict(w=1.0, l=15.2),
     "fb_inverter.Xdiode": dict(w=16.0, l=0.4, ng=2),
@@ -22,7 +34,7 @@ SIZES = {
     "Xs": dict(w=8.0, l=2.0, ng=2),
     "Xc": dict(w=8.0, l=0.5, ng=2),
 }
-PORTS = ["vdd", "vss", "nodea", "g2", "copy_drain", "vbp", "vbpc", "vbnc"]
+PORTS = ["vdd", "vss", "nodea", "g2", "copy_drain", "vbp", "vbpc", "vbnc", "cap_on2", "cap_on1", "cap_on0"]
 
 # finger pitch of the mirror rows (0.62 um between islands) and the width of a ten-finger row
 PITCH = max(SIZES[key]["l"] for key in ("integrator.Xdiode", "integrator.Xcopy", "Xout", "Xs", "Xc")) + 1.3
@@ -129,12 +141,50 @@ def resistor_row(y0, x0, entries):
     return yt + TRACK * len(entries) + 0.2
 
 
-def tap_row(device, net, y0, x0):
+def tap_row(device, net, y0, x0, length=ROW):
     # Taps stay 1 um wide, since other ntap1 widths fail NBL.a in the kit deck.
-    place(device, dict(w="1u", l=um(ROW)), x0 + ROW, y0, 90)
-    wire("m1", net, x0 + 0.16, y0 + 0.08, x0 + ROW - 0.16, y0 + 0.92)
-    tracks.append((net, y0 + 0.5, x0 + 0.16, x0 + ROW - 0.16))
+    place(device, dict(w="1u", l=um(length)), x0 + length, y0, 90)
+    wire("m1", net, x0 + 0.16, y0 + 0.08, x0 + length - 0.16, y0 + 0.92)
+    tracks.append((net, y0 + 0.5, x0 + 0.16, x0 + length - 0.16))
     return y0 + 1.0
+
+
+def trim_row(top, x0, segments):
+    """Segments as (MIM key, switch key, bottom plate net, select net), bottoms aligned, each over
+    its switch fingers. Returns the row's bottom and the y of the TopMetal1 strip over the top plates."""
+    tallest = max(SIZES[segment[0]] for segment in segments)
+    widest = max(SIZES[segment[1]]["w"] / SIZES[segment[1]]["ng"] for segment in segments)
+    bottom = top - tallest
+    ya = bottom - 1.8 - widest
+    channel = {f"cap_on{k}": ya - 1.3 - TRACK * k for k in range(3)}
+    y_tap = ya - 4.0
+    x, gates = x0, {}
+    for side_key, switch_key, plate, gate in segments:
+        side = SIZES[side_key]
+        place("cmim", dict(w=um(side), l=um(side)), x, bottom)
+        finger = SIZES[switch_key]["w"] / SIZES[switch_key]["ng"]
+        for k in range(SIZES[switch_key]["ng"]):
+            xs = x + 0.2 + 2.0 * k
+            place("nmos", dict(w=um(finger), l=um(SIZES[switch_key]["l"]), ng=1), xs, ya)
+            wire("m1", "vss", xs + 0.07, y_tap + 0.9, xs + 0.23, ya + finger)
+
+            # drain up to the bottom plate on Metal5
+            via_y = ya + finger + 0.6
+            wire("m1", plate, xs + 0.58, ya, xs + 0.74, via_y)
+            place("via_stack", dict(b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2), xs + 0.8, via_y)
+            rect("m5", xs + 0.45, via_y - 0.3, xs + 1.15, bottom)
+
+            # gate contact below the finger, clear of the source strip
+            rect("poly", xs + 0.34, ya - 0.75, xs + 0.47, ya)
+            rect("poly", xs + 0.34, ya - 0.75, xs + 0.86, ya - 0.45)
+            rect("cont", xs + 0.58, ya - 0.68, xs + 0.74, ya - 0.52)
+            wire("m1", gate, xs + 0.53, channel[gate] - 0.15, xs + 0.79, ya - 0.45)
+            gates.setdefault(gate, []).append(xs + 0.66)
+        x += side + 2.2
+    for gate, spots in gates.items():
+        tracks.append((gate, channel[gate], min(spots), max(spots)))
+    tap_row("ptap1", "vss", y_tap, x0, round(x - 2.2 - x0, 2))
+    return y_tap, bottom + 1.13
 
 
 D = "dummy"
@@ -196,6 +246,14 @@ y = mos_row("pmos", y, x0, PITCH, ["Xc"] * 10, cascodes, "vbpc", "vdd") + 1.0
 y = tap_row("ntap1", "vdd", y, x0) + 1.0
 rect("nwell", x0 - 1.0, well_bottom, LEFT_EDGE, y + 1.0)
 
+# trim segments under the main MIMs, node B's row first
+trim_b = [("Xcb2", "Xsb2", "sb2", "cap_on2"), ("Xcb1", "Xsb1", "sb1", "cap_on1"), ("Xcb0", "Xsb0", "sb0", "cap_on0")]
+trim_a = [("Xca2", "Xsa2", "sa2", "cap_on2"), ("Xca1", "Xsa1", "sa1", "cap_on1"), ("Xca0", "Xsa0", "sa0", "cap_on0")]
+row_bottom, strip_b = trim_row(-2.2, mim_x[0] + 2.0, trim_b)
+top_a = row_bottom - 1.6
+_, strip_a = trim_row(top_a, mim_x[0], trim_a)
+trim_a_right = mim_x[0] + sum(SIZES[segment[0]] + 2.2 for segment in trim_a) - 2.2 - 0.23
+
 # trunks, packed into columns where their spans do not overlap; the MIM nets sit next to the MIMs
 mim_nets = ["vss", "nodea", "g2"]
 centers = [mim_top, sides[1] / 2]
@@ -226,6 +284,12 @@ for net, side, x, center in zip(("nodea", "g2"), sides, mim_x, centers):
     place("via_stack", dict(b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2), column_of[net], center)
 rect("m5", mim_x[0], -0.6, column_of["vss"] + 0.5, 0.4)
 place("via_stack", dict(b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2), column_of["vss"], -0.1)
+
+# Trim top plates join on TopMetal1: node A's rise at the left edge of its main MIM, node B's at its trunk.
+rect("tm1", mim_x[0] - 1.57, strip_a - 0.9, mim_x[0] + 0.23, sides[0] - 0.23)
+rect("tm1", mim_x[0] - 1.57, strip_a - 0.9, trim_a_right, strip_a + 0.9)
+rect("tm1", mim_x[0] + 2.23, strip_b - 0.9, column_of["g2"] + 0.9, strip_b + 0.9)
+rect("tm1", column_of["g2"] - 0.9, strip_b - 0.9, column_of["g2"] + 0.9, centers[1] + 0.9)
 
 # Tracks from the left side cross the spine on Metal4, so they never meet the M2 tracks from the right.
 for net, y_track, x1, x2 in tracks:
