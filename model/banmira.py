@@ -249,7 +249,7 @@ class Decks:
                   + pick(self.sources, ["vinj", "isrc"], "i")
                   + pick(self.fixture, ["rdac", "cdac", "vpin"], "i")
                   + [self.instance("Xin_i", "in_buf", "i"), "Hsense_i sense_i 0 Vnodea_i 1", "Rsense_i sense_i 0 1meg"])
-        lines += (hold("c", "vbp", "vbpc", "vbnc") + [f"Vdrain_c c_drain 0 dc {levels['v(copy_drain)']:.9g}"]
+        lines += (hold("c", "vbp", "vbpc", "vbnc", *SELECTS) + [f"Vdrain_c c_drain 0 dc {levels['v(copy_drain)']:.9g}"]
                   + ["Ia_c 0 c_nodea dc 0 ac 1", self.instance("Xcore_c", "core", "c", copy_drain="drain"),
                      "Hsense_c sense_c 0 Vdrain_c 1", "Rsense_c sense_c 0 1meg"])
         lines += (hold("o", "vbp", "vbpc", "vbnc", "ilo", "ihi") + pick(self.sources, ["vten"], "o")
@@ -415,8 +415,8 @@ ROLES = {
     "out_mirror/xmret": ("iout", +1, "vbp"),
 }
 
-# bias chain; trim code 4 switches in leg 2 alone
-REFERENCE, LEGS = "bias_gen/xn_ref", ["bias_gen/xn_leg_base", "bias_gen/xn_leg2"]
+# bias chain; the unit current comes from two legs at every trim code
+REFERENCE, LEGS = "bias_gen/xn_ref", ["bias_gen/xn_unit1", "bias_gen/xn_unit2"]
 VBP_DIODE, VBN_FEED, VBN_DIODE = "bias_gen/xp_vbp", "bias_gen/xp_vbn", "bias_gen/xn_vbn"
 BIAS_CHAIN = [REFERENCE, *LEGS, VBP_DIODE, VBN_FEED, VBN_DIODE]
 
@@ -578,8 +578,9 @@ def bias_weights(fit, terms):
 
 # the whole run at one corner
 
+SELECTS = ["cap_on2", "cap_on1", "cap_on0"]
 LEVELS = ["v(nodea)", "v(g2)", "v(copy_drain)", "i(vcd)", "i(vpout)", "v(vbn)", "v(vbp)", "v(vbpc)",
-          "v(vbnc)", "v(istep)", "v(ilo)", "v(ihi)"]
+          "v(vbnc)", "v(istep)", "v(ilo)", "v(ihi)", *(f"v({net})" for net in SELECTS)]
 
 
 def environment():
