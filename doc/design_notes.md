@@ -165,7 +165,8 @@ cancelling. The ratio is back at one.
 ### Trim range under degeneration
 Degeneration makes the integrators' gm depend less on current, so the trim moves the cutoff less.
 At slow_cold (extracted, `make crossings`) code 0 gives 39.2 MHz and code 7 gives 48.6 MHz against
-47.1 MHz at code 4, which is -17% and +3%. The first cut gave about -29% and +17%. This is listed as an open item.
+47.1 MHz at code 4, which is -17% and +3%. The first cut gave about -29% and +17%. The capacitor
+trim (see Trim) replaced the current trim.
 
 ### Noise
 Input-referred noise at 1 MHz rose from 10.0 to 10.8 pA/rtHz at typical (`.noise`), above the 10
@@ -380,22 +381,133 @@ sigma of 0.62 uA, so the offset row reads -2.08 to +1.65 uA at 3 sigma, and the 
 +0.044 dB.
 
 ## Trim
+The 3-bit trim switches capacitance, not current. I_U stays at 25 uA at every code (both unit legs
+of bias_gen are always on), so every code has the operating points and headroom of code 4. Each
+integrating node carries three cap_cmim segments beside its main MIM, each with its bottom plate
+switched to vss by an NMOS. bias_gen inverts the trim pins into the active-high selects cap_on2 to
+cap_on0, so segment k is connected while trim bit k is low, and a higher code gives less
+capacitance and a higher cutoff. Code 4 connects segments 0 and 1.
+
+| Port | Block | Direction | Function |
+|---|---|---|---|
+| trim2, trim1, trim0 | banmira, bias_gen | in | trim code, 4 (100) is the middle |
+| cap_on2, cap_on1, cap_on0 | bias_gen out, core in | internal | high connects segment k on both nodes |
+
+A current trim runs into the degeneration (gm_eff = gm/(1 + gm R) with gm R near 1), and +20% would
+need about twice the unit current, with the power and headroom that go with it. A switched
+degeneration resistor would put a switch in every mirror source. Capacitance moves ω0 alone when
+both nodes change in one ratio, because Q follows τ1/τ2 and not the loop's speed. The segments of
+each node are therefore the same fraction x of that node's fixed capacitance C0 (code 7, every
+segment off, the off switches' drain junctions included).
+
+| Node | C0, code 7 (pF) | code 4 (pF) | code 0 (pF) | Cu (fF) | x = Cu/C0 | main MIM side (um) | segment sides (um) |
+|---|---|---|---|---|---|---|---|
+| A (nodea) | 0.692 | 0.837 | 1.039 | 47.1 | 0.068 | 17.62, was 20.5 | 5.63, 8.14, 11.70 |
+| B (g2) | 0.257 | 0.310 | 0.384 | 17.3 | 0.067 | 7.27, was 9.75 | 3.40, 4.93, 7.10 |
+
+The capacitances are the model's fit of the extracted core at typical (`signoff sim
+signoff/banmira.toml model --corner typical`, run in copies of the tree with the fixture's
+trim_code set to 0 and 7). τ1/τ2 is 2.679 at code 7, 2.683 at code 4 and 2.689 at code 0, against
+2.685 before the change, so Q stays where it was. Node B's MIM is less than half of its
+capacitance, so its segments add up to 1.6 times its new main MIM.
+
+The segment weights are 1, 2.08 and 4.28 Cu rather than 1, 2 and 4. With binary weights the largest
+step is the one from code 6 to 7 (Cu over C0), while the range below code 4 depends on the heaviest
+segment. Raising segments 1 and 2 by 4% and 7% makes the steps from 3 to 4, 5 to 6 and 6 to 7 about
+equal and wins back about 0.7 points of range at code 0 for a slightly smaller largest step
+(schematic).
+
+Each switch adds a zero at 1/(2π Ron Cseg). The switches are sized with their segments, so Ron Cseg
+is about the same for all six.
+
+| Switch | W/L (um) | Ron at fast_cold (ohm) | Cseg at fast_cold (fF) | Ron Cseg (ps) |
+|---|---|---|---|---|
+| Xsa0, Xsa1, Xsa2 (node A) | 0.8, 1.6, 3.2 / 0.13 | 721, 345, 173 | 44, 91, 187 | 31, 31, 32 |
+| Xsb0, Xsb1, Xsb2 (node B) | 0.3, 0.6, 1.2 / 0.13 | 1905, 976, 469 | 16, 34, 69 | 31, 33, 32 |
+
+Ron comes from an operating point of each switch alone at ff, 1.32 V and -20 C with 10 mV across
+it, and Cseg is the drawn segment at the bcs capacitance. The zero sits near 5 GHz, above 20 times
+the highest cutoff (1.6 GHz at code 7, fast_cold) and well inside the budget of 0.12 ns.
+
 The trim bench (`benches/trim.sp`) runs the AC response at every code through `alterparam` and
-prints the cutoff of each and the range relative to code 4. Cutoff in MHz (extracted core):
+prints the cutoff of each code, the range of codes 0 and 7 against code 4, and the smallest and
+largest step between neighbouring codes. Cutoff in MHz, extracted core, from `signoff sim
+signoff/banmira.toml trim --corner CORNER --out build/sim_trim_CORNER`:
 
 | Code | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| 0 | 42.35 | 39.21 | 33.24 | 33.11 | 53.53 |
-| 1 | 45.51 | 42.01 | 35.76 | 35.53 | 57.39 |
-| 2 | 48.03 | 44.12 | 37.74 | 37.43 | 60.47 |
-| 3 | 50.10 | 45.81 | 39.28 | 38.93 | 63.01 |
-| 4 | 51.79 | 47.10 | 40.41 | 40.09 | 65.12 |
-| 5 | 53.24 | 48.08 | 41.10 | 40.96 | 66.96 |
-| 6 | 54.44 | 48.63 | 41.23 | 41.58 | 68.56 |
-| 7 | 55.41 | 48.62 | 40.72 | 41.92 | 69.97 |
-| range (%) | -18.2, +7.0 | -16.8, +3.2 | -17.7, +0.7 | -17.4, +4.6 | -17.8, +7.4 |
+| 0 | 40.73 | 36.84 | 31.74 | 31.75 | 51.48 |
+| 1 | 42.84 | 38.79 | 33.39 | 33.36 | 54.08 |
+| 2 | 45.44 | 41.20 | 35.42 | 35.33 | 57.27 |
+| 3 | 48.12 | 43.71 | 37.54 | 37.36 | 60.55 |
+| 4 | 51.82 | 47.17 | 40.46 | 40.17 | 65.04 |
+| 5 | 55.26 | 50.43 | 43.19 | 42.76 | 69.20 |
+| 6 | 59.69 | 54.65 | 46.72 | 46.10 | 74.53 |
+| 7 | 64.33 | 59.11 | 50.45 | 49.58 | 80.10 |
+| code 0, code 7 against code 4 (%) | -21.4, +24.2 | -21.9, +25.3 | -21.6, +24.7 | -21.0, +23.4 | -20.9, +23.2 |
+| smallest and largest step (%) | 5.2, 8.0 | 5.3, 8.4 | 5.2, 8.2 | 5.1, 7.8 | 5.0, 7.7 |
 
-Code 0 takes the cutoff down by 17 to 18% at every corner, but code 7 adds only 0.7 to 7.4%,
-against the plan's ±15%. At slow_cold and slow_hot the cutoff stops rising after code 6, and at
-slow_hot code 7 sits 0.5 MHz below code 6. The first cut, without degeneration, gave about -29% and
-+17% at typical.
+The trim is monotonic at every corner. The tightest figures are code 0 at fast_cold (-20.9%, 0.9
+points inside the -20% row) and the step from code 5 to 6 at slow_cold (8.4%, 0.6 points inside the
+9% row). With ±20% available, fast_hot (40.2 MHz at code 4) reaches 49.6 MHz at code 7 and fast_cold
+(65.0 MHz) reaches 51.5 MHz at code 0.
+
+Code 4 is unchanged at typical (extracted core, `signoff sim signoff/banmira.toml BENCH --corner
+typical` on the tree before and after the change):
+
+| Row | before | after |
+|---|---|---|
+| -3 dB frequency (MHz) | 51.79 | 51.82 |
+| deviation from the 50 MHz Butterworth (dB) | 0.42 | 0.45 |
+| deviation from a Butterworth at the measured cutoff (dB) | 0.076 | 0.071 |
+| gain at eight times the cutoff (dB) | -36.48 | -36.31 |
+| input impedance at 1 MHz (kohm) | 0.80 | 0.80 |
+| THD, 1.08 V (dBc) | -47.7 | -47.8 |
+| step overshoot (%) | 5.23 | 5.18 |
+| power (mW) | 0.595 | 0.596 |
+| start-up (ns) | 248 | 235 |
+| early-check margin (ns) | 7.5 | 7.5 |
+
+At the other four corners the cutoff at code 4 moved by at most 0.2% (ac bench, extracted core),
+and the step, THD, start-up, testmode and model rows are met there as well. The model follows the
+trim, with a cutoff error of 0.26% at code 0, 0.59% at code 4 and 0.96% at code 7 (typical).
+
+The drawn core places the segments in two rows under the main MIMs, node B's row first, each
+segment over its switch and each row over a substrate tap and a Metal2 channel for the selects.
+Its area grows from 6761 to 9711 um².
+
+### Headroom at codes 0 and 7
+The headroom deck (`crossings/stack.sp`) was run at codes 0 and 7 at slow_cold and fast_hot with
+the test step injected and -10 uA at the input (`signoff sim crossings/crossings.toml stack
+--schematic --corner slow_cold_code0`, and likewise for slow_cold_code7, fast_hot_code0 and
+fast_hot_code7). Codes 0 and 7 give the same operating point to the last digit, because only
+capacitance changes with the code.
+
+| Corner | worst core device, Vds - vdss (mV) | vbpc sink in bias_gen (mV) | current trim, code 0 (mV) | current trim, code 7 (mV) |
+|---|---|---|---|---|
+| slow_cold | -1 (integrator 1 copy) | -59 | -31 (integrator 1 copy) | -129 (vbpc sink) |
+| fast_hot | -108 (integrator 2 diode cascode) | -92 | -100 (integrator 2 diode cascode) | -176 (vbpc sink) |
+
+The last two columns are the same deck and corners on the tree before this change. At slow_cold
+the code-7 case, which put the vbpc sink 129 mV inside vdss, is gone. At
+fast_hot the integrator cascodes sit where they sit at code 4, which is the open stack-headroom
+item.
+
+### Design failures of the trim
+**Cutoff faster than 1/C.** The plan's Cu = 0.085 C0 gave -23.9% and +30.4% at typical (schematic
+core), with a largest step of 10.1%. The cutoff followed C to about the power -1.15, because the
+mirrors' fixed excess phase raises Q as ω0 rises. x was lowered to 0.068, which gave -20.3% at
+fast_cold and a largest step of 8.3% at slow_cold (schematic).
+
+**Range at code 0 against the largest step.** With binary weights these two rows kept only 0.3 and
+0.7 points of margin. The weights 1, 2.08 and 4.28 with x = 0.0665 raised both margins to
+about 0.9 points (schematic).
+
+**Wiring of the drawn trim.** The first drawn segments took 2% off the cutoff at code 4 (50.75
+against 51.79 MHz at typical) and left code 0 at -19.8% at fast_cold (extracted). The TopMetal1
+strips that join the segments' top plates and the plate stubs add 7.5 fF at node A and 5.4 fF at
+node B, fixed capacitance that also dilutes the segments. The main MIMs were shrunk by that much,
+and the sizing's x was raised from 0.0665 to 0.070, which is 0.068 of the extracted C0.
+
+**Off-grid TopMetal1.** A main MIM side of 17.995 um put the edge of its TopMetal1 riser on a 2.5 nm
+point, which the kit's deck refuses. Every MIM side is now a multiple of 10 nm.
