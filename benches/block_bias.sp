@@ -1,4 +1,4 @@
-* bias_gen block bench: unit current at codes 4, 0 and 7, test currents, cascode biases
+* bias_gen block bench: unit current and capacitor selects at codes 4, 0 and 7, test currents, cascode biases
 .param vdd=1.2
 .include ../ip/bias_gen.spice
 .option method=gear reltol=1e-4
@@ -9,19 +9,19 @@ vdd vdd 0 {vdd}
 Iref4 0 iref4 10u
 Rref4 iref4 0 1meg
 Cref4 iref4 0 100f
-Xbias4 vdd 0 iref4 vdd 0 0 vbn4 vbp4 vbpc4 vbnc4 istep ilo ihi bias_gen
+Xbias4 vdd 0 iref4 vdd 0 0 vbn4 vbp4 vbpc4 vbnc4 istep ilo ihi on2_4 on1_4 on0_4 bias_gen
 
 * code 0
 Iref0 0 iref0 10u
 Rref0 iref0 0 1meg
 Cref0 iref0 0 100f
-Xbias0 vdd 0 iref0 0 0 0 vbn0 vbp0 vbpc0 vbnc0 istep0 ilo0 ihi0 bias_gen
+Xbias0 vdd 0 iref0 0 0 0 vbn0 vbp0 vbpc0 vbnc0 istep0 ilo0 ihi0 on2_0 on1_0 on0_0 bias_gen
 
 * code 7
 Iref7 0 iref7 10u
 Rref7 iref7 0 1meg
 Cref7 iref7 0 100f
-Xbias7 vdd 0 iref7 vdd vdd vdd vbn7 vbp7 vbpc7 vbnc7 istep7 ilo7 ihi7 bias_gen
+Xbias7 vdd 0 iref7 vdd vdd vdd vbn7 vbp7 vbpc7 vbnc7 istep7 ilo7 ihi7 on2_7 on1_7 on0_7 bias_gen
 
 * test current loads at their usual levels
 Vistep istep 0 0.25
@@ -47,6 +47,7 @@ Vu7 ud7 0 0.45
 
 .control
 save i(vu4) i(vu0) i(vu7) i(vistep) i(vilo) i(vihi) v(vdd) v(umid4) v(vbnc4)
+save v(on2_4) v(on1_4) v(on0_4) v(on2_0) v(on1_0) v(on0_0) v(on2_7) v(on1_7) v(on0_7)
 op
 let iu_ua = i(vu4) * 2e6
 let iu_code0_ua = i(vu0) * 2e6
@@ -64,4 +65,13 @@ echo "ilo_ua = $&ilo_ua"
 echo "ihi_ua = $&ihi_ua"
 echo "vbnc_v = $&vbnc_v"
 echo "vbp_src_vsd_v = $&vbp_src_vsd_v"
+
+* connected segments as a binary word, 3 at code 4, 7 at code 0 and 0 at code 7
+let half = v(vdd)/2
+let segments_code4 = 4*(v(on2_4) gt half) + 2*(v(on1_4) gt half) + (v(on0_4) gt half)
+let segments_code0 = 4*(v(on2_0) gt half) + 2*(v(on1_0) gt half) + (v(on0_0) gt half)
+let segments_code7 = 4*(v(on2_7) gt half) + 2*(v(on1_7) gt half) + (v(on0_7) gt half)
+echo "segments_code4 = $&segments_code4"
+echo "segments_code0 = $&segments_code0"
+echo "segments_code7 = $&segments_code7"
 .endc
