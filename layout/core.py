@@ -151,7 +151,8 @@ def tap_row(device, net, y0, x0, length=ROW):
 
 def trim_row(top, x0, segments):
     """Segments as (MIM key, switch key, bottom plate net, select net), bottoms aligned, each over
-    its switch fingers. Returns the row's bottom and the y of the TopMetal1 strip over the top plates."""
+    its switch fingers. Returns the row's bottom, the y of the TopMetal1 strip over the top plates
+    and the right edge of the last segment."""
     tallest = max(SIZES[segment[0]] for segment in segments)
     widest = max(SIZES[segment[1]]["w"] / SIZES[segment[1]]["ng"] for segment in segments)
     bottom = top - tallest
@@ -183,8 +184,9 @@ def trim_row(top, x0, segments):
         x += side + 2.2
     for gate, spots in gates.items():
         tracks.append((gate, channel[gate], min(spots), max(spots)))
-    tap_row("ptap1", "vss", y_tap, x0, round(x - 2.2 - x0, 2))
-    return y_tap, bottom + 1.13
+    right = x - 2.2
+    tap_row("ptap1", "vss", y_tap, x0, round(right - x0, 2))
+    return y_tap, bottom + 1.13, right
 
 
 D = "dummy"
@@ -249,10 +251,8 @@ rect("nwell", x0 - 1.0, well_bottom, LEFT_EDGE, y + 1.0)
 # trim segments under the main MIMs, node B's row first
 trim_b = [("Xcb2", "Xsb2", "sb2", "cap_on2"), ("Xcb1", "Xsb1", "sb1", "cap_on1"), ("Xcb0", "Xsb0", "sb0", "cap_on0")]
 trim_a = [("Xca2", "Xsa2", "sa2", "cap_on2"), ("Xca1", "Xsa1", "sa1", "cap_on1"), ("Xca0", "Xsa0", "sa0", "cap_on0")]
-row_bottom, strip_b = trim_row(-2.2, mim_x[0] + 2.0, trim_b)
-top_a = row_bottom - 1.6
-_, strip_a = trim_row(top_a, mim_x[0], trim_a)
-trim_a_right = mim_x[0] + sum(SIZES[segment[0]] + 2.2 for segment in trim_a) - 2.2 - 0.23
+row_bottom, strip_b, _ = trim_row(-2.2, mim_x[0] + 2.0, trim_b)
+_, strip_a, right_a = trim_row(row_bottom - 1.6, mim_x[0], trim_a)
 
 # trunks, packed into columns where their spans do not overlap; the MIM nets sit next to the MIMs
 mim_nets = ["vss", "nodea", "g2"]
@@ -287,7 +287,7 @@ place("via_stack", dict(b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_row
 
 # Trim top plates join on TopMetal1: node A's rise at the left edge of its main MIM, node B's at its trunk.
 rect("tm1", mim_x[0] - 1.57, strip_a - 0.9, mim_x[0] + 0.23, sides[0] - 0.23)
-rect("tm1", mim_x[0] - 1.57, strip_a - 0.9, trim_a_right, strip_a + 0.9)
+rect("tm1", mim_x[0] - 1.57, strip_a - 0.9, right_a - 0.23, strip_a + 0.9)
 rect("tm1", mim_x[0] + 2.23, strip_b - 0.9, column_of["g2"] + 0.9, strip_b + 0.9)
 rect("tm1", column_of["g2"] - 0.9, strip_b - 0.9, column_of["g2"] + 0.9, centers[1] + 0.9)
 
