@@ -474,7 +474,11 @@ trim, with a cutoff error of 0.26% at code 0, 0.59% at code 4 and 0.96% at code 
 
 The drawn core places the segments in two rows under the main MIMs, node B's row first, each
 segment over its switch and each row over a substrate tap and a Metal2 channel for the selects.
-Its area grows from 6761 to 9711 um².
+The core's own configuration (`signoff run signoff/core.toml`) passes with zero DRC errors, an LVS
+match and its layout fault caught. Its area grows from 6761 to 9712 um² and its wiring from 412 to
+476 fF, and its AC bench at code 4 gives 51.31, 46.77 and 63.40 MHz at typical, slow_cold and
+fast_cold (51.3, 46.7 and 63.5 MHz before). The noise and compliance benches at typical give the
+same figures as before (10.8 pA/√Hz, output band 0.364 to 0.935 V).
 
 ### Headroom at codes 0 and 7
 The headroom deck (`crossings/stack.sp`) was run at codes 0 and 7 at slow_cold and fast_hot with
