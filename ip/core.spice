@@ -14,9 +14,10 @@ Xint2 g2 fbin fb_source g2 vss vbnc integrator side=7.27u
 
 Xfb vdd vss fbin nodea vbpc fb_inverter
 
-* trim segments, binary, each switched to vss while its select is high
-* Segments and the main MIM keep the two nodes in one ratio, so the trim moves the cutoff and
-* leaves Q. Switch widths follow the segments and hold Ron C near 0.04 ns at fast_cold.
+* trim segments, each switched to vss while its select is high
+* Each node's segments are one fraction of its fixed capacitance, so the trim moves the cutoff
+* and leaves Q. Weights are 1, 2.08 and 4.28 rather than binary, which evens out the top steps.
+* Switch widths follow the segments and hold Ron C near 32 ps at fast_cold.
 Xca0 nodea sa0 cap_cmim w=5.63u l=5.63u
 Xca1 nodea sa1 cap_cmim w=8.14u l=8.14u
 Xca2 nodea sa2 cap_cmim w=11.7u l=11.7u
