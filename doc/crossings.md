@@ -10,6 +10,10 @@ so that CI never runs it. `make crossings` repeats every run below. The figures 
     signoff sim -j 1 crossings/crossings.toml block_window --out build/crossings
     signoff sim -j 2 crossings/crossings.toml stack --schematic --out build/crossings_stack
 
+These runs predate the capacitor trim, under which I_U no longer follows the code. The headroom
+deck at codes 0 and 7 on the capacitor trim, including the crossings fast_hot_code0 and
+fast_hot_code7, is reported in the design notes (section Trim).
+
 The benches that include the core (core_ac, ac) simulate its extracted layout. The headroom deck
 probes devices inside the core, which the extracted netlist does not keep, so it runs on the
 schematic core. The other blocks have no layout and are schematic everywhere.
