@@ -481,7 +481,7 @@ fast_cold (51.3, 46.7 and 63.5 MHz before). The noise and compliance benches at 
 same figures as before (10.8 pA/√Hz, output band 0.364 to 0.935 V). A mismatch run of nine samples at
 slow_cold (`signoff sim -j 3 signoff/banmira.toml mismatch --corner slow_cold --samples 9`) gives an
 offset of -2.47 to +2.59 uA at 3σ (σ 0.84 uA) and a gain error of -0.23 to 0.00 dB, with the test
-passing in every sample. The same nine samples on the tree before the change gave σ 0.58 uA. The new
+passing in every sample. Nine samples on the tree before the change gave σ 0.58 uA. The new
 devices carry no DC current into the signal nodes, and the added instances shift every later
 device's draw, so the two sets are not the same parts and only the whole 40-sample run can compare
 the spreads.
