@@ -6,15 +6,17 @@ auxiliary transmit DAC of an optical-link chip. Two wide-swing cascode current-m
 integrators sit in a loop closed by a cascoded PMOS current inverter, and currents add and subtract
 by KCL at shared nodes. A production self-test injects an on-chip 16 uA current step and judges the
 output current with a window current comparator (10 and 22 uA), so the tester needs no precision
-current meter. A small SystemVerilog sequencer runs the test.
+current meter. A small SystemVerilog sequencer runs the test, and it can also set the 3-bit cutoff
+trim by a search on the filter's own step response.
 
 ```
- iref ─► bias_gen ─► vbn vbp vbpc vbnc (trimmed I_U)         istep ilo ihi (untrimmed)
-           ▲ trim[2:0]
+ iref ─► bias_gen ─► vbn vbp vbpc vbnc (I_U = 25 uA)           istep ilo ihi
+           ▲ trim[2:0] ─► cap_on[2:0] (MIM segments on A and B)
  iin ─► in_buf ──► (A) ─► integrator 1 ─► (B) ─► integrator 2 ─► g2 ─► out_mirror ─┬─► iout   (normal)
          ▲ inject     ▲                               │ x1 copy                      └─► window  (test_en)
          │            └──────── fb_inverter ◄─────────┘                                  │ above_lo, above_hi
-         └──────────────── sequencer (SystemVerilog) ◄── clk, rst_n, start ◄────────────┘
+         └──────────────── sequencer (SystemVerilog) ◄── clk, rst_n, start, search ◄────┘
+                              └─► trim[2:0] (pins, or the code that the search finds)
 ```
 
 A current into `iin` gives a current out of `iout` (0 dB). Node A joins the input buffer's
@@ -25,7 +27,10 @@ rppd of about 4 kohm in its source. A current i into the diode gives a copy i/(1
 τ = C/gm_eff, where gm_eff = gm/(1 + gm R). With equal τ and a loop gain of 1, Q = 1/√2 and
 ω0 = √2/τ. We make node A's capacitor larger than node B's, because unequal time constants lower Q
 and so take back the excess phase of the mirrors without a lead in the signal path. I_U is 25 uA at
-trim code 4. Integrator 2's x2 output copy sits in the drawn core, in one common-centroid array with
+every trim code. The trim switches capacitance instead: each integrating node carries three binary
+cap_cmim segments beside its main MIM, each switched to vss by an NMOS, in one ratio on both nodes so
+that the trim moves ω0 and leaves Q. A higher code connects less capacitance, and each code moves the
+cutoff by 5 to 8.4%. Integrator 2's x2 output copy sits in the drawn core, in one common-centroid array with
 the diode and the feedback copy, and out_mirror steers its current to `iout` or, in test mode, into
 the window comparator.
 
@@ -333,7 +338,7 @@ The plots are drawn by `doc/plots.py` from runs of the ac, step and testmode ben
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply |
 | iref | in | 10 uA into the pin | bench reference |
-| trim2, trim1, trim0 | in | static CMOS | code 4 (100) is nominal, I_U = 13 + 3·code uA |
+| trim2, trim1, trim0 | in | static CMOS | code 4 (100) is nominal; segment k of both nodes is connected while bit k is low |
 | iin | in | signal current into the pin, ±10 uA peak | sits near 0.25 V |
 | iout | out | signal current out of the pin | bench load 0.55 V through 500 ohm and 200 fF |
 | clk | in | 200 MHz bench clock | sequencer |
