@@ -117,10 +117,12 @@ def ports_of(path, cell):
 
 
 def expect_ports(path, cell, expected):
+    """The subcircuit's ports in their own order, which must be exactly the expected names."""
     found = ports_of(path, cell)
-    if found != expected:
+    if sorted(found) != sorted(expected) or len(set(found)) != len(found):
         raise measure.SimulationError(f"{cell} in {Path(path).name} has ports {' '.join(found)}, "
                                       f"the bench expects {' '.join(expected)}")
+    return found
 
 
 def plain_lines(path):
@@ -146,8 +148,9 @@ class Decks:
         self.top_path = ROOT / "ip" / "banmira.spice"
         self.fixture_path = ROOT / "benches" / "fixture.inc"
         self.cosim_path = ROOT / "benches" / "seq_cosim.inc"
-        expect_ports(self.top_path, "banmira", TOP_PORTS)
-        expect_ports(self.cosim_path, "seq_cosim", SEQ_PORTS)
+        # instances follow each subcircuit's own port order
+        self.top_ports = expect_ports(self.top_path, "banmira", TOP_PORTS)
+        self.seq_ports = expect_ports(self.cosim_path, "seq_cosim", SEQ_PORTS)
         self.top = plain_lines(self.top_path)
         self.fixture, self.fixture_params = model.bench_elements(self.fixture_path)
         self.ac_sources, _ = model.bench_elements(ROOT / "benches" / "ac.sp")
@@ -187,9 +190,9 @@ class Decks:
                                              "cload", "vload", "cdlo", "cdhi"])
                  + model.pick(self.tran_sources, ["vdd", "iref", "rref", "cref", "vclk", "rclk", "cclk"])
                  + self.top
-                 + [f"Xdut {' '.join(dut[port] for port in TOP_PORTS)} banmira",
+                 + [f"Xdut {' '.join(dut[port] for port in self.top_ports)} banmira",
                     '.include "seq_cosim.inc"',
-                    f"Xseq {' '.join(sequencer[port] for port in SEQ_PORTS)} seq_cosim",
+                    f"Xseq {' '.join(sequencer[port] for port in self.seq_ports)} seq_cosim",
                     *[f"C{net} {net} 0 5f" for net in loads],
                     "Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})",
                     f"Vsearch search 0 pwl(0 0 {rise}n 0 {rise + 0.1:g}n {{vdd}})",

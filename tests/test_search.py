@@ -67,18 +67,17 @@ class DeckTest(unittest.TestCase):
         with self.assertRaises(measure.SimulationError):
             search.with_trim_code(["Vt2 trim2 0 1.2"], 6)
 
-    def test_ports_in_another_order_raise(self):
+    def test_ports_in_another_order_are_taken_by_name(self):
+        found = search.expect_ports(case("search_top.spice"), "banmira", search.TOP_PORTS)
+        self.assertEqual(found[-6:], ["ref0", "ref1", "ref2", "ref3", "ref4", "ref5"])
+
+    def test_missing_port_raises(self):
         with self.assertRaises(measure.SimulationError):
-            search.expect_ports(case("search_top.spice"), "banmira", search.TOP_PORTS)
+            search.expect_ports(case("search_top.spice"), "banmira", search.TOP_PORTS + ["search"])
 
-    def test_ports_read_through_continuations(self):
-        self.assertEqual(search.ports_of(case("search_top.spice"), "banmira"), self.swapped())
-
-    @staticmethod
-    def swapped():
-        ports = list(search.TOP_PORTS)
-        ports[-6:] = ports[-6:][::-1]
-        return ports
+    def test_port_list_of_the_old_top_level_raises(self):
+        with self.assertRaises(measure.SimulationError):
+            search.expect_ports(case("search_top.spice"), "banmira_old", search.TOP_PORTS)
 
 
 if __name__ == "__main__":
