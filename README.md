@@ -41,9 +41,10 @@ simulated from its drawn layout, extracted with wiring capacitance. bias_gen, in
 are schematics with estimated wire loads, which is why signoff reports each row "on the schematic".
 The trim is at code 4. Every figure comes from the whole sign-off run `signoff run
 signoff/banmira.toml` made by `.ci/run` on a clean clone of this tree on 2026-12-25 (its table is
-`build/signoff/banmira/spec/table.md`), which ended SIGNOFF PASS. The datasheet
-(`doc/datasheet.md`) gives the same figures with minimum, typical and maximum, and the ports,
-compliance, trim and self-test in full.
+`build/signoff/banmira/spec/table.md`). That run ended SIGNOFF OPEN, because the comparator's ramp
+delay (a row of the project's own, below) is missed and stands on the pending list. Every row of the
+specification passed. The datasheet (`doc/datasheet.md`) gives the same figures with minimum,
+typical and maximum, and the ports, compliance, trim and self-test in full.
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C),
 fast_hot (ff, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -20 C). The passives are typical at typical,
 wcs at slow_cold, slow_hot and fast_hot, and bcs at fast_cold. The margin is the distance from the worst corner's
@@ -51,16 +52,16 @@ figure to the limit, and for a row with two limits also its share of the window.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | fast_cold | Margin |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency (MHz) | 37 to 68 | 51.8 | 47.1 | 40.4 | 40.1 | 65.1 | 2.9 MHz, 9.3% (fast_cold); 3.1 MHz, 10.0% at fast_hot |
-| deviation from the 50 MHz Butterworth, 1 to 100 MHz (dB) | at most 1.5, typical | 0.42 | | | | | 1.08 dB |
-| deviation from a Butterworth at the measured cutoff (dB) | at most 1.0 | 0.08 | 0.33 | 0.36 | 0.16 | 0.37 | 0.63 dB (fast_cold) |
+| -3 dB frequency (MHz) | 37 to 68 | 51.8 | 47.2 | 40.5 | 40.2 | 65.0 | 3.0 MHz, 9.5% (fast_cold); 3.2 MHz, 10.2% at fast_hot |
+| deviation from the 50 MHz Butterworth, 1 to 100 MHz (dB) | at most 1.5, typical | 0.45 | | | | | 1.05 dB |
+| deviation from a Butterworth at the measured cutoff (dB) | at most 1.0 | 0.07 | 0.36 | 0.39 | 0.19 | 0.35 | 0.61 dB (slow_hot) |
 | input impedance at 1 MHz (kohm) | at most 3 | 0.80 | 0.71 | 0.99 | 0.99 | 0.66 | 2.01 kohm (slow_hot) |
-| THD, 10 MHz, 10 uA peak, 1.08 V (dBc) | at most -40 | -47.7 | -44.7 | -45.8 | -48.1 | -49.9 | 4.7 dB (slow_cold) |
+| THD, 10 MHz, 10 uA peak, 1.08 V (dBc) | at most -40 | -47.8 | -44.8 | -45.9 | -48.2 | -50.0 | 4.8 dB (slow_cold) |
 | power, idle (mW) | at most 1.1, typical | 0.60 | | | | | 0.50 mW |
-| step overshoot (%) | at most 10 | 5.2 | 4.1 | 4.3 | 4.3 | 6.0 | 4.0 points (fast_cold) |
-| start-up, supply at 90% to within 1 uA (ns) | at most 1000 | 248 | 267 | 288 | 244 | 218 | 712 ns (slow_hot) |
+| step overshoot (%) | at most 10 | 5.2 | 4.0 | 4.3 | 4.3 | 5.9 | 4.1 points (fast_cold) |
+| start-up, supply at 90% to within 1 uA (ns) | at most 1000 | 235 | 250 | 276 | 242 | 205 | 724 ns (slow_hot) |
 | test mode (PASS idle, FAIL at +8 uA and at -8 uA) | 1 | 1 | 1 | 1 | 1 | 1 | |
-| model cutoff against the transistor filter (%) | at most 5 | 1.02 | 1.26 | 0.60 | 0.06 | 0.97 | 3.7 points (slow_cold) |
+| model cutoff against the transistor filter (%) | at most 5 | 0.59 | 0.69 | 0.00 | 0.56 | 0.62 | 4.3 points (slow_cold) |
 | model yield, 1000 samples at 1.08 V (%) | at least 99 (stretch) | 100 | 100 | 100 | 100 | 100 | 1 point |
 | input-referred noise at 1 MHz, from .noise (pA/√Hz) | at most 10 (stretch) | 10.8 | | | | | missed by 0.8 |
 
@@ -68,55 +69,61 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | fast_cold | Margin |
 |---|---|---|---|---|---|---|---|
-| DC gain at fast_hot (dB) | -0.3 to 0.3 | | | | -0.24 | | 0.06 dB, 11% |
-| gain at eight times the cutoff (dB) | at most -33 | -36.5 | -35.4 | -35.3 | -35.2 | -37.5 | 2.2 dB (fast_hot) |
-| iout after start-up with +10 uA in (uA) | 8.91 to 11.22 | 9.90 | 9.77 | 9.64 | 9.43 | 10.01 | 0.52 uA, 23% (fast_hot) |
-| early-check margin of the test (ns) | at least 2 | 7.5 | 6.5 | 4.8 | 5.4 | 9.0 | 2.8 ns (slow_hot) |
+| DC gain at fast_hot (dB) | -0.3 to 0.3 | | | | -0.24 | | 0.06 dB, 10% |
+| gain at eight times the cutoff (dB) | at most -33 | -36.3 | -35.3 | -35.2 | -35.1 | -37.3 | 2.1 dB (fast_hot) |
+| iout after start-up with +10 uA in (uA) | 8.91 to 11.22 | 9.90 | 9.77 | 9.64 | 9.43 | 10.02 | 0.52 uA, 23% (fast_hot) |
+| early-check margin of the test (ns) | at least 2 | 7.3 | 6.4 | 4.6 | 5.2 | 8.8 | 2.6 ns (slow_hot) |
 | comparator follower loop ring after a 16 uA step (%) | at most 10 | 0.2 | 0.1 | 0.1 | 1.7 | 4.2 | 5.8 points (fast_cold) |
 | comparator shunt loop ring after a 1 uA step (%) | at most 10 | 0.9 | 2.0 | 0.9 | 1.4 | 1.5 | 8.0 points (slow_cold) |
-| lowest load voltage of the output band (V) | at most 0.42 | 0.363 | 0.356 | 0.408 | 0.407 | 0.328 | 12 mV (slow_hot) |
-| highest load voltage of the output band (V) | at least 0.78 | 0.935 | 0.844 | 0.790 | 0.790 | 1.072 | 10 mV (fast_hot) |
-| input node level (V) | 0.2 to 0.32 | 0.257 | 0.217 | 0.304 | 0.304 | 0.221 | 16 mV, 13% (fast_hot) |
-| cutoff at trim code 0 against code 4 (%) | at most -15 | -18.2 | -16.8 | -17.7 | -17.4 | -17.8 | 1.8 points (slow_cold) |
-| cutoff at trim code 7 against code 4 (%) | at least 0 | +7.0 | +3.2 | +0.7 | +4.6 | +7.4 | 0.7 points (slow_hot) |
+| comparator delay on a 2 uA/ns ramp (ns) | at most 1.5 | 1.33 | 1.83 | 1.99 | 1.52 | 1.10 | missed by 0.49 ns (slow_hot), pending |
+| lowest load voltage of the output band (V) | at most 0.42 | 0.364 | 0.357 | 0.409 | 0.407 | 0.328 | 11 mV (slow_hot) |
+| highest load voltage of the output band (V) | at least 0.78 | 0.935 | 0.843 | 0.789 | 0.789 | 1.071 | 9 mV (fast_hot) |
+| input node level (V) | 0.2 to 0.32 | 0.257 | 0.217 | 0.304 | 0.304 | 0.222 | 16 mV, 13% (fast_hot) |
+| cutoff at trim code 0 against code 4 (%) | at most -20 | -21.4 | -21.9 | -21.6 | -21.0 | -20.9 | 0.9 points (fast_cold) |
+| cutoff at trim code 7 against code 4 (%) | at least +20 | +24.2 | +25.3 | +24.7 | +23.4 | +23.2 | 3.2 points (fast_cold) |
+| smallest step from one trim code to the next (%) | at least 3 | 5.2 | 5.3 | 5.2 | 5.1 | 5.0 | 2.0 points (fast_cold) |
+| largest step from one trim code to the next (%) | at most 9 | 8.0 | 8.4 | 8.2 | 7.8 | 7.7 | 0.6 points (slow_cold) |
 
 The window reads low at 9 uA, high at 11 uA, below the high threshold at 21 uA and above it at
 23 uA at every corner (block_window), and the test rejects an input held at +8 uA and at -8 uA at
-every corner (testmode).
+every corner (testmode). A row on the sign of the code-7 step (at least 0%) stays beside the +20%
+row and reads the same figures.
 
 The mismatch run has 40 fixed-seed samples at slow_cold, each with ±10 uA input steps and then
 the test sequence in co-simulation, on the extracted core.
 
 | Row | Limit | mean - 3σ | mean + 3σ | Margin |
 |---|---|---|---|---|
-| DC current gain error (dB) | ±0.7 | -0.280 | +0.044 | 0.42 dB, 30% |
-| output offset current (uA) | ±3 | -2.08 | +1.65 | 0.92 uA, 15% |
+| DC current gain error (dB) | ±0.7 | -0.273 | +0.035 | 0.43 dB, 30% |
+| output offset current (uA) | ±3 | -2.01 | +1.92 | 0.99 uA, 16% |
 | test PASS in every sample that meets gain and offset | 1 | all 40 samples read 1 | | |
 
 The core alone has a configuration of its own, `signoff/core.toml` (kind analog), which passed in
-full (SIGNOFF PASS) on the same day: zero DRC errors in the kit's deck, an LVS match, extraction with
-412 fF of wiring, and its own AC bench (`benches/core_ac.sp`, bench biases and the next stage's
-cascode as load) at typical, slow_cold and fast_cold. The project's own rule script
-(`layout/rules.py`) reports no LU.b and no wide-line spacing violation on the drawn core.
+full (SIGNOFF PASS) in the same CI run: zero DRC errors in the kit's deck, an LVS match, extraction
+with 476 fF of wiring, and its own AC bench (`benches/core_ac.sp`, bench biases, the trim at code 4
+and the next stage's cascode as load) at typical, slow_cold and fast_cold. The project's own rule
+script (`layout/rules.py`) reports no LU.b and no wide-line spacing violation on the drawn core.
 
 | Core figure | Limit | typical | slow_cold | fast_cold |
 |---|---|---|---|---|
-| -3 dB frequency, node A to copy_drain (MHz) | 40 to 70 | 51.3 | 46.7 | 63.5 |
+| -3 dB frequency, node A to copy_drain (MHz) | 40 to 70 | 51.3 | 46.8 | 63.4 |
 | DC current ratio, node A to copy_drain | 0.97 to 1.03 | 1.001 | 1.001 | 1.001 |
-| area (um²) | | 6761 | | |
+| area (um²) | | 9712 | | |
 
 The compliance and trim benches run at every corner. The output keeps its DC gain within 0.1 dB of
 its 0.55 V value from 0.36 to 0.94 V at typical and from 0.41 to 0.79 V at slow_hot and fast_hot,
-against the plan's 0.35 V to vdd - 0.35 V, and project rows hold the band at 0.42 V and 0.78 V. The
-input node sits at 0.22 to 0.30 V. Trim code 0 lowers the cutoff by 16.8 to 18.2% and code 7 raises
-it by 0.7 to 7.4%, short of the plan's +15%. The datasheet gives both per corner.
+and project rows hold that band at 0.42 V and 0.78 V. The input node sits at 0.22 to 0.30 V. The
+capacitor trim spans -20.9 to -21.9% at code 0 and +23.2 to +25.3% at code 7, in steps of 5.0 to
+8.4%, monotonic at every corner, so fast_hot (40.2 MHz at code 4) reaches 49.6 MHz and fast_cold
+(65.0 MHz) 51.5 MHz. The datasheet gives the cutoff at every code and corner.
 
 Every row of the specification is met. The figures of the plan that are not, each with its reason,
-stand in `signoff/pending`, which the sign-off run prints: the output compliance's low end, the trim
-above code 4, the integrator cascodes' headroom at fast_hot, the high screen's margin at fast_hot,
-the comparator's speed, in_buf's gain, the feedback pole, bias_gen's power, test_en's kick on the
-output branch and the noise stretch row. The block benches were also run at the crossings of the
-specified ranges (`doc/crossings.md`).
+stand in `signoff/pending`, which the sign-off run prints: the comparator's delay on a ramp and its
+spread, the cutoff search on transistors and the offset fault of its two-code mean, the output
+compliance's low end, the integrator cascodes' headroom at fast_hot, the high screen's margin at
+fast_hot, the comparator's speed, in_buf's gain, the feedback pole, bias_gen's power, test_en's
+kick on the output branch and the noise stretch row. The block benches were also run at the
+crossings of the specified ranges (`doc/crossings.md`), before the capacitor trim.
 
 ## Sequencer
 
@@ -384,9 +391,13 @@ sequencer and the layout from source and run the whole sign-off of both configur
 `make bench BENCH=ac CORNER=slow_cold`, `make crossings` repeats the crossing runs, `make spectra`
 redraws the model's plots, and `make plots` runs the ac and step benches at the five corners and
 testmode at typical into `build/plots` and redraws the transistor plots in `doc/` (none of these
-runs in CI). `.ci/run` on a
-clean clone with an empty HOME took 659 s of wall time on 8 cores and ended SIGNOFF PASS for
-both configurations. Its banmira run caught the three planted faults of that configuration (the
-inject steering gates swapped, caught by startup_level; the trim bus reversed at the top level,
-caught by model_cutoff; the settled check reading only above_lo, caught by logic_bench), and its core
-run the layout fault (a via list without Via3, caught by LVS).
+runs in CI).
+
+`.ci/run` on a clean clone with an empty HOME took 367 s of wall time and 38.9 CPU-minutes (user
+and system time of the whole script, from /usr/bin/time) on 8 cores. It ended SIGNOFF OPEN for
+banmira, with only the pending ramp-delay row failing, and SIGNOFF PASS for the core. Its banmira
+run caught the four planted faults of that configuration (the inject steering gates swapped, caught
+by startup_level; the trim bus reversed at the top level, caught by model_cutoff; the settled check
+reading only above_lo, and the search's trials taken LSB first, both caught by logic_bench), and its
+core run the layout fault (a via list without Via3, caught by LVS). The 40-sample mismatch run is
+the largest part, at about 23 s of CPU time a sample on this machine.
