@@ -295,20 +295,20 @@ about 8 s on one core.
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| model -3 dB frequency (MHz) | 51.25 | 46.49 | 40.16 | 40.11 | 64.47 |
-| transistor -3 dB frequency, same run (MHz) | 51.77 | 47.09 | 40.40 | 40.08 | 65.10 |
-| cutoff error, row model_cutoff at most 5 (%) | 1.02 | 1.26 | 0.60 | 0.06 | 0.97 |
+| model -3 dB frequency (MHz) | 51.50 | 46.84 | 40.45 | 40.39 | 64.62 |
+| transistor -3 dB frequency, same run (MHz) | 51.81 | 47.16 | 40.45 | 40.17 | 65.02 |
+| cutoff error, row model_cutoff at most 5 (%) | 0.59 | 0.69 | 0.00 | 0.56 | 0.62 |
 | yield at 1.08 V, row model_yield at least 99 (%) | 100 | 100 | 100 | 100 | 100 |
-| DC gain error, mean and sigma (dB) | -0.081, 0.053 | -0.091, 0.056 | -0.131, 0.049 | -0.236, 0.049 | -0.078, 0.057 |
-| offset, mean and sigma (uA) | 0.03, 0.68 | -0.07, 0.70 | -0.16, 0.58 | -0.18, 0.60 | 0.15, 0.77 |
-| cutoff sigma (MHz) | 0.43 | 0.41 | 0.31 | 0.30 | 0.56 |
-| THD at 1.08 V, model (dBc) | -50.2 | -48.4 | -47.6 | -53.7 | -53.1 |
-| THD at 1.08 V, thd bench (dBc) | -47.7 | -44.7 | -45.8 | -48.1 | -49.9 |
-| input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.1 | 10.8 |
+| DC gain error, mean and sigma (dB) | -0.079, 0.049 | -0.089, 0.052 | -0.130, 0.046 | -0.237, 0.046 | -0.076, 0.053 |
+| offset, mean and sigma (uA) | -0.01, 0.68 | -0.12, 0.70 | -0.20, 0.58 | -0.22, 0.60 | 0.10, 0.78 |
+| cutoff sigma (MHz) | 0.42 | 0.41 | 0.31 | 0.30 | 0.55 |
+| THD at 1.08 V, model (dBc) | -50.2 | -48.5 | -47.7 | -53.7 | -53.2 |
+| THD at 1.08 V, thd bench (dBc) | -47.8 | -44.8 | -45.9 | -48.2 | -50.0 |
+| input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.2 | 10.8 |
 
-At slow_cold the model's sigmas (0.056 dB and 0.70 uA) sit beside those of the 40-sample
-transistor run (0.054 dB and 0.62 uA), and at typical its noise beside the noise bench's 10.8 pA/√Hz.
-The model's THD reads 1.8 to 5.6 dB lower than the thd bench. It holds only the core's static curves
+At slow_cold the model's sigmas (0.052 dB and 0.70 uA) sit beside those of the 40-sample
+transistor run (0.051 dB and 0.66 uA), and at typical its noise beside the noise bench's 10.8 pA/√Hz.
+The model's THD reads 1.8 to 5.5 dB lower than the thd bench. It holds only the core's static curves
 in a two-state loop, so in_buf's and out_mirror's own distortion and the copies' excess phase are
 left out. The figures come from the whole sign-off run above, THD and yield from the model's runs at 1.08 V. `make spectra` runs the bench at each corner at 1.08 V and draws the
 65,536-point spectrum of the 10 MHz tone and the histograms of the 1000 samples.
