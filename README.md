@@ -323,7 +323,9 @@ The core is drawn by `layout/core.py` from the kit's PCells, one device at a tim
 diode and copy are interdigitated D C C D by finger between dummies, integrator 2's diode (D),
 feedback copy (F) and two output units (O) run O D F O O F D O, and the feedback PMOS pair and its
 cascodes are D C C D. The node-B source units sit in one row (1 2 3 4 4 3 2 1) under their cascodes,
-and the two MIMs sit side by side. M2 tracks under each row meet M3 trunks in a spine of columns,
+and the two MIMs sit side by side. The trim segments sit in two rows under the main MIMs, node B's
+row first, each segment over its NMOS switch and each row over a substrate tap and a Metal2 channel
+for the selects. M2 tracks under each row meet M3 trunks in a spine of columns,
 and every port is labelled on Metal3 in the top cell. The picture is made by `layout/plot.py` from
 the built GDS.
 
