@@ -10,7 +10,9 @@ needs no op-amp and no resistor in the signal path. A current into `iin` comes o
 
 The filter tests itself. In test mode a small sequencer steps an on-chip 16 uA current into the
 input and a window comparator judges the output current against 10 and 22 uA, so a tester needs
-only a clock, a start pin and two result pins.
+only a clock, a start pin and two result pins. The cutoff has a 3-bit trim that switches MIM
+segments on both integrating nodes, about 5 to 8% a code, and the sequencer can set it by a search
+on the filter's own step response.
 
 ## Ports
 
@@ -18,7 +20,7 @@ only a clock, a start pin and two result pins.
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply for the filter and the comparator |
 | iref | in | 10 uA into the pin | reference current, fed in the benches through 1 Mohm and 100 fF |
-| trim2, trim1, trim0 | in | static CMOS | cutoff trim, code 4 (100) nominal, unit current I_U = 13 + 3·code uA |
+| trim2, trim1, trim0 | in | static CMOS | cutoff trim, code 4 (100) nominal; a higher code connects less capacitance and raises the cutoff |
 | iin | in | signal current into the pin, ±10 uA peak | a low-impedance node at 0.22 to 0.30 V |
 | iout | out | signal current out of the pin | DC at the load's level, see the compliance table |
 | inject | in | CMOS, from the sequencer | steers the 16 uA step into the input |
@@ -32,8 +34,13 @@ The sequencer (`rtl/banmira_seq.sv`) is a separate digital block:
 | clk | in | bench clock, 200 MHz |
 | rst_n | in | asynchronous reset, active low, clears every output |
 | start | in | a rising edge runs the test once, synchronised by two flops |
+| search | in | a rising edge runs the cutoff search, its window check and then the test, synchronised by two flops |
+| trim_pins[2:0] | in | the trim pins, passed to trim until a search runs |
 | above_lo, above_hi | in | from the filter, each synchronised by two flops |
 | inject, test_en | out | to the filter |
+| trim[2:0] | out | the filter's trim, also on three pins for the tester: the pins' code until a search runs, then the code found, held until reset |
+| ref_sel[2:0] | out | the low comparator's reference in each search trial: bit 2 high in a falling trial, bits 1 and 0 test, search, fast limit or slow limit |
+| search_done, in_range | out | search_done rises when the search and its window check end; in_range is then high if the code found passed the window check |
 | test_pass, test_fail | out | both low until the verdict, then exactly one high until reset |
 
 ## Operating conditions
@@ -63,17 +70,17 @@ the typical corner.
 
 | Parameter | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|
-| -3 dB frequency, trim code 4 | 40.1 | 51.8 | 65.1 | MHz | 37 to 68 | ac, extracted |
-| deviation from the ideal 0 dB, 50 MHz Butterworth, 1 to 100 MHz | | 0.42 | | dB | at most 1.5, typical | ac, extracted |
-| deviation from a Butterworth at the measured cutoff, f3db/10 to 2 f3db | 0.08 | 0.08 | 0.37 | dB | at most 1.0 | ac, extracted |
+| -3 dB frequency, trim code 4 | 40.2 | 51.8 | 65.0 | MHz | 37 to 68 | ac, extracted |
+| deviation from the ideal 0 dB, 50 MHz Butterworth, 1 to 100 MHz | | 0.45 | | dB | at most 1.5, typical | ac, extracted |
+| deviation from a Butterworth at the measured cutoff, f3db/10 to 2 f3db | 0.07 | 0.07 | 0.39 | dB | at most 1.0 | ac, extracted |
 | DC current gain, with its sign | -0.24 | -0.08 | -0.08 | dB | within 0.3 dB at fast_hot (project row) | ac, extracted |
-| gain at eight times the cutoff | -37.5 | -36.5 | -35.2 | dB | at most -33 (project row) | ac, extracted |
+| gain at eight times the cutoff | -37.3 | -36.3 | -35.1 | dB | at most -33 (project row) | ac, extracted |
 | input impedance at 1 MHz | 0.66 | 0.80 | 0.99 | kohm | at most 3 | ac, extracted |
-| THD, 10 MHz, 10 uA peak, at 1.08 V | -49.9 | -47.7 | -44.7 | dBc | at most -40 | thd, extracted |
-| supply power, input idle, 1.2 V | | 0.595 | | mW | at most 1.1, typical | power, extracted |
-| overshoot for a 10 uA step | 4.1 | 5.2 | 6.0 | % | at most 10 | step, extracted |
-| start-up, supply at 90% to iout within 1 uA | 218 | 248 | 288 | ns | at most 1000 | startup, extracted |
-| iout after start-up with +10 uA in | 9.43 | 9.90 | 10.01 | uA | 8.91 to 11.22 (project row) | startup, extracted |
+| THD, 10 MHz, 10 uA peak, at 1.08 V | -50.0 | -47.8 | -44.8 | dBc | at most -40 | thd, extracted |
+| supply power, input idle, 1.2 V | | 0.596 | | mW | at most 1.1, typical | power, extracted |
+| overshoot for a 10 uA step | 4.0 | 5.2 | 5.9 | % | at most 10 | step, extracted |
+| start-up, supply at 90% to iout within 1 uA | 205 | 235 | 276 | ns | at most 1000 | startup, extracted |
+| iout after start-up with +10 uA in | 9.43 | 9.90 | 10.02 | uA | 8.91 to 11.22 (project row) | startup, extracted |
 | input-referred noise at 1 MHz, from `.noise` | | 10.8 | | pA/√Hz | at most 10 (stretch, missed) | noise, extracted |
 | test sequence reports PASS, and FAIL at +8 and -8 uA | 1 | 1 | 1 | | 1 | testmode, extracted, sequencer RTL in d_cosim |
 
@@ -83,8 +90,8 @@ are the mean less and plus three sigma.
 
 | Parameter | mean - 3σ | mean | mean + 3σ | σ | Specification |
 |---|---|---|---|---|---|
-| DC current gain error (dB) | -0.280 | -0.118 | +0.044 | 0.054 | ±0.7 |
-| output offset current (uA) | -2.08 | -0.21 | +1.65 | 0.62 | ±3 |
+| DC current gain error (dB) | -0.273 | -0.119 | +0.035 | 0.051 | ±0.7 |
+| output offset current (uA) | -2.01 | -0.05 | +1.92 | 0.65 | ±3 |
 
 Every one of the 40 samples meets both rows and reads PASS in the test. The noise figure comes from
 `.noise` of the whole filter at typical, because ngspice's devices are silent in a transient run and
@@ -94,8 +101,9 @@ left out.
 ### Power by block
 
 From a copy of the power bench with each block's supply fed through its own 0 V source, run by hand
-at typical (`signoff sim`, extracted core, input idle, normal mode). The reference current itself is
-not counted.
+at typical (`signoff sim`, extracted core, input idle, normal mode) before the capacitor trim, when
+the whole filter drew 0.595 mW. With the trim the power bench reads 0.596 mW, and the split was not
+run again. The reference current itself is not counted.
 
 | Block | Power (mW) |
 |---|---|
@@ -215,27 +223,27 @@ filter (the `model` bench, in every sign-off run).
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold | Specification |
 |---|---|---|---|---|---|---|
-| model -3 dB frequency (MHz) | 51.25 | 46.49 | 40.16 | 40.11 | 64.47 | |
-| transistor -3 dB frequency, same run (MHz) | 51.77 | 47.09 | 40.40 | 40.08 | 65.10 | |
-| cutoff error (%) | 1.02 | 1.26 | 0.60 | 0.06 | 0.97 | at most 5 |
+| model -3 dB frequency (MHz) | 51.50 | 46.84 | 40.45 | 40.39 | 64.62 | |
+| transistor -3 dB frequency, same run (MHz) | 51.81 | 47.16 | 40.45 | 40.17 | 65.02 | |
+| cutoff error (%) | 0.59 | 0.69 | 0.00 | 0.56 | 0.62 | at most 5 |
 | yield of 1000 samples at 1.08 V (%) | 100 | 100 | 100 | 100 | 100 | at least 99 (stretch) |
-| DC gain error at 1.08 V, mean and σ (dB) | -0.086, 0.054 | -0.091, 0.056 | -0.131, 0.049 | -0.236, 0.049 | -0.073, 0.058 | |
-| offset at 1.08 V, mean and σ (uA) | -0.05, 0.67 | -0.07, 0.70 | -0.16, 0.58 | -0.18, 0.60 | 0.02, 0.76 | |
-| cutoff σ at 1.08 V (MHz) | 0.42 | 0.41 | 0.31 | 0.30 | 0.56 | |
-| THD at 1.08 V (dBc) | -50.2 | -48.4 | -47.6 | -53.7 | -53.1 | |
-| input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.1 | 10.8 | |
+| DC gain error at 1.08 V, mean and σ (dB) | -0.084, 0.050 | -0.089, 0.052 | -0.130, 0.046 | -0.237, 0.046 | -0.071, 0.054 | |
+| offset at 1.08 V, mean and σ (uA) | -0.10, 0.67 | -0.12, 0.70 | -0.20, 0.58 | -0.22, 0.60 | -0.03, 0.76 | |
+| cutoff σ at 1.08 V (MHz) | 0.41 | 0.41 | 0.31 | 0.30 | 0.55 | |
+| THD at 1.08 V (dBc) | -50.2 | -48.5 | -47.7 | -53.7 | -53.2 | |
+| input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.2 | 10.8 | |
 
 The yield counts the samples that meet the cutoff, gain error, offset and THD rows. At slow_cold the
 model's sigma stands beside the 40-sample transistor run:
 
 | Figure | model, 1000 samples | transistor, 40 samples | ratio |
 |---|---|---|---|
-| DC current gain error σ (dB) | 0.056 | 0.054 | 1.03 |
-| offset σ (uA) | 0.70 | 0.62 | 1.13 |
-| DC current gain error mean (dB) | -0.091 | -0.118 | |
-| offset mean (uA) | -0.07 | -0.21 | |
+| DC current gain error σ (dB) | 0.052 | 0.051 | 1.02 |
+| offset σ (uA) | 0.70 | 0.65 | 1.07 |
+| DC current gain error mean (dB) | -0.089 | -0.119 | |
+| offset mean (uA) | -0.12 | -0.05 | |
 
-The model's THD reads 1.8 to 5.6 dB lower than the transistor thd bench, because its two-state loop
+The model's THD reads 1.8 to 5.5 dB lower than the transistor thd bench, because its two-state loop
 holds only the core's static curves and leaves out in_buf's and out_mirror's distortion and the
 copies' excess phase. Treat it as a lower bound.
 
@@ -258,8 +266,8 @@ those of the model bench's 1.08 V runs in the sign-off run:
 ## Area
 
 The drawn core (both integrators with their MIMs, the feedback inverter, the node-B source and the
-x2 output copy) is 88.8 by 76.2 um (6,761 um², from the built GDS of `layout/core.py`), with 412 fF
-of extracted wiring capacitance. It passes the kit's DRC
+x2 output copy, with the trim segments and their switches) is 88.5 by 109.7 um (9,712 um², from the
+built GDS of `layout/core.py`), with 476 fF of extracted wiring capacitance. It passes the kit's DRC
 and LVS, and the project's own LU.b and wide-line spacing script. bias_gen, in_buf and out_mirror are
 not drawn. They hold 5,740 um² of gate and resistor area, mostly long-channel arrays, and we
 estimate them at two to three times that once drawn, so the whole filter comes to about 0.02 mm². The
