@@ -141,27 +141,32 @@ hand). The design notes compare the band with the design target.
 
 ## Trim
 
-The cutoff at every code, from the trim bench (`benches/trim.sp`, the AC response at each code in
-one run), in MHz, extracted core.
+The trim switches capacitance. Each integrating node carries three cap_cmim segments beside its
+main MIM, weighted 1, 2.08 and 4.28, each with its bottom plate switched to vss by an NMOS. Segment
+k of both nodes is connected while trim bit k is low, so a higher code connects less capacitance and
+raises the cutoff. The segments of the two nodes keep one ratio, so the trim moves the cutoff and
+leaves Q. The unit current stays at 25 uA at every code, and every code has the operating point of
+code 4. Cutoff at every code, from the trim bench (`benches/trim.sp`, the AC response at each code
+in one run), in MHz, extracted core:
 
 | Code | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| 0 | 42.35 | 39.21 | 33.24 | 33.11 | 53.53 |
-| 1 | 45.51 | 42.01 | 35.76 | 35.53 | 57.39 |
-| 2 | 48.03 | 44.12 | 37.74 | 37.43 | 60.47 |
-| 3 | 50.10 | 45.81 | 39.28 | 38.93 | 63.01 |
-| 4 | 51.79 | 47.10 | 40.41 | 40.09 | 65.12 |
-| 5 | 53.24 | 48.08 | 41.10 | 40.96 | 66.96 |
-| 6 | 54.44 | 48.63 | 41.23 | 41.58 | 68.56 |
-| 7 | 55.41 | 48.62 | 40.71 | 41.92 | 69.97 |
-| code 0 against code 4 (%) | -18.2 | -16.8 | -17.7 | -17.4 | -17.8 |
-| code 7 against code 4 (%) | +7.0 | +3.2 | +0.7 | +4.6 | +7.4 |
+| 0 | 40.73 | 36.84 | 31.74 | 31.75 | 51.48 |
+| 1 | 42.84 | 38.79 | 33.39 | 33.36 | 54.08 |
+| 2 | 45.44 | 41.20 | 35.43 | 35.33 | 57.27 |
+| 3 | 48.12 | 43.71 | 37.54 | 37.36 | 60.55 |
+| 4 | 51.82 | 47.18 | 40.46 | 40.17 | 65.04 |
+| 5 | 55.26 | 50.43 | 43.19 | 42.76 | 69.20 |
+| 6 | 59.69 | 54.65 | 46.72 | 46.10 | 74.53 |
+| 7 | 64.34 | 59.11 | 50.45 | 49.58 | 80.10 |
+| code 0 against code 4 (%) | -21.4 | -21.9 | -21.6 | -21.0 | -20.9 |
+| code 7 against code 4 (%) | +24.2 | +25.3 | +24.7 | +23.4 | +23.2 |
+| smallest and largest step (%) | 5.2, 8.0 | 5.3, 8.4 | 5.2, 8.2 | 5.1, 7.8 | 5.0, 7.7 |
 
-Code 4 is the nominal one. Code 0 lowers the cutoff by 17 to 18% at every corner, but the codes
-above 4 raise it by only 1 to 7%, and at slow_hot code 7 sits 0.5 MHz below code 6. The
-integrators' source degeneration makes their gm follow the unit current less than a square law, so
-the upper codes compress, which is short of the plan's ±15% and listed as open. The trim is static
-and meant for a one-time setting at test.
+The sign-off holds code 0 at -20% or lower, code 7 at +20% or higher, and every step between 3 and
+9% at every corner. With this range a part at fast_hot (40.2 MHz at code 4) reaches 49.6 MHz at
+code 7, and one at fast_cold (65.0 MHz) comes down to 51.5 MHz at code 0. The trim is static, set
+once at test from the pins or by the sequencer's search.
 
 ## Self-test
 
@@ -186,16 +191,40 @@ ignored. Reset clears every output at once.
 The test screens a filter whose DC gain or offset puts the settled step outside 10 to 22 uA (for
 example a gain below about -4 dB, or an offset beyond about ±6 uA), a filter too slow to reach
 10 uA within 15 ns (a cutoff below about 19 MHz), a missing bias or step, and a comparator stuck at
-either level. It does not screen a filter that is too fast: a cutoff above 68 MHz still reads
+either level. The test alone does not screen a filter that is too fast: a cutoff above 68 MHz still reads
 inside the window at 15 ns, because the ideal step at 15 ns is within a few percent of its final
 value for any cutoff above about 30 MHz. It also does not measure the cutoff, the THD, the noise or
 the input impedance, and it reads the output with the test cascode in place of the pin's load, so
 an `iout` compliance fault is not seen.
 
+### Cutoff search
+
+A rising `search` makes the sequencer set the trim itself before it runs the test. It runs three
+successive-approximation trials on rising 16 uA steps and three on falling ones, MSB first. Each
+trial holds the trial code for 8 cycles so the filter settles, launches the step at a rising clock
+edge, and samples above_lo on the falling edge 7.5 ns later, against a reference that `ref_sel`
+selects. A rising trial that reads high, or a falling trial that reads low, means the filter is
+fast at that code, and the bit is cleared. The code used is the mean of the two searches' codes,
+rounded up, because the filter's offset moves the two searches' thresholds in opposite directions.
+A rising and a falling trial at the 55 MHz reference and at the 45 MHz reference then check the
+code found. The part is out of range only where both trials at one limit agree, and then test_fail
+latches at once. In range, the test runs at the code found. The search, its check and the test
+take 151 cycles (0.76 us) of the 200 MHz clock, and the code found drives the filter and the trim
+pins until reset.
+
+The search is signed off in RTL only (below). Its bench on transistors, the reference levels that
+ref_sel selects at the comparator, and its planted circuit fault are not built yet and stand on the
+pending list. Two findings limit it today. The comparator's delay on a 2 uA/ns ramp spreads from
+1.10 to 1.99 ns over the corners (block_window, schematic), which alone moves the searched cutoff by
+about ±8%. And at ±3 uA of offset the two searches' thresholds sit near 39 and 69 MHz, so both codes
+saturate, a part keeps code 4, and a part outside the trim range reads in range (RTL bench,
+ideal filter). The design notes give the error budget and the direction of a fix.
+
 The test passes at every corner and in every one of the 40 mismatch samples (extracted core, with
 the sequencer's RTL in co-simulation), and it fails a part held at +8 uA (24 uA after the step) and
-at -8 uA (8 uA after the step) at every corner. The early check keeps at least 4.8 ns between
-above_lo rising and the edge that samples it (testmode, slow_hot). At fast_hot the +8 uA part
+at -8 uA (8 uA after the step) at every corner. The early check keeps at least 4.6 ns between
+above_lo rising and the edge that samples it (testmode, slow_hot). The co-simulation launches inject
+0.22 ns after its clock edge, the typical clock-to-Q of the kit's sg13g2_dfrbpq_1. At fast_hot the +8 uA part
 settles at 22.1 uA (testmode waveforms, run by hand), only 0.1 uA above the high reference, so the
 high screen is tight there. This is
 listed as open.
@@ -204,14 +233,14 @@ The sequencer's own sign-off, from the same run:
 
 | Figure | Limit | Value |
 |---|---|---|
-| RTL bench failures, 27 scenarios against a reference model | 0 | 0 |
+| RTL bench failures, 57 scenarios (27 of the test, 21 searched parts, 9 search cases) against a reference model | 0 | 0 |
 | unknown outputs after reset in Icarus, reset asserted at five points | 0 | 0 |
-| worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate (ns) | at least 0 | 0.678 |
-| worst hold slack, same corners (ns) | at least 0 | 0.094 |
+| worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate (ns) | at least 0 | 0.676 |
+| worst hold slack, same corners (ns) | at least 0 | 0.086 |
 | detailed router violations | 0 | 0 |
 
 The flow is the stock OpenROAD flow on the ihp-sg13g2 platform with a 200 MHz clock (`flow/run.sh`).
-In the sign-off run it placed 104 cells in a block of 107.7 by 107.7 um.
+In the sign-off run it placed 332 cells in a block of 159.2 by 159.2 um.
 
 ## Model
 
@@ -290,7 +319,8 @@ model's plots are above.
 ## Open items
 
 The pending list (`signoff/pending`) holds every figure of the plan that is not met, with its
-reason, and the sign-off run prints it. In short: the output compliance's low end, the trim range
-above code 4, the integrator cascodes' headroom at fast_hot (the DC gain there is met), the high
+reason, and the sign-off run prints it. In short: the comparator's delay on a ramp and its spread,
+the cutoff search on transistors and the offset fault of its two-code mean, the output compliance's
+low end, the integrator cascodes' headroom at fast_hot (the DC gain there is met), the high
 screen's margin at fast_hot, the comparator's speed against the plan's 1 ns, in_buf's gain, the
 feedback pole, bias_gen's power, test_en's kick on the output branch, and the noise stretch row.
