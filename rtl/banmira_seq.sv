@@ -6,12 +6,19 @@
 // shortly after the second. A rising search first sets the trim by successive
 // approximation on a rising and a falling step, checks the code found against
 // the 45 and 55 MHz limits, and then runs the test at that code or fails at once.
-// Each verdict holds until reset, and trim follows the pins until a search runs.
+// Each verdict holds until reset, trim follows the pins until a search runs, and
+// ref_code sets the low comparator's reference DAC to 10 uA outside the trials.
 module banmira_seq #(
     parameter int EARLY_CHECK_CYCLES = 3,
     parameter bit EARLY_READS_HIGH = 1'b1,
     parameter int SETTLE_CYCLES = 8,
-    parameter int SEARCH_SAMPLE_HALF = 3
+    parameter int SEARCH_SAMPLE_HALF = 3,
+    // Low comparator reference codes, 0.25 uA a step
+    parameter int REF_TEST_CODE = 40,
+    parameter int REF_SEARCH_CODE = 45,
+    parameter int REF_FAST_CODE = 47,
+    parameter int REF_SLOW_CODE = 39,
+    parameter int REF_STEP_CODE = 64
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -27,7 +34,8 @@ module banmira_seq #(
     output logic [2:0] trim,
     output logic [2:0] ref_sel,
     output logic       search_done,
-    output logic       in_range
+    output logic       in_range,
+    output logic [5:0] ref_code
 );
 
     // Test edges, counted from the one that raises test_en
@@ -111,6 +119,7 @@ module banmira_seq #(
     logic [3:0] next_trial;
     logic       next_falling;
     logic [1:0] next_reference;
+    logic [5:0] next_ref_code;
 
     // Synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
@@ -166,6 +175,19 @@ module banmira_seq #(
         return REFERENCE_SLOW;
     endfunction
 
+    // Reference DAC code, 0.25 uA a step
+    // A falling trial compares against the step less the rising level.
+    function automatic logic [5:0] code_of(input logic falling, input logic [1:0] reference);
+        logic [5:0] level;
+        case (reference)
+            REFERENCE_SEARCH: level = 6'(REF_SEARCH_CODE);
+            REFERENCE_FAST: level = 6'(REF_FAST_CODE);
+            REFERENCE_SLOW: level = 6'(REF_SLOW_CODE);
+            default: level = 6'(REF_TEST_CODE);
+        endcase
+        return falling ? 6'(REF_STEP_CODE - int'(level)) : level;
+    endfunction
+
     assign trial_falling = is_falling(trial);
     assign trial_fast = trial_falling ? !search_reading : search_reading;
     assign trial_bit = trial < 4'(TRIAL_FALL_SEARCH) ? 2'(2 - trial) : 2'(5 - trial);
@@ -179,6 +201,7 @@ module banmira_seq #(
     assign next_trial = trial + 4'd1;
     assign next_falling = is_falling(next_trial);
     assign next_reference = reference_of(next_trial);
+    assign next_ref_code = code_of(next_falling, next_reference);
 
     // Sequence, search and checks
     always_ff @(posedge clk or negedge rst_n) begin
@@ -201,6 +224,7 @@ module banmira_seq #(
             first_reading <= 1'b0;
             too_fast <= 1'b0;
             ref_sel <= '0;
+            ref_code <= 6'(REF_TEST_CODE);
             search_done <= 1'b0;
             in_range <= 1'b0;
         end else begin
@@ -216,6 +240,7 @@ module banmira_seq #(
                 trial <= '0;
                 trim_code <= 3'b100;
                 ref_sel <= {1'b0, REFERENCE_SEARCH};
+                ref_code <= code_of(1'b0, REFERENCE_SEARCH);
                 cycle <= COUNT_BITS'(1);
             end else if (!running && !searching && !test_pass && !test_fail && start_rise) begin
                 running <= 1'b1;
@@ -231,6 +256,7 @@ module banmira_seq #(
                     trial <= next_trial;
                     inject <= next_falling;
                     ref_sel <= {next_falling, next_reference};
+                    ref_code <= next_ref_code;
 
                     if (trial < 4'(TRIAL_FAST_RISE)) begin
                         trim_code <= decided_code;
@@ -252,6 +278,7 @@ module banmira_seq #(
                             search_done <= 1'b1;
                             inject <= 1'b0;
                             ref_sel <= {1'b0, REFERENCE_TEST};
+                            ref_code <= 6'(REF_TEST_CODE);
                             if (too_fast || (!first_reading && !trial_fast)) begin
                                 in_range <= 1'b0;
                                 test_en <= 1'b0;

@@ -36,7 +36,8 @@ vt0 trim_pin0 0 0
 
 xseq clk rst_n start above_lo above_hi inject test_en test_pass test_fail
 + 0 trim_pin2 trim_pin1 trim_pin0 trim2 trim1 trim0 ref_sel2 ref_sel1 ref_sel0
-+ search_done in_range seq_cosim
++ search_done in_range ref_code5 ref_code4 ref_code3 ref_code2 ref_code1 ref_code0
++ seq_cosim
 ctrim2 trim2 0 5f
 ctrim1 trim1 0 5f
 ctrim0 trim0 0 5f
@@ -45,9 +46,15 @@ cref1 ref_sel1 0 5f
 cref0 ref_sel0 0 5f
 cdone search_done 0 5f
 crange in_range 0 5f
+cref_code5 ref_code5 0 5f
+cref_code4 ref_code4 0 5f
+cref_code3 ref_code3 0 5f
+cref_code2 ref_code2 0 5f
+cref_code1 ref_code1 0 5f
+cref_code0 ref_code0 0 5f
 
 .control
-save clk test_pass test_fail trim2 trim1 trim0
+save clk test_pass test_fail trim2 trim1 trim0 ref_code5 ref_code4 ref_code3 ref_code2 ref_code1 ref_code0
 tran 20p 750n
 meas tran supply max v(clk)
 meas tran good_pass find v(test_pass) at=220n
@@ -64,6 +71,13 @@ meas tran code2 find v(trim2) at=100n
 meas tran code1 find v(trim1) at=100n
 meas tran code0 find v(trim0) at=100n
 let trim_from_pins = code2 gt half and code1 lt half and code0 lt half
-print pass_good fail_high fail_slow trim_from_pins
+meas tran level5 find v(ref_code5) at=100n
+meas tran level4 find v(ref_code4) at=100n
+meas tran level3 find v(ref_code3) at=100n
+meas tran level2 find v(ref_code2) at=100n
+meas tran level1 find v(ref_code1) at=100n
+meas tran level0 find v(ref_code0) at=100n
+let ref_code_test = level5 gt half and level4 lt half and level3 gt half and level2 lt half and level1 lt half and level0 lt half
+print pass_good fail_high fail_slow trim_from_pins ref_code_test
 .endc
 .end
