@@ -24,6 +24,7 @@ module seq_reset_tb;
     wire  [2:0] ref_sel;
     wire  search_done;
     wire  in_range;
+    wire  [5:0] ref_code;
 
     banmira_seq dut (
         .clk(clk),
@@ -40,7 +41,8 @@ module seq_reset_tb;
         .trim(trim),
         .ref_sel(ref_sel),
         .search_done(search_done),
-        .in_range(in_range)
+        .in_range(in_range),
+        .ref_code(ref_code)
     );
 
     always #(CLOCK_PERIOD / 2) clk = ~clk;
@@ -57,7 +59,7 @@ module seq_reset_tb;
     bit    armed = 1'b0;
 
     // Every output bit, in the order of the messages below
-    wire [11:0] outputs = {inject, test_en, test_pass, test_fail, trim, ref_sel, search_done, in_range};
+    wire [17:0] outputs = {inject, test_en, test_pass, test_fail, trim, ref_sel, search_done, in_range, ref_code};
 
     function automatic int unknown_outputs();
         int count;
@@ -71,7 +73,7 @@ module seq_reset_tb;
     always @(outputs) begin
         if (armed && unknown_outputs() > 0) begin
             unknowns += unknown_outputs();
-            $display("unknown: %s: outputs %b (inject test_en test_pass test_fail trim ref_sel search_done in_range) at %0.3f ns",
+            $display("unknown: %s: outputs %b (inject test_en test_pass test_fail trim ref_sel search_done in_range ref_code) at %0.3f ns",
                 case_name, outputs, $realtime);
         end
     end
@@ -79,15 +81,15 @@ module seq_reset_tb;
     always @(negedge clk) begin
         if (armed && unknown_outputs() > 0) begin
             unknowns += unknown_outputs();
-            $display("unknown: %s: outputs %b (inject test_en test_pass test_fail trim ref_sel search_done in_range) at %0.3f ns",
+            $display("unknown: %s: outputs %b (inject test_en test_pass test_fail trim ref_sel search_done in_range ref_code) at %0.3f ns",
                 case_name, outputs, $realtime);
         end
     end
 
     task automatic expect_cleared(input string when);
-        if (outputs !== {4'b0000, trim_pins, 3'b000, 2'b00}) begin
+        if (outputs !== {4'b0000, trim_pins, 3'b000, 2'b00, 6'd40}) begin
             failures++;
-            $display("miss: %s: outputs %b (inject test_en test_pass test_fail trim ref_sel search_done in_range) %s",
+            $display("miss: %s: outputs %b (inject test_en test_pass test_fail trim ref_sel search_done in_range ref_code) %s",
                 case_name, outputs, when);
         end
     endtask
@@ -95,8 +97,10 @@ module seq_reset_tb;
     task automatic reset_now(input string name, input real width_ns);
         case_name = name;
         rst_n = 1'b0;
-        armed = 1'b1;
+        // The first reset clears the power-up unknowns in an order that is up
+        // to the simulator, so the count starts once that time step is over.
         #0.1;
+        armed = 1'b1;
         expect_cleared("just after reset fell");
         #(width_ns - 0.1);
         expect_cleared("while reset was low");

@@ -22,8 +22,16 @@ module seq_tb;
     localparam int SEARCH_SAMPLE_HALF = 3;
     localparam int SAMPLE_READY_CYCLES = SEARCH_SAMPLE_HALF / 2 + 2 + SEARCH_SAMPLE_HALF % 2;
     localparam int DECISION_EDGE = SETTLE_CYCLES + SAMPLE_READY_CYCLES;
-    localparam real SEARCH_DELAY_NS = 1.25;
+    localparam real SEARCH_DELAY_NS = 1.33;
     localparam real TRIM_STEP = 1.2 ** (1.0 / 3.0);
+
+    // Reference DAC codes, as the sequencer's defaults
+    localparam real DAC_STEP_UA = 0.25;
+    localparam int REF_TEST_CODE = 40;
+    localparam int REF_SEARCH_CODE = 45;
+    localparam int REF_FAST_CODE = 47;
+    localparam int REF_SLOW_CODE = 39;
+    localparam int REF_STEP_CODE = 64;
 
     // Cutoffs that the references mark at the default sample instant
     localparam real SEARCH_CUTOFF_HZ = 51.5e6;
@@ -48,7 +56,8 @@ module seq_tb;
     localparam int MISS_REF_SEL = 7;
     localparam int MISS_SEARCH_DONE = 8;
     localparam int MISS_IN_RANGE = 9;
-    localparam int MISS_KINDS = 10;
+    localparam int MISS_REF_CODE = 10;
+    localparam int MISS_KINDS = 11;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -65,6 +74,7 @@ module seq_tb;
     wire  [2:0] ref_sel;
     wire  search_done;
     wire  in_range;
+    wire  [5:0] ref_code;
 
     banmira_seq dut (
         .clk(clk),
@@ -81,7 +91,8 @@ module seq_tb;
         .trim(trim),
         .ref_sel(ref_sel),
         .search_done(search_done),
-        .in_range(in_range)
+        .in_range(in_range),
+        .ref_code(ref_code)
     );
 
     always #(CLOCK_PERIOD / 2) clk = ~clk;
@@ -188,8 +199,9 @@ module seq_tb;
 
     // Search references
     // Each level is the current of an ideal part at the marked cutoff at the
-    // default sample instant, seen through the launch and the comparator delay.
-    // A falling trial compares against the step less the level.
+    // default sample instant, seen through the launch and the comparator delay,
+    // rounded to the DAC step. A falling trial compares against the step less
+    // the level.
     real search_level_ua;
     real fast_level_ua;
     real slow_level_ua;
@@ -198,23 +210,32 @@ module seq_tb;
         return SEARCH_SAMPLE_HALF * CLOCK_PERIOD / 2.0 - LAUNCH_NS - delay_ns;
     endfunction
 
+    function automatic real ideal_level_ua(input real cutoff);
+        return STEP_UA * step_response(seen_after_ns(SEARCH_DELAY_NS), cutoff);
+    endfunction
+
+    task automatic check_level(input string name, input int code, input real cutoff);
+        $display("%s reference: code %0d (%0.2f uA), ideal %0.3f uA at %0.1f MHz",
+            name, code, code * DAC_STEP_UA, ideal_level_ua(cutoff), cutoff / 1e6);
+        if (code != $rtoi(ideal_level_ua(cutoff) / DAC_STEP_UA + 0.5))
+            miss(-1, $sformatf("the %s code is not the ideal level rounded to the DAC step", name));
+    endtask
+
     initial begin
-        search_level_ua = STEP_UA * step_response(seen_after_ns(SEARCH_DELAY_NS), SEARCH_CUTOFF_HZ);
-        fast_level_ua = STEP_UA * step_response(seen_after_ns(SEARCH_DELAY_NS), FAST_LIMIT_HZ);
-        slow_level_ua = STEP_UA * step_response(seen_after_ns(SEARCH_DELAY_NS), SLOW_LIMIT_HZ);
-        $display("search references: %0.3f uA (51.5 MHz), %0.3f uA (55 MHz), %0.3f uA (45 MHz)",
-            search_level_ua, fast_level_ua, slow_level_ua);
+        search_level_ua = REF_SEARCH_CODE * DAC_STEP_UA;
+        fast_level_ua = REF_FAST_CODE * DAC_STEP_UA;
+        slow_level_ua = REF_SLOW_CODE * DAC_STEP_UA;
+        check_level("search", REF_SEARCH_CODE, SEARCH_CUTOFF_HZ);
+        check_level("fast limit", REF_FAST_CODE, FAST_LIMIT_HZ);
+        check_level("slow limit", REF_SLOW_CODE, SLOW_LIMIT_HZ);
+        if (REF_STEP_CODE * DAC_STEP_UA != STEP_UA || REF_TEST_CODE * DAC_STEP_UA != LOW_UA)
+            miss(-1, "the step or test code does not match the bench's currents");
     end
 
-    function automatic real reference_ua(input logic [2:0] select);
-        real level;
-        case (select[1:0])
-            2'd1: level = search_level_ua;
-            2'd2: level = fast_level_ua;
-            2'd3: level = slow_level_ua;
-            default: level = LOW_UA;
-        endcase
-        return select[2] ? STEP_UA - level : level;
+    // The comparator sees the DAC's current, whatever the sequencer selects.
+    function automatic real dac_ua(input logic [5:0] code);
+        if ($isunknown(code)) return 0.0;
+        return code * DAC_STEP_UA;
     endfunction
 
     // The model runs half a step off the clock grid, so no comparator edge
@@ -228,7 +249,7 @@ module seq_tb;
     bit model_dirty = 1'b1;
     int skip = 0;
 
-    always @(inject_launched or ref_sel or test_en) model_dirty = 1'b1;
+    always @(inject_launched or ref_code or test_en) model_dirty = 1'b1;
 
     function automatic real distance(input real first, input real second);
         return first > second ? first - second : second - first;
@@ -254,7 +275,7 @@ module seq_tb;
             if (model_dirty || skip <= 0) begin
                 model_dirty = 1'b0;
                 test_current_ua = (test_en === 1'b1) ? window_current($realtime) : 0.0;
-                low_reference_ua = reference_ua(ref_sel);
+                low_reference_ua = dac_ua(ref_code);
                 low_raw = test_current_ua > low_reference_ua;
                 high_raw = test_current_ua > HIGH_UA;
                 skip = steps_to_skip();
@@ -303,10 +324,11 @@ module seq_tb;
     logic ref_first_fast;
     logic ref_too_fast;
     logic ref_too_slow;
-    logic [2:0] ref_code;
+    logic [2:0] ref_trim;
     logic [2:0] ref_rise_code;
     logic [2:0] ref_fall_code;
     logic [2:0] expect_ref_sel;
+    logic [5:0] expect_ref_code;
     logic expect_search_done;
     logic expect_in_range;
     logic [2:0] expect_trim;
@@ -324,7 +346,15 @@ module seq_tb;
         return {trial_falling(index), level};
     endfunction
 
-    assign expect_trim = ref_searched ? ref_code : trim_pins;
+    function automatic logic [5:0] trial_code(input int index);
+        int level;
+        if (index < TRIAL_FAST_RISE) level = REF_SEARCH_CODE;
+        else if (index < TRIAL_SLOW_RISE) level = REF_FAST_CODE;
+        else level = REF_SLOW_CODE;
+        return 6'(trial_falling(index) ? REF_STEP_CODE - level : level);
+    endfunction
+
+    assign expect_trim = ref_searched ? ref_trim : trim_pins;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -345,8 +375,9 @@ module seq_tb;
             ref_trial = -1;
             ref_searched = 1'b0;
             ref_searching = 1'b0;
-            ref_code = 3'b000;
+            ref_trim = 3'b000;
             expect_ref_sel = 3'b000;
+            expect_ref_code = 6'(REF_TEST_CODE);
             expect_search_done = 1'b0;
             expect_in_range = 1'b0;
         end else begin
@@ -364,9 +395,10 @@ module seq_tb;
                 ref_searching = 1'b1;
                 ref_trial = 0;
                 trial_edge = 0;
-                ref_code = 3'b100;
+                ref_trim = 3'b100;
                 expect_test_en = 1'b1;
                 expect_ref_sel = trial_reference(0);
+                expect_ref_code = trial_code(0);
             end else if (begin_run) begin
                 ref_running = 1'b1;
                 ref_edge = 0;
@@ -387,17 +419,17 @@ module seq_tb;
                     if (ref_trial < TRIAL_FAST_RISE) begin
                         int bit_index;
                         bit_index = ref_trial < TRIAL_FALL_SEARCH ? 2 - ref_trial : 5 - ref_trial;
-                        if (ref_fast) ref_code[bit_index] = 1'b0;
-                        if (bit_index > 0) ref_code[bit_index - 1] = 1'b1;
+                        if (ref_fast) ref_trim[bit_index] = 1'b0;
+                        if (bit_index > 0) ref_trim[bit_index - 1] = 1'b1;
                     end
                     case (ref_trial)
                         TRIAL_FALL_SEARCH - 1: begin
-                            ref_rise_code = ref_code;
-                            ref_code = 3'b100;
+                            ref_rise_code = ref_trim;
+                            ref_trim = 3'b100;
                         end
                         TRIAL_FAST_RISE - 1: begin
-                            ref_fall_code = ref_code;
-                            ref_code = 3'((ref_rise_code + ref_fall_code + 4'd1) >> 1);
+                            ref_fall_code = ref_trim;
+                            ref_trim = 3'((ref_rise_code + ref_fall_code + 4'd1) >> 1);
                         end
                         TRIAL_FAST_RISE, TRIAL_SLOW_RISE: ref_first_fast = ref_fast;
                         TRIAL_FAST_FALL: ref_too_fast = ref_first_fast && ref_fast;
@@ -411,6 +443,7 @@ module seq_tb;
                         expect_in_range = !ref_too_fast && !ref_too_slow;
                         expect_inject = 1'b0;
                         expect_ref_sel = 3'b000;
+                        expect_ref_code = 6'(REF_TEST_CODE);
                         trial_edge = -1;
                         if (expect_in_range) begin
                             ref_running = 1'b1;
@@ -425,6 +458,7 @@ module seq_tb;
                         trial_edge = 0;
                         expect_inject = trial_falling(ref_trial);
                         expect_ref_sel = trial_reference(ref_trial);
+                        expect_ref_code = trial_code(ref_trial);
                     end
                 end
             end else if (ref_running) begin
@@ -512,6 +546,8 @@ module seq_tb;
                 miss(MISS_TRIM, $sformatf("trim is %b, expected %b in trial %0d at edge %0d", trim, expect_trim, ref_trial, trial_edge));
             if (ref_sel !== expect_ref_sel)
                 miss(MISS_REF_SEL, $sformatf("ref_sel is %b, expected %b in trial %0d at edge %0d", ref_sel, expect_ref_sel, ref_trial, trial_edge));
+            if (ref_code !== expect_ref_code)
+                miss(MISS_REF_CODE, $sformatf("ref_code is %0d, expected %0d in trial %0d at edge %0d", ref_code, expect_ref_code, ref_trial, trial_edge));
             if (search_done !== expect_search_done)
                 miss(MISS_SEARCH_DONE, $sformatf("search_done is %b, expected %b", search_done, expect_search_done));
             if (in_range !== expect_in_range)
@@ -527,7 +563,7 @@ module seq_tb;
     always @(negedge rst_n) last_reset = $realtime;
     always @(trim_pins) last_pins = $realtime;
 
-    always @(inject or test_en or test_pass or test_fail or trim or ref_sel or search_done or in_range) begin
+    always @(inject or test_en or test_pass or test_fail or trim or ref_sel or search_done or in_range or ref_code) begin
         if (checking && $realtime != last_rise && $realtime != last_reset && $realtime != last_pins)
             miss(MISS_BETWEEN_EDGES, "an output changed away from a clock edge or a reset");
     end
@@ -537,9 +573,10 @@ module seq_tb;
         if (inject !== 1'b0 || test_en !== 1'b0 || test_pass !== 1'b0 || test_fail !== 1'b0)
             miss(-1, $sformatf("outputs %b%b%b%b (inject test_en test_pass test_fail) just after %s",
                 inject, test_en, test_pass, test_fail, when));
-        if (trim !== trim_pins || ref_sel !== 3'b000 || search_done !== 1'b0 || in_range !== 1'b0)
-            miss(-1, $sformatf("trim %b (pins %b), ref_sel %b, search_done %b, in_range %b just after %s",
-                trim, trim_pins, ref_sel, search_done, in_range, when));
+        if (trim !== trim_pins || ref_sel !== 3'b000 || search_done !== 1'b0 || in_range !== 1'b0
+                || ref_code !== 6'(REF_TEST_CODE))
+            miss(-1, $sformatf("trim %b (pins %b), ref_sel %b, search_done %b, in_range %b, ref_code %0d just after %s",
+                trim, trim_pins, ref_sel, search_done, in_range, ref_code, when));
     endtask
 
     task automatic assert_reset();
@@ -636,9 +673,9 @@ module seq_tb;
                 miss(-1, $sformatf("verdict test_pass %b test_fail %b for a part that should %s",
                     test_pass, test_fail, part_passes ? "pass" : "fail"));
             if (part_searched) begin
-                if (ref_code !== predicted_code || expect_in_range !== predicted_in_range)
+                if (ref_trim !== predicted_code || expect_in_range !== predicted_in_range)
                     miss(-1, $sformatf("the bench's sequence finds code %0d, in_range %b, and the closed form %0d, %b",
-                        ref_code, expect_in_range, predicted_code, predicted_in_range));
+                        ref_trim, expect_in_range, predicted_code, predicted_in_range));
                 if (predicted_in_range !== part_passes)
                     miss(-1, $sformatf("the closed form gives in_range %b for a part that should %s",
                         predicted_in_range, part_passes ? "pass" : "fail"));
