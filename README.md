@@ -133,6 +133,7 @@ inject, test_en, test_pass and test_fail are these.
 | ref_sel[2:0] | out | the low comparator's reference: bit 2 is high in a falling trial, and bits 1:0 select the test's 10 uA (0), the search level (1), the fast limit (2) or the slow limit (3) |
 | search_done | out | high from the end of the window check until reset |
 | in_range | out | the window check's result, valid while search_done is high |
+| ref_code[5:0] | out | the low comparator's reference current for its DAC, in steps of 0.25 uA (0 to 15.75 uA): the trial's level during a search trial, and 40 (10 uA) at reset, in the test and between searches |
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -140,13 +141,18 @@ inject, test_en, test_pass and test_fail are these.
 | EARLY_READS_HIGH | 1 | the early check reads inside the window (0: above_lo only) |
 | SETTLE_CYCLES | 8 | cycles that a trial holds inject before its step |
 | SEARCH_SAMPLE_HALF | 3 | half-periods from the step's edge E to the search sample (7.5 ns) |
+| REF_TEST_CODE | 40 | ref_code outside the search trials, the test window's 10 uA |
+| REF_SEARCH_CODE | 45 | ref_code of a rising search trial |
+| REF_FAST_CODE | 47 | ref_code of a rising trial against the fast limit |
+| REF_SLOW_CODE | 39 | ref_code of a rising trial against the slow limit |
+| REF_STEP_CODE | 64 | the 16 uA step, from which a falling trial's level is subtracted |
 
-A search runs ten trials with test_en high. Each trial sets its code and ref_sel at its first edge,
-holds inject low (rising trial) or high (falling trial) for SETTLE_CYCLES, toggles inject at edge E
-and samples above_lo SEARCH_SAMPLE_HALF half-periods later. An odd count samples on the falling
-edge, in a flop that two rising-edge flops resynchronise, so the trial decides at E + 4 and lasts
-12 cycles. A trial reads fast when above_lo is already high after a rising step or already low
-after a falling one.
+A search runs ten trials with test_en high. Each trial sets its code, ref_sel and ref_code at its
+first edge, holds inject low (rising trial) or high (falling trial) for SETTLE_CYCLES, toggles
+inject at edge E and samples above_lo SEARCH_SAMPLE_HALF half-periods later. An odd count samples on
+the falling edge, in a flop that two rising-edge flops resynchronise, so the trial decides at E + 4
+and lasts 12 cycles. A trial reads fast when above_lo is already high after a rising step or already
+low after a falling one.
 
 | Trials | Step | ref_sel | Decision |
 |---|---|---|---|
@@ -162,27 +168,32 @@ its verdict as usual. Out of range, test_fail latches at once. Search, check and
 ignored, as are both after a verdict until reset. Reset clears every output and returns trim to
 the pins.
 
-The sequencer has a self-checking testbench in Icarus (`tests/seq_tb.sv`). A behavioural filter gives
-the test current as the closed-form step response of a second-order low-pass with a chosen cutoff,
-DC gain and offset, evaluated on a 10 ps grid that skips the steps in which the current cannot
-reach a reference, and two comparators with a delay of 2.3 to 3.2 ns turn it
-into above_lo and above_hi. inject reaches the filter 0.22 ns after its clock edge, the clock-to-Q
-that the co-simulation uses. The cutoff follows trim by a factor of 1.2^(1/3) a code from the
-part's cutoff at code 4, so code 0 is 22% lower and code 7 is 20% higher. A reference model of the
-test sequence and the search, written in the testbench, predicts every output at every clock edge,
-and each part also carries the verdict that the test must give it. Every output is compared at
-every falling clock edge, and an output that changes away from a rising edge, a reset or a change
-of the trim pins counts as a failure too.
+The sequencer has a self-checking testbench in Icarus (`tests/seq_tb.sv`). A behavioural filter
+gives the test current as the closed-form step response of a second-order low-pass with a chosen
+cutoff, DC gain and offset, evaluated on a 10 ps grid that skips the steps in which the current
+cannot reach a reference, and two comparators with a delay of 2.3 to 3.2 ns turn it into above_lo
+and above_hi. The low comparator compares against ref_code times 0.25 uA, as the DAC gives it, and
+the high one against 22 uA. inject reaches the filter 0.22 ns after its clock edge, the clock-to-Q
+that the co-simulation uses. The cutoff follows trim by a factor of 1.2^(1/3) a code from the part's
+cutoff at code 4, so code 0 is 22% lower and code 7 is 20% higher. A reference model of the test
+sequence and the search, written in the testbench, predicts every output at every clock edge, and
+each part also carries the verdict that the test must give it. Every output is compared at every
+falling clock edge, and an output that changes away from a rising edge, a reset or a change of the
+trim pins counts as a failure too.
 
-Searched parts see a low comparator delay of 1.25 ns, so the sample at 7.5 ns sees the current
-6.03 ns after the step. The references are the ideal step's current there at the marked cutoff,
-and a falling trial compares against 16 uA less the level.
+The reference codes take the low comparator's delay on a 2 uA/ns ramp, 1.33 ns at typical
+(block_window, schematic, 1.10 to 1.99 ns over the corners), and the 0.22 ns launch of inject, so
+the sample at 7.5 ns sees the current 5.95 ns after the step. Each code is the current of an ideal
+second-order Butterworth step of 16 uA there at the marked cutoff, rounded to 0.25 uA. A falling
+trial uses REF_STEP_CODE less the code, which is 16 uA less the level. Rounding moves the cutoff
+that each level marks, as the last column shows. Searched parts in the bench see the same 1.33 ns.
 
-| Reference | Cutoff | Rising trial (uA) | Falling trial (uA) |
-|---|---|---|---|
-| search | 51.5 MHz | 11.28 | 4.72 |
-| fast limit | 55 MHz | 12.00 | 4.00 |
-| slow limit | 45 MHz | 9.81 | 6.19 |
+| Reference | Cutoff | Code, rising and falling | Rising trial (uA) | Falling trial (uA) | Cutoff at the rounded level |
+|---|---|---|---|---|---|
+| test window | | 40 | 10.00 | | |
+| search | 51.5 MHz | 45 and 19 | 11.25 | 4.75 | 52.0 MHz |
+| fast limit | 55 MHz | 47 and 17 | 11.75 | 4.25 | 54.5 MHz |
+| slow limit | 45 MHz | 39 and 25 | 9.75 | 6.25 | 45.3 MHz |
 
 A closed-form prediction of both searches and the window check gives each searched part's code and
 in_range, and trim, search_done and in_range must match it after the verdict. The searched parts
@@ -215,26 +226,31 @@ hold code 3 on the trim pins, which the search must override.
 | a second search during a search, then a start and a search after its verdict | ignored |
 | a start during a search, a search after a test's verdict and during a test, a search held high through a reset | ignored |
 
-With these levels an offset of 3 uA moves the search threshold to 38.9 MHz on one edge and
-69.1 MHz on the other. The mean of the two codes takes this back only while both stay inside the
-trim range, and the window check, which needs both edges to agree, then judges neither limit. So
-the 40.1 MHz part ends at 42.6 MHz, and the parts outside the trim range pass at ±3 uA. Every part
-keeps at least 1% of cutoff from each decision, because the prediction neglects what is left of
-earlier steps. The tightest test-only part is the one at 37 MHz, -0.7 dB and -3 uA, which reads
-10.40 uA at the early sample through the slow comparator.
+With these levels an offset of 3 uA moves the search threshold to 39.3 MHz on one edge and 69.8 MHz
+on the other. The mean of the two codes takes this back only while both stay inside the trim range,
+and the window check, which needs both edges to agree, then judges neither limit. So the 40.1 MHz
+part ends at 42.6 MHz, and the parts outside the trim range pass at ±3 uA. The prediction neglects
+what is left of earlier steps, and the bench's 10 ps grid places each crossing, which for these
+parts can move a decision by under 0.3% of cutoff. Every part keeps at least 0.56% of cutoff from
+each decision. The closest are the 35 MHz part at ±3 uA in its search trial at code 6 and the 64 MHz
+part at ±3 uA in a slow-limit trial (0.62%). The tightest test-only part is the one at 37 MHz, -0.7
+dB and -3 uA, which reads 10.40 uA at the early sample through the slow comparator.
 
-The reset test (`tests/seq_reset_tb.sv`) drops rst_n before the first clock, in the first step, on
-a rising clock edge, as a 0.5 ns pulse and after the verdict. With a window that reads every trial
+The reset test (`tests/seq_reset_tb.sv`) drops rst_n before the first clock, in the first step, on a
+rising clock edge, as a 0.5 ns pulse and after the verdict. With a window that reads every trial
 fast, it drops rst_n in a falling search trial, in the window check and after the search's FAIL. It
-counts every unknown output bit from the first reset on. Its rst_n starts high, because a reset
-held low from time 0 leaves the outputs unknown in Icarus.
+counts every unknown output bit, ref_code's six among them, from 0.1 ns after the first reset on,
+and every reset must return ref_code to 40. Its rst_n starts high, because a reset held low from
+time 0 leaves the outputs unknown in Icarus.
 
-The co-simulation subcircuit (`benches/seq_cosim.inc`) launches its outputs 0.195 ns after the
-clock with 50 ps edges, so inject crosses mid-supply 0.22 ns after the clock edge, the typical
-clock-to-Q of sg13g2_dfrbpq_1 (the inject flop of the routed sequencer) at 0.1 ns clock slew and
-10 fF. The benches tie search low and trim_pins to the fixture's trim nets. With this launch,
-testmode at the typical corner passes with an early-check margin of 7.31 ns, against the 7.5 ns of
-the results table, which was run with a 10 ps launch.
+The co-simulation subcircuit (`benches/seq_cosim.inc`) launches its outputs 0.195 ns after the clock
+with 50 ps edges, so inject crosses mid-supply 0.22 ns after the clock edge, the typical clock-to-Q
+of sg13g2_dfrbpq_1 (the inject flop of the routed sequencer) at 0.1 ns clock slew and 10 fF. The
+benches tie search low and trim_pins to the fixture's trim nets. They load every output with 5 fF,
+ref_code's six pins included, and the fixture still drives the filter's low reference itself, so
+ref_code does not change their results. With this launch, testmode at the typical corner passes with
+an early-check margin of 7.31 ns, against the 7.5 ns of the results table, which was run with a 10
+ps launch.
 
 The flow script (`flow/run.sh`) runs the stock OpenROAD flow on the sequencer with a 200 MHz clock,
 repairing against the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. It then times

@@ -579,9 +579,11 @@ falling edge 7.5 ns later. The whole search with its check and the test takes 15
 
 We sample at 7.5 ns because the step's half-value crossing (4.4 ns at 51.5 MHz), the comparator
 delay and the launch do not fit in 5 ns. The clock gives only 2.5 ns steps, so the threshold is set
-by the reference levels instead. The RTL bench takes a 1.25 ns comparator and a 0.22 ns launch, so
-the sample sees the current 6.03 ns after the step, where an ideal part at 51.5 MHz reads 11.28 uA
-(falling trials use 16 uA less the level). A rising and a falling trial at one code see the
+by the reference levels instead. The sequencer gives them to a 6-bit current DAC on the low
+comparator as ref_code, in steps of 0.25 uA. They take the comparator's 1.33 ns ramp delay at
+typical and a 0.22 ns launch, so the sample sees the current 5.95 ns after the step, where an ideal
+part at 51.5 MHz reads 11.14 uA. The nearest code, 45 (11.25 uA), marks 52.0 MHz instead (falling
+trials use 16 uA less the level). A rising and a falling trial at one code see the
 offset with opposite signs, so the mean of the two codes does not see the offset, to first order.
 
 ### Search error budget
@@ -605,17 +607,17 @@ three recorded attempts.
 The RTL bench showed a second fault, in the plan's decision rather than in a circuit. At the 6 ns
 instant an offset δ moves the rising trials' threshold by -δ/16 of the step and the falling
 trials' by +δ/16, which is about 9.5% of cutoff per uA. At ±3 uA the two thresholds sit at
-38.9 and 69.1 MHz, so for most parts one code ends at 0 and the other at 7. Their mean is then 3 or
+39.3 and 69.8 MHz, so for most parts one code ends at 0 and the other at 7. Their mean is then 3 or
 4 whatever the part's cutoff. A part at 45 or 56 MHz at code 4 keeps code 4, and a part outside
 the trim range reads in range, because the window check needs both edges to agree. The mean holds
 only while both codes stay inside the trim range, which for a part centred at code 4 is an offset
 below about 2 uA. The 40-sample mismatch run reaches +1.65 and -2.08 uA at 3σ.
 
-A decision that does not see the offset needs the settled levels. A reference DAC on the low
+A decision that does not see the offset needs the settled levels. The reference DAC on the low
 comparator would let the sequencer find the settled baseline and step levels by successive
 approximation and place the trial references between them, so that offset and gain drop out of
 every trial instead of averaging out. That changes the architecture of the test circuit and has
-not had the plan's review, so it is not built. The search bench on transistors and its rows stay on
+not had the plan's review, so the sequencer only sets the fixed levels above with the DAC. The search bench on transistors and its rows stay on
 the pending list until then.
 
 ## Simulation time
