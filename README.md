@@ -133,7 +133,7 @@ inject, test_en, test_pass and test_fail are these.
 | ref_sel[2:0] | out | the low comparator's reference: bit 2 is high in a falling trial, and bits 1:0 select the test's 10 uA (0), the search level (1), the fast limit (2) or the slow limit (3) |
 | search_done | out | high from the end of the window check until reset |
 | in_range | out | the window check's result, valid while search_done is high |
-| ref_code[5:0] | out | the low comparator's reference current for its DAC, in steps of 0.25 uA (0 to 15.75 uA): the trial's level during a search trial, and 40 (10 uA) at reset, in the test and between searches |
+| ref_code[5:0] | out | the code of the low comparator's reference DAC in steps of 0.25 uA (0 to 15.75 uA), the trial's level during a search trial and 40 (10 uA) at reset, in the test and at every other time |
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -165,8 +165,8 @@ The last trial leaves inject low. search_done then rises, and in_range is high u
 too fast or too slow. In range, the test starts at that edge with test_en still high and latches
 its verdict as usual. Out of range, test_fail latches at once. Search, check and test take
 151 cycles (0.76 us) from the rise of search. A second search, and a start during a search, are
-ignored, as are both after a verdict until reset. Reset clears every output and returns trim to
-the pins.
+ignored, as are both after a verdict until reset. Reset clears the other outputs, returns trim to
+the pins and sets ref_code to 40.
 
 The sequencer has a self-checking testbench in Icarus (`tests/seq_tb.sv`). A behavioural filter
 gives the test current as the closed-form step response of a second-order low-pass with a chosen
@@ -186,7 +186,8 @@ The reference codes take the low comparator's delay on a 2 uA/ns ramp, 1.33 ns a
 the sample at 7.5 ns sees the current 5.95 ns after the step. Each code is the current of an ideal
 second-order Butterworth step of 16 uA there at the marked cutoff, rounded to 0.25 uA. A falling
 trial uses REF_STEP_CODE less the code, which is 16 uA less the level. Rounding moves the cutoff
-that each level marks, as the last column shows. Searched parts in the bench see the same 1.33 ns.
+that each level marks, as the last column shows. Searched parts in the bench see the same 1.33 ns,
+and the bench counts a failure when a default code is not the nearest step to its ideal level.
 
 | Reference | Cutoff | Code, rising and falling | Rising trial (uA) | Falling trial (uA) | Cutoff at the rounded level |
 |---|---|---|---|---|---|
@@ -222,7 +223,7 @@ hold code 3 on the trim pins, which the search must override.
 
 | Search cases | Expected |
 |---|---|
-| reset in a rising search trial, a falling search trial and the window check, each at 50 MHz, then a new search | outputs clear at once and trim returns to the pins, then code 4 and PASS |
+| reset in a rising search trial, a falling search trial and the window check, each at 50 MHz, then a new search | outputs clear at once, trim returns to the pins and ref_code to 40, then code 4 and PASS |
 | a second search during a search, then a start and a search after its verdict | ignored |
 | a start during a search, a search after a test's verdict and during a test, a search held high through a reset | ignored |
 
@@ -249,7 +250,7 @@ of sg13g2_dfrbpq_1 (the inject flop of the routed sequencer) at 0.1 ns clock sle
 benches tie search low and trim_pins to the fixture's trim nets. They load every output with 5 fF,
 ref_code's six pins included, and the fixture still drives the filter's low reference itself, so
 ref_code does not change their results. With this launch, testmode at the typical corner passes with
-an early-check margin of 7.31 ns, against the 7.5 ns of the results table, which was run with a 10
+an early-check margin of 7.30 ns, against the 7.5 ns of the results table, which was run with a 10
 ps launch.
 
 The flow script (`flow/run.sh`) runs the stock OpenROAD flow on the sequencer with a 200 MHz clock,
@@ -265,11 +266,11 @@ the mean clock arrival.
 |---|---|---|
 | RTL bench failures, 57 scenarios | 0 | 0 |
 | unknown outputs after reset | 0 | 0 |
-| worst setup slack, slow and fast (ns) | at least 0 | 0.676 |
-| worst hold slack, slow and fast (ns) | at least 0 | 0.086 |
+| worst setup slack, slow and fast (ns) | at least 0 | 0.674 |
+| worst hold slack, slow and fast (ns) | at least 0 | 0.073 |
 | detailed router violations | 0 | 0 |
-| cells | | 332 |
-| die (um) | | 159.2 by 159.2 |
+| cells | | 360 |
+| die (um) | | 163.6 by 163.6 |
 
 These figures come from `make seq-rtl` and `make flow` on this tree, not from the whole sign-off
 run above. The RTL benches take about 3 s and the flow about a minute. The planted logic faults
