@@ -41,6 +41,7 @@ The sequencer (`rtl/banmira_seq.sv`) is a separate digital block:
 | trim[2:0] | out | the filter's trim, also on three pins for the tester: the pins' code until a search runs, then the code found, held until reset |
 | ref_sel[2:0] | out | the low comparator's reference in each search trial: bit 2 high in a falling trial, bits 1 and 0 test, search, fast limit or slow limit |
 | search_done, in_range | out | search_done rises when the search and its window check end; in_range is then high if the code found passed the window check |
+| ref_code[5:0] | out | the low comparator's reference in 0.25 uA steps: 40 (10 uA) in the test and at reset, the trial's level in a search trial |
 | test_pass, test_fail | out | both low until the verdict, then exactly one high until reset |
 
 ## Operating conditions
@@ -216,7 +217,7 @@ The search is signed off in RTL only (below). Its bench on transistors, the refe
 ref_sel selects at the comparator, and its planted circuit fault are not built yet and stand on the
 pending list. Two findings limit it today. The comparator's delay on a 2 uA/ns ramp spreads from
 1.10 to 1.99 ns over the corners (block_window, schematic), which alone moves the searched cutoff by
-about ±8%. And at ±3 uA of offset the two searches' thresholds sit near 39 and 69 MHz, so both codes
+about ±8%. And at ±3 uA of offset the two searches' thresholds sit near 39 and 70 MHz, so both codes
 saturate, a part keeps code 4, and a part outside the trim range reads in range (RTL bench,
 ideal filter). The design notes give the error budget and the direction of a fix.
 
@@ -235,12 +236,12 @@ The sequencer's own sign-off, from the same run:
 |---|---|---|
 | RTL bench failures, 57 scenarios (27 of the test, 21 searched parts, 9 search cases) against a reference model | 0 | 0 |
 | unknown outputs after reset in Icarus, reset asserted at five points | 0 | 0 |
-| worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate (ns) | at least 0 | 0.676 |
-| worst hold slack, same corners (ns) | at least 0 | 0.086 |
+| worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate (ns) | at least 0 | 0.674 |
+| worst hold slack, same corners (ns) | at least 0 | 0.073 |
 | detailed router violations | 0 | 0 |
 
 The flow is the stock OpenROAD flow on the ihp-sg13g2 platform with a 200 MHz clock (`flow/run.sh`).
-In the sign-off run it placed 332 cells in a block of 159.2 by 159.2 um.
+In the sign-off run it placed 360 cells in a block of 163.6 by 163.6 um.
 
 ## Model
 
