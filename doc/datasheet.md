@@ -203,8 +203,9 @@ an `iout` compliance fault is not seen.
 A rising `search` makes the sequencer set the trim itself before it runs the test. It runs three
 successive-approximation trials on rising 16 uA steps and three on falling ones, MSB first. Each
 trial holds the trial code for 8 cycles so the filter settles, launches the step at a rising clock
-edge, and samples above_lo on the falling edge 7.5 ns later, against a reference that `ref_sel`
-selects. A rising trial that reads high, or a falling trial that reads low, means the filter is
+edge, and samples above_lo on the falling edge 7.5 ns later, against the low comparator's
+reference that the sequencer sets on `ref_code` (11.25 uA in a rising search trial, 4.75 uA in a
+falling one). A rising trial that reads high, or a falling trial that reads low, means the filter is
 fast at that code, and the bit is cleared. The code used is the mean of the two searches' codes,
 rounded up, because the filter's offset moves the two searches' thresholds in opposite directions.
 A rising and a falling trial at the 55 MHz reference and at the 45 MHz reference then check the
@@ -213,8 +214,8 @@ latches at once. In range, the test runs at the code found. The search, its chec
 take 151 cycles (0.76 us) of the 200 MHz clock, and the code found drives the filter and the trim
 pins until reset.
 
-The search is signed off in RTL only (below). Its bench on transistors, the reference levels that
-ref_sel selects at the comparator, and its planted circuit fault are not built yet and stand on the
+The search is signed off in RTL only (below). Its bench on transistors, the reference DAC that
+ref_code drives at the comparator, and its planted circuit fault are not built yet and stand on the
 pending list. Two findings limit it today. The comparator's delay on a 2 uA/ns ramp spreads from
 1.10 to 1.99 ns over the corners (block_window, schematic), which alone moves the searched cutoff by
 about ±8%. And at ±3 uA of offset the two searches' thresholds sit near 39 and 70 MHz, so both codes
