@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 Iref 0 iref 10u
 Rref iref 0 1meg
 Cref iref 0 100f
-Xbias vdd 0 iref vdd 0 0 vbn vbp vbpc vbnc istep ilo ihi cap_on2 cap_on1 cap_on0 bias_gen
+Xbias vdd 0 iref vdd 0 0 vdd 0 vdd 0 0 0 vbn vbp vbpc vbnc istep ilo ihi cap_on2 cap_on1 cap_on0 bias_gen
 Vilo ilo 0 0.5
 Vihi ihi 0 0.5
 

@@ -1,6 +1,6 @@
-* bias_gen: reference mirror, cascode bias, trim selects, test current array
+* bias_gen: reference mirror, cascode bias, trim selects, test current array, reference DAC
 
-.subckt bias_gen vdd vss iref trim2 trim1 trim0 vbn vbp vbpc vbnc istep ilo ihi cap_on2 cap_on1 cap_on0
+.subckt bias_gen vdd vss iref trim2 trim1 trim0 ref5 ref4 ref3 ref2 ref1 ref0 vbn vbp vbpc vbnc istep ilo ihi cap_on2 cap_on1 cap_on0
 
 * reference diode, 1 uA a finger, L = 10u for output resistance and matching
 Xn_ref iref iref vss vss sg13_lv_nmos w=16u l=10u ng=10 as=3.52p ad=3.04p ps=23.6u pd=19.8u
@@ -56,14 +56,79 @@ Xp_test_casc vbt vbtc vbt_mid vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p p
 Xn_vbtc vbtc iref vss vss sg13_lv_nmos w=3.19u l=10u ng=2 as=1.0846p ad=0.6061p ps=7.74u pd=3.95u
 Xp_vbtc vbtc vbtc vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* test array outputs, 2 uA units: 8 istep, 5 ilo, 11 ihi
+* test array outputs, 2 uA units: 8 istep, 11 ihi
 * Units are 64 um^2 each to hold ihi within 0.35 uA at 3 sigma, cascodes short for headroom.
 Xp_istep istep_mid vbt vdd vdd sg13_lv_pmos w=64u l=8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 Xp_istep_casc istep vbtc istep_mid vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-Xp_ilo ilo_mid vbt vdd vdd sg13_lv_pmos w=40u l=8u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
-Xp_ilo_casc ilo vbtc ilo_mid vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 Xp_ihi ihi_mid vbt vdd vdd sg13_lv_pmos w=88u l=8u ng=22 as=17.92p ad=16.72p ps=104.96u pd=96.36u
 Xp_ihi_casc ihi vbtc ihi_mid vdd sg13_lv_pmos w=44u l=1u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u
+
+* reference DAC on ilo, 0.25 uA a code, code 40 is the test's 10 uA
+* Each weight is a slice of the 8u/8u unit at the array's density, so code 40 (8 + 2 uA) holds
+* today's five units of area. The 4u fingers of bits 5 to 2 match the array's; bits 1 and 0
+* are single narrower fingers.
+* A unit that is off still runs, into vss, so vbt sees the same load at every code.
+* bit 5, 8 uA
+Xp_ref5 ref5_mid vbt vdd vdd sg13_lv_pmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+Xp_ref5_casc ref5_sw vbtc ref5_mid vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+Xp_ref5_on ilo ref5_bar ref5_sw vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xp_ref5_off vss ref5_buf ref5_sw vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* bit 4, 4 uA
+Xp_ref4 ref4_mid vbt vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+Xp_ref4_casc ref4_sw vbtc ref4_mid vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xp_ref4_on ilo ref4_bar ref4_sw vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xp_ref4_off vss ref4_buf ref4_sw vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bit 3, 2 uA
+Xp_ref3 ref3_mid vbt vdd vdd sg13_lv_pmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xp_ref3_casc ref3_sw vbtc ref3_mid vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xp_ref3_on ilo ref3_bar ref3_sw vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xp_ref3_off vss ref3_buf ref3_sw vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bit 2, 1 uA
+Xp_ref2 ref2_mid vbt vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xp_ref2_casc ref2_sw vbtc ref2_mid vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xp_ref2_on ilo ref2_bar ref2_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref2_off vss ref2_buf ref2_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bit 1, 0.5 uA
+Xp_ref1 ref1_mid vbt vdd vdd sg13_lv_pmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xp_ref1_casc ref1_sw vbtc ref1_mid vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xp_ref1_on ilo ref1_bar ref1_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref1_off vss ref1_buf ref1_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bit 0, 0.25 uA
+Xp_ref0 ref0_mid vbt vdd vdd sg13_lv_pmos w=4u l=32u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xp_ref0_casc ref0_sw vbtc ref0_mid vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref0_on ilo ref0_bar ref0_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref0_off vss ref0_buf ref0_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* DAC pin inverters: _bar steers a bit to ilo, _buf to the dump
+Xn_ref5_inv ref5_bar ref5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref5_inv ref5_bar ref5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_ref5_buf ref5_buf ref5_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref5_buf ref5_buf ref5_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_ref4_inv ref4_bar ref4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref4_inv ref4_bar ref4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_ref4_buf ref4_buf ref4_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref4_buf ref4_buf ref4_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_ref3_inv ref3_bar ref3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref3_inv ref3_bar ref3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_ref3_buf ref3_buf ref3_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref3_buf ref3_buf ref3_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_ref2_inv ref2_bar ref2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref2_inv ref2_bar ref2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_ref2_buf ref2_buf ref2_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref2_buf ref2_buf ref2_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_ref1_inv ref1_bar ref1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref1_inv ref1_bar ref1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_ref1_buf ref1_buf ref1_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref1_buf ref1_buf ref1_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_ref0_inv ref0_bar ref0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref0_inv ref0_bar ref0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_ref0_buf ref0_buf ref0_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_ref0_buf ref0_buf ref0_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 Xw1 iref vss cparasitic c=2f

@@ -34,6 +34,9 @@ SWEEP_SPAN = 0.15
 CURVE_SPAN = 0.1
 STEP = 1.01
 
+# fixture sources of the trim and low reference pins
+PIN_SOURCES = ["vt2", "vt1", "vt0", "vref5", "vref4", "vref3", "vref2", "vref1", "vref0"]
+
 
 # netlist parsing
 
@@ -174,12 +177,12 @@ class Decks:
     def supplies(self, *extra):
         return pick(self.sources, ["vdd", "iref", "rref", "cref", *extra])
 
-    def trims(self):
-        return self.fixture_params + pick(self.fixture, ["vt2", "vt1", "vt0"])
+    def pins(self):
+        return self.fixture_params + pick(self.fixture, PIN_SOURCES)
 
     def neighbours(self):
         """The core among its real neighbours, with the DAC at iin and the next stage at iout."""
-        return (self.supplies("vinj", "vten") + self.trims()
+        return (self.supplies("vinj", "vten") + self.pins()
                 + pick(self.fixture, ["rdac", "cdac", "vpin", "vpout", "rload", "cload", "vload",
                                            "cdlo", "cdhi"])
                 + [self.instance("Xbias", "bias_gen"), self.instance("Xin", "in_buf"),
@@ -203,14 +206,14 @@ class Decks:
         return self.deck("core transfer curves, one port swept and the other held", lines, control)
 
     def in_buf(self, node_a):
-        lines = (self.supplies("vinj", "isrc") + self.trims() + pick(self.fixture, ["rdac", "cdac", "vpin"])
+        lines = (self.supplies("vinj", "isrc") + self.pins() + pick(self.fixture, ["rdac", "cdac", "vpin"])
                  + [self.instance("Xbias", "bias_gen"), self.instance("Xin", "in_buf"),
                     f"Vhold nodea 0 dc {node_a:.9g}"])
         control = ["ac dec 40 100k 2g", "wrdata in_buf.txt i(vhold) v(iin) i(vpin)"]
         return self.deck("in_buf into node A held at its level", lines, control)
 
     def out_mirror(self, sunk):
-        lines = (self.supplies("vten") + self.trims()
+        lines = (self.supplies("vten") + self.pins()
                  + pick(self.fixture, ["vpout", "rload", "cload", "vload", "cdlo", "cdhi"])
                  + [self.instance("Xbias", "bias_gen"), self.instance("Xout", "out_mirror"),
                     f"Icd copy_drain 0 dc {sunk:.9g} ac 1"])
@@ -257,7 +260,7 @@ class Decks:
                   + [f"Icd_o o_copy_drain 0 dc {sunk:.9g} ac 1", self.instance("Xout_o", "out_mirror", "o"),
                      "Hsense_o sense_o 0 Vpout_o 1", "Rsense_o sense_o 0 1meg"])
         lines += (hold("b", "istep", "ilo", "ihi") + pick(self.sources, ["iref", "rref", "cref"], "b")
-                  + pick(self.fixture, ["vt2", "vt1", "vt0"], "b") + [self.instance("Xbias_b", "bias_gen", "b")]
+                  + pick(self.fixture, PIN_SOURCES, "b") + [self.instance("Xbias_b", "bias_gen", "b")]
                   + [f"Bsense_b sense_b 0 v = {weights['vbp']:.9g}*v(b_vbp) + {weights['vbn']:.9g}*v(b_vbn)"])
         point = f"lin 1 {NOISE_HZ:g} {NOISE_HZ:g}"
         control = []
