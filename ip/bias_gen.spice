@@ -63,14 +63,16 @@ Xp_istep_casc istep vbtc istep_mid vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=
 Xp_ihi ihi_mid vbt vdd vdd sg13_lv_pmos w=88u l=8u ng=22 as=17.92p ad=16.72p ps=104.96u pd=96.36u
 Xp_ihi_casc ihi vbtc ihi_mid vdd sg13_lv_pmos w=44u l=1u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u
 
-* reference DAC on ilo, 0.25 uA a code, code 40 is the test's 10 uA
-* Each weight is a slice of the 8u/8u unit at the array's density, so code 40 (8 + 2 uA) holds
-* today's five units of area. The 4u fingers of bits 5 to 2 match the array's; bits 1 and 0
-* are single narrower fingers.
-* A unit that is off still runs, into vss, so vbt sees the same load at every code.
-* bit 5, 8 uA
+* low reference DAC on ilo, 0.25 uA a code, code 40 is the test's 10 uA
+* Every weight runs at the array's density, and code 40 (bits 5 and 3) holds the area of the
+* five units it replaces. A bit that is low still runs, into vss, so vbt and vbtc see the same
+* load at every code. Cascodes at the array's density keep each unit's drain where the
+* istep and ihi units have theirs.
+* bit 5, 8 uA, four 8u/8u units
 Xp_ref5 ref5_mid vbt vdd vdd sg13_lv_pmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 Xp_ref5_casc ref5_sw vbtc ref5_mid vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* Switches carry 2 uA per um or less, so the one that is on drops a few mV
+* and stays in triode under the cascode.
 Xp_ref5_on ilo ref5_bar ref5_sw vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xp_ref5_off vss ref5_buf ref5_sw vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
@@ -93,6 +95,8 @@ Xp_ref2_on ilo ref2_bar ref2_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad
 Xp_ref2_off vss ref2_buf ref2_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bit 1, 0.5 uA
+* Bits 1 and 0 keep the 4u finger and grow in length. Fingers of 2u and 1u at 8u ran 5%
+* and 12% high (narrow-width effect), which cost 0.23 LSB of DNL.
 Xp_ref1 ref1_mid vbt vdd vdd sg13_lv_pmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xp_ref1_casc ref1_sw vbtc ref1_mid vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xp_ref1_on ilo ref1_bar ref1_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -104,7 +108,7 @@ Xp_ref0_casc ref0_sw vbtc ref0_mid vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad
 Xp_ref0_on ilo ref0_bar ref0_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xp_ref0_off vss ref0_buf ref0_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* DAC pin inverters: _bar steers a bit to ilo, _buf to the dump
+* pin inverters, ref_bar turns a bit's ilo switch on, ref_buf its dump switch
 Xn_ref5_inv ref5_bar ref5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xp_ref5_inv ref5_bar ref5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xn_ref5_buf ref5_buf ref5_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -614,9 +614,120 @@ below about 2 uA. The 40-sample mismatch run reaches +1.65 and -2.08 uA at 3σ.
 A decision that does not see the offset needs the settled levels. A reference DAC on the low
 comparator would let the sequencer find the settled baseline and step levels by successive
 approximation and place the trial references between them, so that offset and gain drop out of
-every trial instead of averaging out. That changes the architecture of the test circuit and has
-not had the plan's review, so it is not built. The search bench on transistors and its rows stay on
-the pending list until then.
+every trial instead of averaging out. The DAC is now in bias_gen (Reference DAC below), but the
+sequencer does not drive it yet, so the search bench on transistors and its rows stay on the
+pending list.
+
+### Reference DAC
+The low comparator's reference is a 6-bit current DAC in bias_gen, so that the search can compare
+the test current with several levels at one instant (rising trials near 9.8, 11.3 and 12.0 uA,
+falling ones near 4.0, 4.7 and 6.2 uA). It replaces the five fixed units of ilo. Code 40 gives the
+production test's 10 uA, so the window and every other row are unchanged at that code.
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref5 to ref0 | in, CMOS | DAC code, 0.25 uA a step, MSB first; 40 (101000) is the test's 10 uA |
+
+Each bit is a PMOS unit on the test array's own vbt, cascoded at vbtc at the array's density,
+and a PMOS pair under the cascode steers its current to ilo when the bit is high or to vss when it
+is low. A unit therefore runs at every code, and vbt and vbtc see the same load whatever the
+sequencer asks. Two inverters a bit in bias_gen give the pair's gates. The switches are 0.13 um long
+and carry at most 2 uA per um, so the one that is on sits in triode with a few mV across it and the
+unit and its cascode stay in saturation in both positions. At slow_cold, with ilo at 0.5 V
+(block_bias), the units keep at least 48 mV and the cascodes at least 73 mV above vdss.
+
+| Bit | Weight (uA) | Unit W/L (um) | Cascode W/L (um) | Switch W/L (um) |
+|---|---|---|---|---|
+| 5 | 8 | 32/8, four 8u/8u units | 16/1 | 4/0.13 |
+| 4 | 4 | 16/8 | 8/1 | 2/0.13 |
+| 3 | 2 | 8/8, the array's unit | 4/1 | 1/0.13 |
+| 2 | 1 | 4/8 | 2/1 | 0.5/0.13 |
+| 1 | 0.5 | 4/16 | 1/1 | 0.5/0.13 |
+| 0 | 0.25 | 4/32 | 0.5/1 | 0.5/0.13 |
+
+Bits 5 and 3 together hold 320 um² of unit area, the same as the five units they replace, so code 40
+keeps the old matching. The block bench (`benches/block_bias.sp`) sweeps the code from 16 to 48 on
+the schematic and gives the largest step error against the mean step (DNL). The typical run is
+`signoff sim signoff/banmira.toml block_bias --corner typical --out build/after_bias_typ` and the
+slow_cold one `signoff sim crossings/crossings.toml block_bias --corner slow_cold --out
+build/dac_bias_sc`.
+
+| Code | Ideal (uA) | typical (uA) | slow_cold (uA) |
+|---|---|---|---|
+| 16 | 4.00 | 3.9998 | 3.8488 |
+| 19 | 4.75 | 4.7477 | 4.5693 |
+| 40 | 10.00 | 9.9995 | 9.6220 |
+| 45 | 11.25 | 11.248 | 10.823 |
+| 48 | 12.00 | 11.999 | 11.546 |
+| largest DNL, codes 16 to 48 (LSB) | | 0.010 | 0.009 |
+
+At slow_cold the whole array runs 3.8% low, as the fixed ilo did (9.62 uA), so the levels keep
+their ratios. At code 40 and typical ilo moves from 10.0008 to 9.9995 uA, istep from 16.0037 to
+16.0028 uA and ihi from 22.0017 to 22.0005 uA (block_bias on the tree before and after). Two rows
+follow the DAC, its DNL at every corner (at most 0.5 LSB) and code 40 at typical (9.8 to 10.2 uA).
+
+The DC trip of above_lo follows ilo. The crossing deck `crossings/ref_dac.sp` feeds out_mirror in
+test mode from bias_gen, sweeps the sunk copy current, and compares the test current at which
+above_lo crosses mid-supply with the DAC's ilo at that point (`signoff sim crossings/crossings.toml
+ref_dac --corner slow_cold --out build/dac_refdac_sc`, schematic).
+
+| Code | ilo (uA) | trip (uA) | trip - ilo (uA) |
+|---|---|---|---|
+| 19 | 4.569 | 4.637 | +0.067 |
+| 40 | 9.622 | 9.650 | +0.028 |
+| 45 | 10.823 | 10.842 | +0.019 |
+
+The production test at code 40 is unchanged (schematic bias_gen, in_buf and out_mirror, extracted
+core). Before is a clean copy of the tree without the DAC, after is this tree.
+
+| Figure | Corner | before | after |
+|---|---|---|---|
+| testmode idle_pass, high_fail, low_fail | typical, slow_hot, fast_hot | 1, 1, 1 | 1, 1, 1 |
+| early_margin_ns | typical | 7.299 | 7.325 |
+| early_margin_ns | slow_hot | 4.617 | 4.619 |
+| early_margin_ns | fast_hot | 5.215 | 5.240 |
+| power (mW) | typical | 0.596 | 0.603 |
+| -3 dB frequency (MHz) | typical | 51.817 | 51.817 |
+| deviation from a Butterworth at the measured cutoff (dB) | typical | 0.071 | 0.071 |
+
+The power rises by 7 uW because the 5.75 uA of the bits that are low at code 40 is dumped. The
+startup (235 ns, 9.90 uA) and model (cutoff error 0.59%, yield 100%) benches meet their rows at
+typical, and a 2-sample mismatch run at slow_cold (`signoff sim -j 1 signoff/banmira.toml mismatch
+--corner slow_cold --samples 2 --out build/after_mismatch_sc`) passes the test in both samples,
+with offsets of -0.51 and +0.36 uA.
+
+### Reference settling
+The sequencer changes the code 40 ns before a trial's sample, so the reference must settle to 1%
+within 30 ns. It does not. `crossings/ref_dac.sp` steps the code from 40 to 45 and from 40 to 19
+with the test current held near 16 uA, and takes the last time that the current of out_mirror's
+ilo diode (xmref_lo, which every ilo copy repeats) lies outside 1% of its final value. The DAC's own
+output current settles within 0.5 ns. At slow_cold (schematic, build/dac_refdac_sc):
+
+| Step | ilo diode to 1% (ns) | low threshold at comp_in to 1% (ns) |
+|---|---|---|
+| 40 to 45 | 76 | 121 |
+| 40 to 19 | 166 | 181 |
+
+The low threshold is the sum of the ilo and ihi - ilo sinks at comp_in less the feed to low_node,
+so it also waits for the ihi diode and the PMOS diff diode. Every one of these mirrors has 144 um²
+devices for matching, three on each NMOS gate line, and the gate lines settle with C/gm of a
+device at 5 to 12 uA, about 35 ns at 4.6 uA. Cutting the NMOS mirror devices from 12/12 to 6/6 um
+(a quarter of the area) brought the ilo diode to 20 and 51 ns and the threshold to 62 and 101 ns,
+with the trip still within 0.08 uA of ilo. That is not enough, and it gives away the mirrors'
+matching, so out_mirror is unchanged. A reference that settles in time needs the DAC's current to
+reach the comparator without moving a large gate line, for example a DAC current added directly at
+low_node on top of a fixed ilo, which lowers the low trip by the DAC's current and leaves the ihi
+path alone. That changes the comparator and its window rows, and is an open item.
+
+### Design failures of the DAC
+**Narrow fingers.** The first cut built bit 1 and bit 0 as single 2u/8u and 1u/8u fingers. They gave
+0.525 and 0.281 uA at typical (5% and 12% high, narrow-width effect), and the DNL over codes 16 to
+48 was 0.23 LSB. Both now keep the array's 4u finger at 16 and 32 um length, which gives 0.500 and
+0.248 uA and a DNL of 0.010 LSB.
+
+**Reference settling.** The code step settles at the comparator in 76 to 181 ns at slow_cold
+against 30 ns, because the DAC's current must charge out_mirror's large mirror gates (section above).
+Not fixed.
 
 ## Simulation time
 The mismatch and testmode benches run the sequencer in co-simulation over 900 ns and 1.2 us, and
