@@ -9,12 +9,12 @@ Vt0 trim0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
 
 * low reference DAC pins, code 40 (10 uA) unless a corner sets ref_code
 .param ref_code=40
-Vref5 ref5 0 {vdd*floor(ref_code/32)}
-Vref4 ref4 0 {vdd*(floor(ref_code/16) - 2*floor(ref_code/32))}
-Vref3 ref3 0 {vdd*(floor(ref_code/8) - 2*floor(ref_code/16))}
-Vref2 ref2 0 {vdd*(floor(ref_code/4) - 2*floor(ref_code/8))}
-Vref1 ref1 0 {vdd*(floor(ref_code/2) - 2*floor(ref_code/4))}
-Vref0 ref0 0 {vdd*(ref_code - 2*floor(ref_code/2))}
+Vr5 ref5 0 {vdd*floor(ref_code/32)}
+Vr4 ref4 0 {vdd*(floor(ref_code/16) - 2*floor(ref_code/32))}
+Vr3 ref3 0 {vdd*(floor(ref_code/8) - 2*floor(ref_code/16))}
+Vr2 ref2 0 {vdd*(floor(ref_code/4) - 2*floor(ref_code/8))}
+Vr1 ref1 0 {vdd*(floor(ref_code/2) - 2*floor(ref_code/4))}
+Vr0 ref0 0 {vdd*(ref_code - 2*floor(ref_code/2))}
 
 * DAC at iin: 1 Mohm and 100 fF; i(vpin) is the current into the pin
 Rdac dac 0 1meg
@@ -27,7 +27,7 @@ Rload load vload 500
 Cload load vload 200f
 Vload vload 0 0.55
 
-Xdut vdd 0 iref trim2 trim1 trim0 ref5 ref4 ref3 ref2 ref1 ref0 iin iout inject test_en above_lo above_hi banmira
+Xdut vdd 0 iref trim2 trim1 trim0 iin iout inject test_en above_lo above_hi ref5 ref4 ref3 ref2 ref1 ref0 banmira
 
 * logic inputs behind the comparator outputs
 Cdlo above_lo 0 5f

@@ -35,7 +35,7 @@ CURVE_SPAN = 0.1
 STEP = 1.01
 
 # fixture sources of the trim and low reference pins
-PIN_SOURCES = ["vt2", "vt1", "vt0", "vref5", "vref4", "vref3", "vref2", "vref1", "vref0"]
+PIN_SOURCES = ["vt2", "vt1", "vt0", "vr5", "vr4", "vr3", "vr2", "vr1", "vr0"]
 
 
 # netlist parsing
