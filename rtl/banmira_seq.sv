@@ -12,6 +12,7 @@ module banmira_seq #(
     parameter int EARLY_CHECK_CYCLES = 3,
     parameter bit EARLY_READS_HIGH = 1'b1,
     parameter int SETTLE_CYCLES = 8,
+    parameter int REF_SETTLE_CYCLES = 40,
     parameter int SEARCH_SAMPLE_HALF = 3,
     // Low comparator reference codes, 0.25 uA a step
     parameter int REF_TEST_CODE = 40,
@@ -53,10 +54,10 @@ module banmira_seq #(
     // half a cycle ahead of the two-flop synchroniser.
     localparam bit SAMPLE_ON_FALL = SEARCH_SAMPLE_HALF % 2 == 1;
     localparam int SAMPLE_READY_CYCLES = SEARCH_SAMPLE_HALF / 2 + 2 + int'(SAMPLE_ON_FALL);
-    localparam int STEP_EDGE = SETTLE_CYCLES;
-    localparam int DECISION_EDGE = SETTLE_CYCLES + SAMPLE_READY_CYCLES;
+    localparam int LONGEST_SETTLE = REF_SETTLE_CYCLES > SETTLE_CYCLES ? REF_SETTLE_CYCLES : SETTLE_CYCLES;
+    localparam int LONGEST_DECISION = LONGEST_SETTLE + SAMPLE_READY_CYCLES;
 
-    localparam int LAST_EDGE = DECISION_EDGE > EARLY_CHECK_EDGE + 3 ? DECISION_EDGE : EARLY_CHECK_EDGE + 3;
+    localparam int LAST_EDGE = LONGEST_DECISION > EARLY_CHECK_EDGE + 3 ? LONGEST_DECISION : EARLY_CHECK_EDGE + 3;
     localparam int COUNT_BITS = $clog2(LAST_EDGE + 1);
 
     // Trials in order: rising search, falling search, then the window check
@@ -98,6 +99,8 @@ module banmira_seq #(
 
     logic                  running;
     logic [COUNT_BITS-1:0] cycle;
+    logic [COUNT_BITS-1:0] step_edge;
+    logic [COUNT_BITS-1:0] decision_edge;
     check_t                check_sampled;
     check_t                check_ready;
     logic                  baseline_ok;
@@ -188,6 +191,19 @@ module banmira_seq #(
         return falling ? 6'(REF_STEP_CODE - int'(level)) : level;
     endfunction
 
+    // Settling of each trial
+    // A trial that changes the reference code waits REF_SETTLE_CYCLES, because the
+    // comparator's reference mirror takes up to 180 ns at slow_cold to follow the DAC.
+    function automatic int settle_of(input logic [3:0] index);
+        if ((index > 4'd0 && index < 4'(TRIAL_FALL_SEARCH))
+                || (index > 4'(TRIAL_FALL_SEARCH) && index < 4'(TRIAL_FAST_RISE)))
+            return SETTLE_CYCLES;
+        return REF_SETTLE_CYCLES;
+    endfunction
+
+    assign step_edge = COUNT_BITS'(settle_of(trial));
+    assign decision_edge = COUNT_BITS'(settle_of(trial) + SAMPLE_READY_CYCLES);
+
     assign trial_falling = is_falling(trial);
     assign trial_fast = trial_falling ? !search_reading : search_reading;
     assign trial_bit = trial < 4'(TRIAL_FALL_SEARCH) ? 2'(2 - trial) : 2'(5 - trial);
@@ -248,10 +264,10 @@ module banmira_seq #(
                 cycle <= COUNT_BITS'(1);
             end else if (searching) begin
                 cycle <= cycle + COUNT_BITS'(1);
-                if (cycle == COUNT_BITS'(STEP_EDGE))
+                if (cycle == step_edge)
                     inject <= !trial_falling;
 
-                if (cycle == COUNT_BITS'(DECISION_EDGE)) begin
+                if (cycle == decision_edge) begin
                     cycle <= COUNT_BITS'(1);
                     trial <= next_trial;
                     inject <= next_falling;

@@ -5,7 +5,7 @@ module seq_reset_tb;
 
     localparam real CLOCK_PERIOD = 5.0;
     localparam int VERDICT_CYCLES = 60;
-    localparam int SEARCH_CYCLES = 200;
+    localparam int SEARCH_CYCLES = 600;
 
     // rst_n starts high and every reset here is a falling edge, because Icarus
     // leaves the outputs unknown under a reset held low from time 0.

@@ -11,7 +11,7 @@ module seq_tb;
     localparam real HIGH_UA = 22.0;
     localparam int MAX_STEPS = 128;
     localparam real SETTLED_TIME_CONSTANTS = 20.0;
-    localparam int VERDICT_CYCLES = 200;
+    localparam int VERDICT_CYCLES = 600;
     localparam int WATCHDOG_CYCLES = 80000;
 
     // Launch of inject, the typical clock-to-Q of sg13g2_dfrbpq_1 as in the co-simulation
@@ -19,9 +19,9 @@ module seq_tb;
 
     // Search timing, as the sequencer's defaults
     localparam int SETTLE_CYCLES = 8;
+    localparam int REF_SETTLE_CYCLES = 40;
     localparam int SEARCH_SAMPLE_HALF = 3;
     localparam int SAMPLE_READY_CYCLES = SEARCH_SAMPLE_HALF / 2 + 2 + SEARCH_SAMPLE_HALF % 2;
-    localparam int DECISION_EDGE = SETTLE_CYCLES + SAMPLE_READY_CYCLES;
     localparam real SEARCH_DELAY_NS = 1.33;
     localparam real TRIM_STEP = 1.2 ** (1.0 / 3.0);
 
@@ -346,6 +346,13 @@ module seq_tb;
         return {trial_falling(index), level};
     endfunction
 
+    // A trial that changes the reference code settles longer
+    function automatic int trial_settle(input int index);
+        if ((index > 0 && index < TRIAL_FALL_SEARCH) || (index > TRIAL_FALL_SEARCH && index < TRIAL_FAST_RISE))
+            return SETTLE_CYCLES;
+        return REF_SETTLE_CYCLES;
+    endfunction
+
     function automatic logic [5:0] trial_code(input int index);
         int level;
         if (index < TRIAL_FAST_RISE) level = REF_SEARCH_CODE;
@@ -405,7 +412,7 @@ module seq_tb;
                 expect_test_en = 1'b1;
             end else if (ref_searching) begin
                 trial_edge++;
-                if (trial_edge == SETTLE_CYCLES) begin
+                if (trial_edge == trial_settle(ref_trial)) begin
                     expect_inject = !trial_falling(ref_trial);
                     fork
                         begin
@@ -414,7 +421,7 @@ module seq_tb;
                         end
                     join_none
                 end
-                if (trial_edge == DECISION_EDGE) begin
+                if (trial_edge == trial_settle(ref_trial) + SAMPLE_READY_CYCLES) begin
                     ref_fast = trial_falling(ref_trial) ? !ref_reading : ref_reading;
                     if (ref_trial < TRIAL_FAST_RISE) begin
                         int bit_index;

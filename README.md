@@ -146,7 +146,8 @@ inject, test_en, test_pass and test_fail are these.
 |---|---|---|
 | EARLY_CHECK_CYCLES | 3 | edges from E1 to the early sample (4 for the fourth order) |
 | EARLY_READS_HIGH | 1 | the early check reads inside the window (0: above_lo only) |
-| SETTLE_CYCLES | 8 | cycles that a trial holds inject before its step |
+| SETTLE_CYCLES | 8 | cycles that a trial holds inject before its step, where ref_code stays as in the trial before |
+| REF_SETTLE_CYCLES | 40 | the same for the first trial and every trial that changes ref_code, because the comparator's reference mirror takes up to 180 ns at slow_cold to follow the DAC |
 | SEARCH_SAMPLE_HALF | 3 | half-periods from the step's edge E to the search sample (7.5 ns) |
 | REF_TEST_CODE | 40 | ref_code outside the search trials, the test window's 10 uA |
 | REF_SEARCH_CODE | 45 | ref_code of a rising search trial |
@@ -155,10 +156,11 @@ inject, test_en, test_pass and test_fail are these.
 | REF_STEP_CODE | 64 | the 16 uA step, from which a falling trial's level is subtracted |
 
 A search runs ten trials with test_en high. Each trial sets its code, ref_sel and ref_code at its
-first edge, holds inject low (rising trial) or high (falling trial) for SETTLE_CYCLES, toggles
-inject at edge E and samples above_lo SEARCH_SAMPLE_HALF half-periods later. An odd count samples on
-the falling edge, in a flop that two rising-edge flops resynchronise, so the trial decides at E + 4
-and lasts 12 cycles. A trial reads fast when above_lo is already high after a rising step or already
+first edge, holds inject low (rising trial) or high (falling trial) for SETTLE_CYCLES, or
+REF_SETTLE_CYCLES where ref_code changes (trials 1, 4 and 7 to 10), toggles inject at edge E and
+samples above_lo SEARCH_SAMPLE_HALF half-periods later. An odd count samples on the falling edge, in
+a flop that two rising-edge flops resynchronise, so the trial decides at E + 4 and lasts 12 or 44
+cycles. A trial reads fast when above_lo is already high after a rising step or already
 low after a falling one.
 
 | Trials | Step | ref_sel | Decision |
@@ -170,8 +172,8 @@ low after a falling one.
 
 The last trial leaves inject low. search_done then rises, and in_range is high unless the part is
 too fast or too slow. In range, the test starts at that edge with test_en still high and latches
-its verdict as usual. Out of range, test_fail latches at once. Search, check and test take
-151 cycles (0.76 us) from the rise of search. A second search, and a start during a search, are
+its verdict as usual. Out of range, test_fail latches at once. The ten trials take 312 cycles
+(1.56 us), and with the test about 343 cycles (1.72 us) from the rise of search. A second search, and a start during a search, are
 ignored, as are both after a verdict until reset. Reset clears the other outputs, returns trim to
 the pins and sets ref_code to 40.
 

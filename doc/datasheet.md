@@ -202,7 +202,8 @@ an `iout` compliance fault is not seen.
 
 A rising `search` makes the sequencer set the trim itself before it runs the test. It runs three
 successive-approximation trials on rising 16 uA steps and three on falling ones, MSB first. Each
-trial holds the trial code for 8 cycles so the filter settles, launches the step at a rising clock
+trial holds the trial code for 8 cycles so the filter settles (40 cycles where the comparator's
+reference changes, because its mirror takes up to 180 ns to follow), launches the step at a rising clock
 edge, and samples above_lo on the falling edge 7.5 ns later, against the low comparator's
 reference that the sequencer sets on `ref_code` (11.25 uA in a rising search trial, 4.75 uA in a
 falling one). A rising trial that reads high, or a falling trial that reads low, means the filter is
@@ -211,7 +212,7 @@ rounded up, because the filter's offset moves the two searches' thresholds in op
 A rising and a falling trial at the 55 MHz reference and at the 45 MHz reference then check the
 code found. The part is out of range only where both trials at one limit agree, and then test_fail
 latches at once. In range, the test runs at the code found. The search, its check and the test
-take 151 cycles (0.76 us) of the 200 MHz clock, and the code found drives the filter and the trim
+take about 343 cycles (1.72 us) of the 200 MHz clock, and the code found drives the filter and the trim
 pins until reset.
 
 The search is signed off in RTL only (below). Its bench on transistors, the reference DAC that

@@ -574,8 +574,9 @@ The sequencer sets the trim itself when `search` rises. It runs three successive
 trials on rising 16 uA steps and three on falling ones, MSB first, takes the mean of the two codes,
 checks the code found against the 45 and 55 MHz limits, and then runs the production test at that
 code (README, section Sequencer, has the trials and the ports). A trial holds inject for 8 cycles so
-the filter settles at the new code, launches the step at a rising edge, and samples above_lo on the
-falling edge 7.5 ns later. The whole search with its check and the test takes 151 cycles (0.76 us).
+the filter settles at the new code, or 40 cycles where the comparator's reference changes, launches
+the step at a rising edge, and samples above_lo on the falling edge 7.5 ns later. The ten trials
+take 312 cycles (1.56 us), and the test after them about 31 more.
 
 We sample at 7.5 ns because the step's half-value crossing (4.4 ns at 51.5 MHz), the comparator
 delay and the launch do not fit in 5 ns. The clock gives only 2.5 ns steps, so the threshold is set
