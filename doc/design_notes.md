@@ -700,8 +700,8 @@ typical, and a 2-sample mismatch run at slow_cold (`signoff sim -j 1 signoff/ban
 with offsets of -0.51 and +0.36 uA.
 
 ### Reference settling
-The sequencer changes the code 40 ns before a trial's sample, so the reference must settle to 1%
-within 30 ns. It does not. `crossings/ref_dac.sp` steps the code from 40 to 45 and from 40 to 19
+With 8 cycles of settling the sequencer would change the code 47.5 ns before a trial's sample, so
+the reference would have to settle to 1% within 30 ns. It does not. `crossings/ref_dac.sp` steps the code from 40 to 45 and from 40 to 19
 with the test current held near 16 uA, and takes the last time that the current of out_mirror's
 ilo diode (xmref_lo, which every ilo copy repeats) lies outside 1% of its final value. The DAC's own
 output current settles within 0.5 ns. At slow_cold (schematic, build/dac_refdac_sc):
@@ -720,7 +720,11 @@ with the trip still within 0.08 uA of ilo. That is not enough, and it gives away
 matching, so out_mirror is unchanged. A reference that settles in time needs the DAC's current to
 reach the comparator without moving a large gate line, for example a DAC current added directly at
 low_node on top of a fixed ilo, which lowers the low trip by the DAC's current and leaves the ihi
-path alone. That changes the comparator and its window rows, and is an open item.
+path alone. That changes the comparator and its window rows, so out_mirror stays as it is and the
+sequencer waits instead. A trial that changes the code now holds for 40 cycles before its step, so
+the sample comes 207.5 ns after the change, 26 ns after the slowest threshold above has settled to
+1%. The trials that keep the code keep the 8 cycles. This doubles the search to 1.56 us, inside the
+2 us budget, and a faster reference path stays an open item.
 
 ### Design failures of the DAC
 **Narrow fingers.** The first cut built bit 1 and bit 0 as single 2u/8u and 1u/8u fingers. They gave
