@@ -6,12 +6,20 @@
 // shortly after the second. A rising search first sets the trim by successive
 // approximation on a rising and a falling step, checks the code found against
 // the 45 and 55 MHz limits, and then runs the test at that code or fails at once.
-// Each verdict holds until reset, and trim follows the pins until a search runs.
+// Each verdict holds until reset, trim follows the pins until a search runs, and
+// ref_code sets the low comparator's reference DAC to 10 uA outside the trials.
 module banmira_seq #(
     parameter int EARLY_CHECK_CYCLES = 3,
     parameter bit EARLY_READS_HIGH = 1'b1,
     parameter int SETTLE_CYCLES = 8,
-    parameter int SEARCH_SAMPLE_HALF = 3
+    parameter int REF_SETTLE_CYCLES = 40,
+    parameter int SEARCH_SAMPLE_HALF = 3,
+    // Low comparator reference codes, 0.25 uA a step
+    parameter int REF_TEST_CODE = 40,
+    parameter int REF_SEARCH_CODE = 45,
+    parameter int REF_FAST_CODE = 47,
+    parameter int REF_SLOW_CODE = 39,
+    parameter int REF_STEP_CODE = 64
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -27,7 +35,8 @@ module banmira_seq #(
     output logic [2:0] trim,
     output logic [2:0] ref_sel,
     output logic       search_done,
-    output logic       in_range
+    output logic       in_range,
+    output logic [5:0] ref_code
 );
 
     // Test edges, counted from the one that raises test_en
@@ -45,10 +54,10 @@ module banmira_seq #(
     // half a cycle ahead of the two-flop synchroniser.
     localparam bit SAMPLE_ON_FALL = SEARCH_SAMPLE_HALF % 2 == 1;
     localparam int SAMPLE_READY_CYCLES = SEARCH_SAMPLE_HALF / 2 + 2 + int'(SAMPLE_ON_FALL);
-    localparam int STEP_EDGE = SETTLE_CYCLES;
-    localparam int DECISION_EDGE = SETTLE_CYCLES + SAMPLE_READY_CYCLES;
+    localparam int LONGEST_SETTLE = REF_SETTLE_CYCLES > SETTLE_CYCLES ? REF_SETTLE_CYCLES : SETTLE_CYCLES;
+    localparam int LONGEST_DECISION = LONGEST_SETTLE + SAMPLE_READY_CYCLES;
 
-    localparam int LAST_EDGE = DECISION_EDGE > EARLY_CHECK_EDGE + 3 ? DECISION_EDGE : EARLY_CHECK_EDGE + 3;
+    localparam int LAST_EDGE = LONGEST_DECISION > EARLY_CHECK_EDGE + 3 ? LONGEST_DECISION : EARLY_CHECK_EDGE + 3;
     localparam int COUNT_BITS = $clog2(LAST_EDGE + 1);
 
     // Trials in order: rising search, falling search, then the window check
@@ -90,6 +99,8 @@ module banmira_seq #(
 
     logic                  running;
     logic [COUNT_BITS-1:0] cycle;
+    logic [COUNT_BITS-1:0] step_edge;
+    logic [COUNT_BITS-1:0] decision_edge;
     check_t                check_sampled;
     check_t                check_ready;
     logic                  baseline_ok;
@@ -111,6 +122,7 @@ module banmira_seq #(
     logic [3:0] next_trial;
     logic       next_falling;
     logic [1:0] next_reference;
+    logic [5:0] next_ref_code;
 
     // Synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
@@ -166,6 +178,32 @@ module banmira_seq #(
         return REFERENCE_SLOW;
     endfunction
 
+    // Reference DAC code, 0.25 uA a step
+    // A falling trial compares against the step less the rising level.
+    function automatic logic [5:0] code_of(input logic falling, input logic [1:0] reference);
+        logic [5:0] level;
+        case (reference)
+            REFERENCE_SEARCH: level = 6'(REF_SEARCH_CODE);
+            REFERENCE_FAST: level = 6'(REF_FAST_CODE);
+            REFERENCE_SLOW: level = 6'(REF_SLOW_CODE);
+            default: level = 6'(REF_TEST_CODE);
+        endcase
+        return falling ? 6'(REF_STEP_CODE - int'(level)) : level;
+    endfunction
+
+    // Settling of each trial
+    // A trial that changes the reference code waits REF_SETTLE_CYCLES, because the
+    // comparator's reference mirror takes up to 180 ns at slow_cold to follow the DAC.
+    function automatic int settle_of(input logic [3:0] index);
+        if ((index > 4'd0 && index < 4'(TRIAL_FALL_SEARCH))
+                || (index > 4'(TRIAL_FALL_SEARCH) && index < 4'(TRIAL_FAST_RISE)))
+            return SETTLE_CYCLES;
+        return REF_SETTLE_CYCLES;
+    endfunction
+
+    assign step_edge = COUNT_BITS'(settle_of(trial));
+    assign decision_edge = COUNT_BITS'(settle_of(trial) + SAMPLE_READY_CYCLES);
+
     assign trial_falling = is_falling(trial);
     assign trial_fast = trial_falling ? !search_reading : search_reading;
     assign trial_bit = trial < 4'(TRIAL_FALL_SEARCH) ? 2'(2 - trial) : 2'(5 - trial);
@@ -179,6 +217,7 @@ module banmira_seq #(
     assign next_trial = trial + 4'd1;
     assign next_falling = is_falling(next_trial);
     assign next_reference = reference_of(next_trial);
+    assign next_ref_code = code_of(next_falling, next_reference);
 
     // Sequence, search and checks
     always_ff @(posedge clk or negedge rst_n) begin
@@ -201,6 +240,7 @@ module banmira_seq #(
             first_reading <= 1'b0;
             too_fast <= 1'b0;
             ref_sel <= '0;
+            ref_code <= 6'(REF_TEST_CODE);
             search_done <= 1'b0;
             in_range <= 1'b0;
         end else begin
@@ -216,6 +256,7 @@ module banmira_seq #(
                 trial <= '0;
                 trim_code <= 3'b100;
                 ref_sel <= {1'b0, REFERENCE_SEARCH};
+                ref_code <= code_of(1'b0, REFERENCE_SEARCH);
                 cycle <= COUNT_BITS'(1);
             end else if (!running && !searching && !test_pass && !test_fail && start_rise) begin
                 running <= 1'b1;
@@ -223,14 +264,15 @@ module banmira_seq #(
                 cycle <= COUNT_BITS'(1);
             end else if (searching) begin
                 cycle <= cycle + COUNT_BITS'(1);
-                if (cycle == COUNT_BITS'(STEP_EDGE))
+                if (cycle == step_edge)
                     inject <= !trial_falling;
 
-                if (cycle == COUNT_BITS'(DECISION_EDGE)) begin
+                if (cycle == decision_edge) begin
                     cycle <= COUNT_BITS'(1);
                     trial <= next_trial;
                     inject <= next_falling;
                     ref_sel <= {next_falling, next_reference};
+                    ref_code <= next_ref_code;
 
                     if (trial < 4'(TRIAL_FAST_RISE)) begin
                         trim_code <= decided_code;
@@ -252,6 +294,7 @@ module banmira_seq #(
                             search_done <= 1'b1;
                             inject <= 1'b0;
                             ref_sel <= {1'b0, REFERENCE_TEST};
+                            ref_code <= 6'(REF_TEST_CODE);
                             if (too_fast || (!first_reading && !trial_fast)) begin
                                 in_range <= 1'b0;
                                 test_en <= 1'b0;

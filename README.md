@@ -41,9 +41,10 @@ simulated from its drawn layout, extracted with wiring capacitance. bias_gen, in
 are schematics with estimated wire loads, which is why signoff reports each row "on the schematic".
 The trim is at code 4. Every figure comes from the whole sign-off run `signoff run
 signoff/banmira.toml` made by `.ci/run` on a clean clone of this tree on 2026-12-25 (its table is
-`build/signoff/banmira/spec/table.md`), which ended SIGNOFF PASS. The datasheet
-(`doc/datasheet.md`) gives the same figures with minimum, typical and maximum, and the ports,
-compliance, trim and self-test in full.
+`build/signoff/banmira/spec/table.md`). That run ended SIGNOFF OPEN, because the comparator's ramp
+delay (a row of the project's own, below) is missed and stands on the pending list. Every row of the
+specification passed. The datasheet (`doc/datasheet.md`) gives the same figures with minimum,
+typical and maximum, and the ports, compliance, trim and self-test in full.
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C),
 fast_hot (ff, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -20 C). The passives are typical at typical,
 wcs at slow_cold, slow_hot and fast_hot, and bcs at fast_cold. The margin is the distance from the worst corner's
@@ -51,16 +52,16 @@ figure to the limit, and for a row with two limits also its share of the window.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | fast_cold | Margin |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency (MHz) | 37 to 68 | 51.8 | 47.1 | 40.4 | 40.1 | 65.1 | 2.9 MHz, 9.3% (fast_cold); 3.1 MHz, 10.0% at fast_hot |
-| deviation from the 50 MHz Butterworth, 1 to 100 MHz (dB) | at most 1.5, typical | 0.42 | | | | | 1.08 dB |
-| deviation from a Butterworth at the measured cutoff (dB) | at most 1.0 | 0.08 | 0.33 | 0.36 | 0.16 | 0.37 | 0.63 dB (fast_cold) |
+| -3 dB frequency (MHz) | 37 to 68 | 51.8 | 47.2 | 40.5 | 40.2 | 65.0 | 3.0 MHz, 9.5% (fast_cold); 3.2 MHz, 10.2% at fast_hot |
+| deviation from the 50 MHz Butterworth, 1 to 100 MHz (dB) | at most 1.5, typical | 0.45 | | | | | 1.05 dB |
+| deviation from a Butterworth at the measured cutoff (dB) | at most 1.0 | 0.07 | 0.36 | 0.39 | 0.19 | 0.35 | 0.61 dB (slow_hot) |
 | input impedance at 1 MHz (kohm) | at most 3 | 0.80 | 0.71 | 0.99 | 0.99 | 0.66 | 2.01 kohm (slow_hot) |
-| THD, 10 MHz, 10 uA peak, 1.08 V (dBc) | at most -40 | -47.7 | -44.7 | -45.8 | -48.1 | -49.9 | 4.7 dB (slow_cold) |
+| THD, 10 MHz, 10 uA peak, 1.08 V (dBc) | at most -40 | -47.8 | -44.8 | -45.9 | -48.2 | -50.0 | 4.8 dB (slow_cold) |
 | power, idle (mW) | at most 1.1, typical | 0.60 | | | | | 0.50 mW |
-| step overshoot (%) | at most 10 | 5.2 | 4.1 | 4.3 | 4.3 | 6.0 | 4.0 points (fast_cold) |
-| start-up, supply at 90% to within 1 uA (ns) | at most 1000 | 248 | 267 | 288 | 244 | 218 | 712 ns (slow_hot) |
+| step overshoot (%) | at most 10 | 5.2 | 4.0 | 4.3 | 4.3 | 5.9 | 4.1 points (fast_cold) |
+| start-up, supply at 90% to within 1 uA (ns) | at most 1000 | 235 | 250 | 276 | 242 | 205 | 724 ns (slow_hot) |
 | test mode (PASS idle, FAIL at +8 uA and at -8 uA) | 1 | 1 | 1 | 1 | 1 | 1 | |
-| model cutoff against the transistor filter (%) | at most 5 | 1.02 | 1.26 | 0.60 | 0.06 | 0.97 | 3.7 points (slow_cold) |
+| model cutoff against the transistor filter (%) | at most 5 | 0.59 | 0.69 | 0.00 | 0.56 | 0.62 | 4.3 points (slow_cold) |
 | model yield, 1000 samples at 1.08 V (%) | at least 99 (stretch) | 100 | 100 | 100 | 100 | 100 | 1 point |
 | input-referred noise at 1 MHz, from .noise (pA/√Hz) | at most 10 (stretch) | 10.8 | | | | | missed by 0.8 |
 
@@ -68,55 +69,61 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | fast_cold | Margin |
 |---|---|---|---|---|---|---|---|
-| DC gain at fast_hot (dB) | -0.3 to 0.3 | | | | -0.24 | | 0.06 dB, 11% |
-| gain at eight times the cutoff (dB) | at most -33 | -36.5 | -35.4 | -35.3 | -35.2 | -37.5 | 2.2 dB (fast_hot) |
-| iout after start-up with +10 uA in (uA) | 8.91 to 11.22 | 9.90 | 9.77 | 9.64 | 9.43 | 10.01 | 0.52 uA, 23% (fast_hot) |
-| early-check margin of the test (ns) | at least 2 | 7.5 | 6.5 | 4.8 | 5.4 | 9.0 | 2.8 ns (slow_hot) |
+| DC gain at fast_hot (dB) | -0.3 to 0.3 | | | | -0.24 | | 0.06 dB, 10% |
+| gain at eight times the cutoff (dB) | at most -33 | -36.3 | -35.3 | -35.2 | -35.1 | -37.3 | 2.1 dB (fast_hot) |
+| iout after start-up with +10 uA in (uA) | 8.91 to 11.22 | 9.90 | 9.77 | 9.64 | 9.43 | 10.02 | 0.52 uA, 23% (fast_hot) |
+| early-check margin of the test (ns) | at least 2 | 7.3 | 6.4 | 4.6 | 5.2 | 8.8 | 2.6 ns (slow_hot) |
 | comparator follower loop ring after a 16 uA step (%) | at most 10 | 0.2 | 0.1 | 0.1 | 1.7 | 4.2 | 5.8 points (fast_cold) |
 | comparator shunt loop ring after a 1 uA step (%) | at most 10 | 0.9 | 2.0 | 0.9 | 1.4 | 1.5 | 8.0 points (slow_cold) |
-| lowest load voltage of the output band (V) | at most 0.42 | 0.363 | 0.356 | 0.408 | 0.407 | 0.328 | 12 mV (slow_hot) |
-| highest load voltage of the output band (V) | at least 0.78 | 0.935 | 0.844 | 0.790 | 0.790 | 1.072 | 10 mV (fast_hot) |
-| input node level (V) | 0.2 to 0.32 | 0.257 | 0.217 | 0.304 | 0.304 | 0.221 | 16 mV, 13% (fast_hot) |
-| cutoff at trim code 0 against code 4 (%) | at most -15 | -18.2 | -16.8 | -17.7 | -17.4 | -17.8 | 1.8 points (slow_cold) |
-| cutoff at trim code 7 against code 4 (%) | at least 0 | +7.0 | +3.2 | +0.7 | +4.6 | +7.4 | 0.7 points (slow_hot) |
+| comparator delay on a 2 uA/ns ramp (ns) | at most 1.5 | 1.33 | 1.83 | 1.99 | 1.52 | 1.10 | missed by 0.49 ns (slow_hot), pending |
+| lowest load voltage of the output band (V) | at most 0.42 | 0.364 | 0.357 | 0.409 | 0.407 | 0.328 | 11 mV (slow_hot) |
+| highest load voltage of the output band (V) | at least 0.78 | 0.935 | 0.843 | 0.789 | 0.789 | 1.071 | 9 mV (fast_hot) |
+| input node level (V) | 0.2 to 0.32 | 0.257 | 0.217 | 0.304 | 0.304 | 0.222 | 16 mV, 13% (fast_hot) |
+| cutoff at trim code 0 against code 4 (%) | at most -20 | -21.4 | -21.9 | -21.6 | -21.0 | -20.9 | 0.9 points (fast_cold) |
+| cutoff at trim code 7 against code 4 (%) | at least +20 | +24.2 | +25.3 | +24.7 | +23.4 | +23.2 | 3.2 points (fast_cold) |
+| smallest step from one trim code to the next (%) | at least 3 | 5.2 | 5.3 | 5.2 | 5.1 | 5.0 | 2.0 points (fast_cold) |
+| largest step from one trim code to the next (%) | at most 9 | 8.0 | 8.4 | 8.2 | 7.8 | 7.7 | 0.6 points (slow_cold) |
 
 The window reads low at 9 uA, high at 11 uA, below the high threshold at 21 uA and above it at
 23 uA at every corner (block_window), and the test rejects an input held at +8 uA and at -8 uA at
-every corner (testmode).
+every corner (testmode). A row on the sign of the code-7 step (at least 0%) stays beside the +20%
+row and reads the same figures.
 
 The mismatch run has 40 fixed-seed samples at slow_cold, each with ±10 uA input steps and then
 the test sequence in co-simulation, on the extracted core.
 
 | Row | Limit | mean - 3σ | mean + 3σ | Margin |
 |---|---|---|---|---|
-| DC current gain error (dB) | ±0.7 | -0.280 | +0.044 | 0.42 dB, 30% |
-| output offset current (uA) | ±3 | -2.08 | +1.65 | 0.92 uA, 15% |
+| DC current gain error (dB) | ±0.7 | -0.273 | +0.035 | 0.43 dB, 30% |
+| output offset current (uA) | ±3 | -2.01 | +1.92 | 0.99 uA, 16% |
 | test PASS in every sample that meets gain and offset | 1 | all 40 samples read 1 | | |
 
 The core alone has a configuration of its own, `signoff/core.toml` (kind analog), which passed in
-full (SIGNOFF PASS) on the same day: zero DRC errors in the kit's deck, an LVS match, extraction with
-412 fF of wiring, and its own AC bench (`benches/core_ac.sp`, bench biases and the next stage's
-cascode as load) at typical, slow_cold and fast_cold. The project's own rule script
-(`layout/rules.py`) reports no LU.b and no wide-line spacing violation on the drawn core.
+full (SIGNOFF PASS) in the same CI run: zero DRC errors in the kit's deck, an LVS match, extraction
+with 476 fF of wiring, and its own AC bench (`benches/core_ac.sp`, bench biases, the trim at code 4
+and the next stage's cascode as load) at typical, slow_cold and fast_cold. The project's own rule
+script (`layout/rules.py`) reports no LU.b and no wide-line spacing violation on the drawn core.
 
 | Core figure | Limit | typical | slow_cold | fast_cold |
 |---|---|---|---|---|
-| -3 dB frequency, node A to copy_drain (MHz) | 40 to 70 | 51.3 | 46.7 | 63.5 |
+| -3 dB frequency, node A to copy_drain (MHz) | 40 to 70 | 51.3 | 46.8 | 63.4 |
 | DC current ratio, node A to copy_drain | 0.97 to 1.03 | 1.001 | 1.001 | 1.001 |
-| area (um²) | | 6761 | | |
+| area (um²) | | 9712 | | |
 
 The compliance and trim benches run at every corner. The output keeps its DC gain within 0.1 dB of
 its 0.55 V value from 0.36 to 0.94 V at typical and from 0.41 to 0.79 V at slow_hot and fast_hot,
-against the plan's 0.35 V to vdd - 0.35 V, and project rows hold the band at 0.42 V and 0.78 V. The
-input node sits at 0.22 to 0.30 V. Trim code 0 lowers the cutoff by 16.8 to 18.2% and code 7 raises
-it by 0.7 to 7.4%, short of the plan's +15%. The datasheet gives both per corner.
+and project rows hold that band at 0.42 V and 0.78 V. The input node sits at 0.22 to 0.30 V. The
+capacitor trim spans -20.9 to -21.9% at code 0 and +23.2 to +25.3% at code 7, in steps of 5.0 to
+8.4%, monotonic at every corner, so fast_hot (40.2 MHz at code 4) reaches 49.6 MHz and fast_cold
+(65.0 MHz) 51.5 MHz. The datasheet gives the cutoff at every code and corner.
 
 Every row of the specification is met. The figures of the plan that are not, each with its reason,
-stand in `signoff/pending`, which the sign-off run prints: the output compliance's low end, the trim
-above code 4, the integrator cascodes' headroom at fast_hot, the high screen's margin at fast_hot,
-the comparator's speed, in_buf's gain, the feedback pole, bias_gen's power, test_en's kick on the
-output branch and the noise stretch row. The block benches were also run at the crossings of the
-specified ranges (`doc/crossings.md`).
+stand in `signoff/pending`, which the sign-off run prints: the comparator's delay on a ramp and its
+spread, the cutoff search on transistors and the offset fault of its two-code mean, the output
+compliance's low end, the integrator cascodes' headroom at fast_hot, the high screen's margin at
+fast_hot, the comparator's speed, in_buf's gain, the feedback pole, bias_gen's power, test_en's
+kick on the output branch and the noise stretch row. The block benches were also run at the
+crossings of the specified ranges (`doc/crossings.md`), before the capacitor trim.
 
 ## Sequencer
 
@@ -133,20 +140,28 @@ inject, test_en, test_pass and test_fail are these.
 | ref_sel[2:0] | out | the low comparator's reference: bit 2 is high in a falling trial, and bits 1:0 select the test's 10 uA (0), the search level (1), the fast limit (2) or the slow limit (3) |
 | search_done | out | high from the end of the window check until reset |
 | in_range | out | the window check's result, valid while search_done is high |
+| ref_code[5:0] | out | the code of the low comparator's reference DAC in steps of 0.25 uA (0 to 15.75 uA), the trial's level during a search trial and 40 (10 uA) at reset, in the test and at every other time |
 
 | Parameter | Default | Meaning |
 |---|---|---|
 | EARLY_CHECK_CYCLES | 3 | edges from E1 to the early sample (4 for the fourth order) |
 | EARLY_READS_HIGH | 1 | the early check reads inside the window (0: above_lo only) |
-| SETTLE_CYCLES | 8 | cycles that a trial holds inject before its step |
+| SETTLE_CYCLES | 8 | cycles that a trial holds inject before its step, where ref_code stays as in the trial before |
+| REF_SETTLE_CYCLES | 40 | the same for the first trial and every trial that changes ref_code, because the comparator's reference mirror takes up to 180 ns at slow_cold to follow the DAC |
 | SEARCH_SAMPLE_HALF | 3 | half-periods from the step's edge E to the search sample (7.5 ns) |
+| REF_TEST_CODE | 40 | ref_code outside the search trials, the test window's 10 uA |
+| REF_SEARCH_CODE | 45 | ref_code of a rising search trial |
+| REF_FAST_CODE | 47 | ref_code of a rising trial against the fast limit |
+| REF_SLOW_CODE | 39 | ref_code of a rising trial against the slow limit |
+| REF_STEP_CODE | 64 | the 16 uA step, from which a falling trial's level is subtracted |
 
-A search runs ten trials with test_en high. Each trial sets its code and ref_sel at its first edge,
-holds inject low (rising trial) or high (falling trial) for SETTLE_CYCLES, toggles inject at edge E
-and samples above_lo SEARCH_SAMPLE_HALF half-periods later. An odd count samples on the falling
-edge, in a flop that two rising-edge flops resynchronise, so the trial decides at E + 4 and lasts
-12 cycles. A trial reads fast when above_lo is already high after a rising step or already low
-after a falling one.
+A search runs ten trials with test_en high. Each trial sets its code, ref_sel and ref_code at its
+first edge, holds inject low (rising trial) or high (falling trial) for SETTLE_CYCLES, or
+REF_SETTLE_CYCLES where ref_code changes (trials 1, 4 and 7 to 10), toggles inject at edge E and
+samples above_lo SEARCH_SAMPLE_HALF half-periods later. An odd count samples on the falling edge, in
+a flop that two rising-edge flops resynchronise, so the trial decides at E + 4 and lasts 12 or 44
+cycles. A trial reads fast when above_lo is already high after a rising step or already
+low after a falling one.
 
 | Trials | Step | ref_sel | Decision |
 |---|---|---|---|
@@ -157,32 +172,38 @@ after a falling one.
 
 The last trial leaves inject low. search_done then rises, and in_range is high unless the part is
 too fast or too slow. In range, the test starts at that edge with test_en still high and latches
-its verdict as usual. Out of range, test_fail latches at once. Search, check and test take
-151 cycles (0.76 us) from the rise of search. A second search, and a start during a search, are
-ignored, as are both after a verdict until reset. Reset clears every output and returns trim to
-the pins.
+its verdict as usual. Out of range, test_fail latches at once. The ten trials take 312 cycles
+(1.56 us), and with the test about 343 cycles (1.72 us) from the rise of search. A second search, and a start during a search, are
+ignored, as are both after a verdict until reset. Reset clears the other outputs, returns trim to
+the pins and sets ref_code to 40.
 
-The sequencer has a self-checking testbench in Icarus (`tests/seq_tb.sv`). A behavioural filter gives
-the test current as the closed-form step response of a second-order low-pass with a chosen cutoff,
-DC gain and offset, evaluated on a 10 ps grid that skips the steps in which the current cannot
-reach a reference, and two comparators with a delay of 2.3 to 3.2 ns turn it
-into above_lo and above_hi. inject reaches the filter 0.22 ns after its clock edge, the clock-to-Q
-that the co-simulation uses. The cutoff follows trim by a factor of 1.2^(1/3) a code from the
-part's cutoff at code 4, so code 0 is 22% lower and code 7 is 20% higher. A reference model of the
-test sequence and the search, written in the testbench, predicts every output at every clock edge,
-and each part also carries the verdict that the test must give it. Every output is compared at
-every falling clock edge, and an output that changes away from a rising edge, a reset or a change
-of the trim pins counts as a failure too.
+The sequencer has a self-checking testbench in Icarus (`tests/seq_tb.sv`). A behavioural filter
+gives the test current as the closed-form step response of a second-order low-pass with a chosen
+cutoff, DC gain and offset, evaluated on a 10 ps grid that skips the steps in which the current
+cannot reach a reference, and two comparators with a delay of 2.3 to 3.2 ns turn it into above_lo
+and above_hi. The low comparator compares against ref_code times 0.25 uA, as the DAC gives it, and
+the high one against 22 uA. inject reaches the filter 0.22 ns after its clock edge, the clock-to-Q
+that the co-simulation uses. The cutoff follows trim by a factor of 1.2^(1/3) a code from the part's
+cutoff at code 4, so code 0 is 22% lower and code 7 is 20% higher. A reference model of the test
+sequence and the search, written in the testbench, predicts every output at every clock edge, and
+each part also carries the verdict that the test must give it. Every output is compared at every
+falling clock edge, and an output that changes away from a rising edge, a reset or a change of the
+trim pins counts as a failure too.
 
-Searched parts see a low comparator delay of 1.25 ns, so the sample at 7.5 ns sees the current
-6.03 ns after the step. The references are the ideal step's current there at the marked cutoff,
-and a falling trial compares against 16 uA less the level.
+The reference codes take the low comparator's delay on a 2 uA/ns ramp, 1.33 ns at typical
+(block_window, schematic, 1.10 to 1.99 ns over the corners), and the 0.22 ns launch of inject, so
+the sample at 7.5 ns sees the current 5.95 ns after the step. Each code is the current of an ideal
+second-order Butterworth step of 16 uA there at the marked cutoff, rounded to 0.25 uA. A falling
+trial uses REF_STEP_CODE less the code, which is 16 uA less the level. Rounding moves the cutoff
+that each level marks, as the last column shows. Searched parts in the bench see the same 1.33 ns,
+and the bench counts a failure when a default code is not the nearest step to its ideal level.
 
-| Reference | Cutoff | Rising trial (uA) | Falling trial (uA) |
-|---|---|---|---|
-| search | 51.5 MHz | 11.28 | 4.72 |
-| fast limit | 55 MHz | 12.00 | 4.00 |
-| slow limit | 45 MHz | 9.81 | 6.19 |
+| Reference | Cutoff | Code, rising and falling | Rising trial (uA) | Falling trial (uA) | Cutoff at the rounded level |
+|---|---|---|---|---|---|
+| test window | | 40 | 10.00 | | |
+| search | 51.5 MHz | 45 and 19 | 11.25 | 4.75 | 52.0 MHz |
+| fast limit | 55 MHz | 47 and 17 | 11.75 | 4.25 | 54.5 MHz |
+| slow limit | 45 MHz | 39 and 25 | 9.75 | 6.25 | 45.3 MHz |
 
 A closed-form prediction of both searches and the window check gives each searched part's code and
 in_range, and trim, search_done and in_range must match it after the verdict. The searched parts
@@ -211,30 +232,35 @@ hold code 3 on the trim pins, which the search must override.
 
 | Search cases | Expected |
 |---|---|
-| reset in a rising search trial, a falling search trial and the window check, each at 50 MHz, then a new search | outputs clear at once and trim returns to the pins, then code 4 and PASS |
+| reset in a rising search trial, a falling search trial and the window check, each at 50 MHz, then a new search | outputs clear at once, trim returns to the pins and ref_code to 40, then code 4 and PASS |
 | a second search during a search, then a start and a search after its verdict | ignored |
 | a start during a search, a search after a test's verdict and during a test, a search held high through a reset | ignored |
 
-With these levels an offset of 3 uA moves the search threshold to 38.9 MHz on one edge and
-69.1 MHz on the other. The mean of the two codes takes this back only while both stay inside the
-trim range, and the window check, which needs both edges to agree, then judges neither limit. So
-the 40.1 MHz part ends at 42.6 MHz, and the parts outside the trim range pass at ±3 uA. Every part
-keeps at least 1% of cutoff from each decision, because the prediction neglects what is left of
-earlier steps. The tightest test-only part is the one at 37 MHz, -0.7 dB and -3 uA, which reads
-10.40 uA at the early sample through the slow comparator.
+With these levels an offset of 3 uA moves the search threshold to 39.3 MHz on one edge and 69.8 MHz
+on the other. The mean of the two codes takes this back only while both stay inside the trim range,
+and the window check, which needs both edges to agree, then judges neither limit. So the 40.1 MHz
+part ends at 42.6 MHz, and the parts outside the trim range pass at ±3 uA. The prediction neglects
+what is left of earlier steps, and the bench's 10 ps grid places each crossing, which for these
+parts can move a decision by under 0.3% of cutoff. Every part keeps at least 0.56% of cutoff from
+each decision. The closest are the 35 MHz part at ±3 uA in its search trial at code 6 and the 64 MHz
+part at ±3 uA in a slow-limit trial (0.62%). The tightest test-only part is the one at 37 MHz, -0.7
+dB and -3 uA, which reads 10.40 uA at the early sample through the slow comparator.
 
-The reset test (`tests/seq_reset_tb.sv`) drops rst_n before the first clock, in the first step, on
-a rising clock edge, as a 0.5 ns pulse and after the verdict. With a window that reads every trial
+The reset test (`tests/seq_reset_tb.sv`) drops rst_n before the first clock, in the first step, on a
+rising clock edge, as a 0.5 ns pulse and after the verdict. With a window that reads every trial
 fast, it drops rst_n in a falling search trial, in the window check and after the search's FAIL. It
-counts every unknown output bit from the first reset on. Its rst_n starts high, because a reset
-held low from time 0 leaves the outputs unknown in Icarus.
+counts every unknown output bit, ref_code's six among them, from 0.1 ns after the first reset on,
+and every reset must return ref_code to 40. Its rst_n starts high, because a reset held low from
+time 0 leaves the outputs unknown in Icarus.
 
-The co-simulation subcircuit (`benches/seq_cosim.inc`) launches its outputs 0.195 ns after the
-clock with 50 ps edges, so inject crosses mid-supply 0.22 ns after the clock edge, the typical
-clock-to-Q of sg13g2_dfrbpq_1 (the inject flop of the routed sequencer) at 0.1 ns clock slew and
-10 fF. The benches tie search low and trim_pins to the fixture's trim nets. With this launch,
-testmode at the typical corner passes with an early-check margin of 7.31 ns, against the 7.5 ns of
-the results table, which was run with a 10 ps launch.
+The co-simulation subcircuit (`benches/seq_cosim.inc`) launches its outputs 0.195 ns after the clock
+with 50 ps edges, so inject crosses mid-supply 0.22 ns after the clock edge, the typical clock-to-Q
+of sg13g2_dfrbpq_1 (the inject flop of the routed sequencer) at 0.1 ns clock slew and 10 fF. The
+benches tie search low and trim_pins to the fixture's trim nets. They load every output with 5 fF,
+ref_code's six pins included, and the fixture still drives the filter's low reference itself, so
+ref_code does not change their results. With this launch, testmode at the typical corner passes with
+an early-check margin of 7.30 ns, against the 7.5 ns of the results table, which was run with a 10
+ps launch.
 
 The flow script (`flow/run.sh`) runs the stock OpenROAD flow on the sequencer with a 200 MHz clock,
 repairing against the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. It then times
@@ -249,11 +275,11 @@ the mean clock arrival.
 |---|---|---|
 | RTL bench failures, 57 scenarios | 0 | 0 |
 | unknown outputs after reset | 0 | 0 |
-| worst setup slack, slow and fast (ns) | at least 0 | 0.676 |
-| worst hold slack, slow and fast (ns) | at least 0 | 0.086 |
+| worst setup slack, slow and fast (ns) | at least 0 | 0.674 |
+| worst hold slack, slow and fast (ns) | at least 0 | 0.073 |
 | detailed router violations | 0 | 0 |
-| cells | | 332 |
-| die (um) | | 159.2 by 159.2 |
+| cells | | 360 |
+| die (um) | | 163.6 by 163.6 |
 
 These figures come from `make seq-rtl` and `make flow` on this tree, not from the whole sign-off
 run above. The RTL benches take about 3 s and the flow about a minute. The planted logic faults
@@ -288,20 +314,20 @@ about 8 s on one core.
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| model -3 dB frequency (MHz) | 51.25 | 46.49 | 40.16 | 40.11 | 64.47 |
-| transistor -3 dB frequency, same run (MHz) | 51.77 | 47.09 | 40.40 | 40.08 | 65.10 |
-| cutoff error, row model_cutoff at most 5 (%) | 1.02 | 1.26 | 0.60 | 0.06 | 0.97 |
+| model -3 dB frequency (MHz) | 51.50 | 46.84 | 40.45 | 40.39 | 64.62 |
+| transistor -3 dB frequency, same run (MHz) | 51.81 | 47.16 | 40.45 | 40.17 | 65.02 |
+| cutoff error, row model_cutoff at most 5 (%) | 0.59 | 0.69 | 0.00 | 0.56 | 0.62 |
 | yield at 1.08 V, row model_yield at least 99 (%) | 100 | 100 | 100 | 100 | 100 |
-| DC gain error, mean and sigma (dB) | -0.081, 0.053 | -0.091, 0.056 | -0.131, 0.049 | -0.236, 0.049 | -0.078, 0.057 |
-| offset, mean and sigma (uA) | 0.03, 0.68 | -0.07, 0.70 | -0.16, 0.58 | -0.18, 0.60 | 0.15, 0.77 |
-| cutoff sigma (MHz) | 0.43 | 0.41 | 0.31 | 0.30 | 0.56 |
-| THD at 1.08 V, model (dBc) | -50.2 | -48.4 | -47.6 | -53.7 | -53.1 |
-| THD at 1.08 V, thd bench (dBc) | -47.7 | -44.7 | -45.8 | -48.1 | -49.9 |
-| input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.1 | 10.8 |
+| DC gain error, mean and sigma (dB) | -0.079, 0.049 | -0.089, 0.052 | -0.130, 0.046 | -0.237, 0.046 | -0.076, 0.053 |
+| offset, mean and sigma (uA) | -0.01, 0.68 | -0.12, 0.70 | -0.20, 0.58 | -0.22, 0.60 | 0.10, 0.78 |
+| cutoff sigma (MHz) | 0.42 | 0.41 | 0.31 | 0.30 | 0.55 |
+| THD at 1.08 V, model (dBc) | -50.2 | -48.5 | -47.7 | -53.7 | -53.2 |
+| THD at 1.08 V, thd bench (dBc) | -47.8 | -44.8 | -45.9 | -48.2 | -50.0 |
+| input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.2 | 10.8 |
 
-At slow_cold the model's sigmas (0.056 dB and 0.70 uA) sit beside those of the 40-sample
-transistor run (0.054 dB and 0.62 uA), and at typical its noise beside the noise bench's 10.8 pA/√Hz.
-The model's THD reads 1.8 to 5.6 dB lower than the thd bench. It holds only the core's static curves
+At slow_cold the model's sigmas (0.052 dB and 0.70 uA) sit beside those of the 40-sample
+transistor run (0.051 dB and 0.66 uA), and at typical its noise beside the noise bench's 10.8 pA/√Hz.
+The model's THD reads 1.8 to 5.5 dB lower than the thd bench. It holds only the core's static curves
 in a two-state loop, so in_buf's and out_mirror's own distortion and the copies' excess phase are
 left out. The figures come from the whole sign-off run above, THD and yield from the model's runs at 1.08 V. `make spectra` runs the bench at each corner at 1.08 V and draws the
 65,536-point spectrum of the 10 MHz tone and the histograms of the 1000 samples.
@@ -316,7 +342,9 @@ The core is drawn by `layout/core.py` from the kit's PCells, one device at a tim
 diode and copy are interdigitated D C C D by finger between dummies, integrator 2's diode (D),
 feedback copy (F) and two output units (O) run O D F O O F D O, and the feedback PMOS pair and its
 cascodes are D C C D. The node-B source units sit in one row (1 2 3 4 4 3 2 1) under their cascodes,
-and the two MIMs sit side by side. M2 tracks under each row meet M3 trunks in a spine of columns,
+and the two MIMs sit side by side. The trim segments sit in two rows under the main MIMs, node B's
+row first, each segment over its NMOS switch and each row over a substrate tap and a Metal2 channel
+for the selects. M2 tracks under each row meet M3 trunks in a spine of columns,
 and every port is labelled on Metal3 in the top cell. The picture is made by `layout/plot.py` from
 the built GDS.
 
@@ -384,9 +412,13 @@ sequencer and the layout from source and run the whole sign-off of both configur
 `make bench BENCH=ac CORNER=slow_cold`, `make crossings` repeats the crossing runs, `make spectra`
 redraws the model's plots, and `make plots` runs the ac and step benches at the five corners and
 testmode at typical into `build/plots` and redraws the transistor plots in `doc/` (none of these
-runs in CI). `.ci/run` on a
-clean clone with an empty HOME took 659 s of wall time on 8 cores and ended SIGNOFF PASS for
-both configurations. Its banmira run caught the three planted faults of that configuration (the
-inject steering gates swapped, caught by startup_level; the trim bus reversed at the top level,
-caught by model_cutoff; the settled check reading only above_lo, caught by logic_bench), and its core
-run the layout fault (a via list without Via3, caught by LVS).
+runs in CI).
+
+`.ci/run` on a clean clone with an empty HOME took 367 s of wall time and 38.9 CPU-minutes (user
+and system time of the whole script, from /usr/bin/time) on 8 cores. It ended SIGNOFF OPEN for
+banmira, with only the pending ramp-delay row failing, and SIGNOFF PASS for the core. Its banmira
+run caught the four planted faults of that configuration (the inject steering gates swapped, caught
+by startup_level; the trim bus reversed at the top level, caught by model_cutoff; the settled check
+reading only above_lo, and the search's trials taken LSB first, both caught by logic_bench), and its
+core run the layout fault (a via list without Via3, caught by LVS). The 40-sample mismatch run is
+the largest part, at about 23 s of CPU time a sample on this machine.

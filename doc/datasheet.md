@@ -10,7 +10,9 @@ needs no op-amp and no resistor in the signal path. A current into `iin` comes o
 
 The filter tests itself. In test mode a small sequencer steps an on-chip 16 uA current into the
 input and a window comparator judges the output current against 10 and 22 uA, so a tester needs
-only a clock, a start pin and two result pins.
+only a clock, a start pin and two result pins. The cutoff has a 3-bit trim that switches MIM
+segments on both integrating nodes, about 5 to 8% a code, and the sequencer can set it by a search
+on the filter's own step response.
 
 ## Ports
 
@@ -18,7 +20,7 @@ only a clock, a start pin and two result pins.
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply for the filter and the comparator |
 | iref | in | 10 uA into the pin | reference current, fed in the benches through 1 Mohm and 100 fF |
-| trim2, trim1, trim0 | in | static CMOS | cutoff trim, code 4 (100) nominal, unit current I_U = 13 + 3·code uA |
+| trim2, trim1, trim0 | in | static CMOS | cutoff trim, code 4 (100) nominal; a higher code connects less capacitance and raises the cutoff |
 | iin | in | signal current into the pin, ±10 uA peak | a low-impedance node at 0.22 to 0.30 V |
 | iout | out | signal current out of the pin | DC at the load's level, see the compliance table |
 | inject | in | CMOS, from the sequencer | steers the 16 uA step into the input |
@@ -32,8 +34,14 @@ The sequencer (`rtl/banmira_seq.sv`) is a separate digital block:
 | clk | in | bench clock, 200 MHz |
 | rst_n | in | asynchronous reset, active low, clears every output |
 | start | in | a rising edge runs the test once, synchronised by two flops |
+| search | in | a rising edge runs the cutoff search, its window check and then the test, synchronised by two flops |
+| trim_pins[2:0] | in | the trim pins, passed to trim until a search runs |
 | above_lo, above_hi | in | from the filter, each synchronised by two flops |
 | inject, test_en | out | to the filter |
+| trim[2:0] | out | the filter's trim, also on three pins for the tester: the pins' code until a search runs, then the code found, held until reset |
+| ref_sel[2:0] | out | the low comparator's reference in each search trial: bit 2 high in a falling trial, bits 1 and 0 test, search, fast limit or slow limit |
+| search_done, in_range | out | search_done rises when the search and its window check end; in_range is then high if the code found passed the window check |
+| ref_code[5:0] | out | the low comparator's reference in 0.25 uA steps: 40 (10 uA) in the test and at reset, the trial's level in a search trial |
 | test_pass, test_fail | out | both low until the verdict, then exactly one high until reset |
 
 ## Operating conditions
@@ -63,17 +71,17 @@ the typical corner.
 
 | Parameter | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|
-| -3 dB frequency, trim code 4 | 40.1 | 51.8 | 65.1 | MHz | 37 to 68 | ac, extracted |
-| deviation from the ideal 0 dB, 50 MHz Butterworth, 1 to 100 MHz | | 0.42 | | dB | at most 1.5, typical | ac, extracted |
-| deviation from a Butterworth at the measured cutoff, f3db/10 to 2 f3db | 0.08 | 0.08 | 0.37 | dB | at most 1.0 | ac, extracted |
+| -3 dB frequency, trim code 4 | 40.2 | 51.8 | 65.0 | MHz | 37 to 68 | ac, extracted |
+| deviation from the ideal 0 dB, 50 MHz Butterworth, 1 to 100 MHz | | 0.45 | | dB | at most 1.5, typical | ac, extracted |
+| deviation from a Butterworth at the measured cutoff, f3db/10 to 2 f3db | 0.07 | 0.07 | 0.39 | dB | at most 1.0 | ac, extracted |
 | DC current gain, with its sign | -0.24 | -0.08 | -0.08 | dB | within 0.3 dB at fast_hot (project row) | ac, extracted |
-| gain at eight times the cutoff | -37.5 | -36.5 | -35.2 | dB | at most -33 (project row) | ac, extracted |
+| gain at eight times the cutoff | -37.3 | -36.3 | -35.1 | dB | at most -33 (project row) | ac, extracted |
 | input impedance at 1 MHz | 0.66 | 0.80 | 0.99 | kohm | at most 3 | ac, extracted |
-| THD, 10 MHz, 10 uA peak, at 1.08 V | -49.9 | -47.7 | -44.7 | dBc | at most -40 | thd, extracted |
-| supply power, input idle, 1.2 V | | 0.595 | | mW | at most 1.1, typical | power, extracted |
-| overshoot for a 10 uA step | 4.1 | 5.2 | 6.0 | % | at most 10 | step, extracted |
-| start-up, supply at 90% to iout within 1 uA | 218 | 248 | 288 | ns | at most 1000 | startup, extracted |
-| iout after start-up with +10 uA in | 9.43 | 9.90 | 10.01 | uA | 8.91 to 11.22 (project row) | startup, extracted |
+| THD, 10 MHz, 10 uA peak, at 1.08 V | -50.0 | -47.8 | -44.8 | dBc | at most -40 | thd, extracted |
+| supply power, input idle, 1.2 V | | 0.596 | | mW | at most 1.1, typical | power, extracted |
+| overshoot for a 10 uA step | 4.0 | 5.2 | 5.9 | % | at most 10 | step, extracted |
+| start-up, supply at 90% to iout within 1 uA | 205 | 235 | 276 | ns | at most 1000 | startup, extracted |
+| iout after start-up with +10 uA in | 9.43 | 9.90 | 10.02 | uA | 8.91 to 11.22 (project row) | startup, extracted |
 | input-referred noise at 1 MHz, from `.noise` | | 10.8 | | pA/√Hz | at most 10 (stretch, missed) | noise, extracted |
 | test sequence reports PASS, and FAIL at +8 and -8 uA | 1 | 1 | 1 | | 1 | testmode, extracted, sequencer RTL in d_cosim |
 
@@ -83,8 +91,8 @@ are the mean less and plus three sigma.
 
 | Parameter | mean - 3σ | mean | mean + 3σ | σ | Specification |
 |---|---|---|---|---|---|
-| DC current gain error (dB) | -0.280 | -0.118 | +0.044 | 0.054 | ±0.7 |
-| output offset current (uA) | -2.08 | -0.21 | +1.65 | 0.62 | ±3 |
+| DC current gain error (dB) | -0.273 | -0.119 | +0.035 | 0.051 | ±0.7 |
+| output offset current (uA) | -2.01 | -0.05 | +1.92 | 0.65 | ±3 |
 
 Every one of the 40 samples meets both rows and reads PASS in the test. The noise figure comes from
 `.noise` of the whole filter at typical, because ngspice's devices are silent in a transient run and
@@ -94,8 +102,9 @@ left out.
 ### Power by block
 
 From a copy of the power bench with each block's supply fed through its own 0 V source, run by hand
-at typical (`signoff sim`, extracted core, input idle, normal mode). The reference current itself is
-not counted.
+at typical (`signoff sim`, extracted core, input idle, normal mode) before the capacitor trim, when
+the whole filter drew 0.595 mW. With the trim the power bench reads 0.596 mW, and the split was not
+run again. The reference current itself is not counted.
 
 | Block | Power (mW) |
 |---|---|
@@ -133,27 +142,32 @@ hand). The design notes compare the band with the design target.
 
 ## Trim
 
-The cutoff at every code, from the trim bench (`benches/trim.sp`, the AC response at each code in
-one run), in MHz, extracted core.
+The trim switches capacitance. Each integrating node carries three cap_cmim segments beside its
+main MIM, weighted 1, 2.08 and 4.28, each with its bottom plate switched to vss by an NMOS. Segment
+k of both nodes is connected while trim bit k is low, so a higher code connects less capacitance and
+raises the cutoff. The segments of the two nodes keep one ratio, so the trim moves the cutoff and
+leaves Q. The unit current stays at 25 uA at every code, and every code has the operating point of
+code 4. Cutoff at every code, from the trim bench (`benches/trim.sp`, the AC response at each code
+in one run), in MHz, extracted core:
 
 | Code | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| 0 | 42.35 | 39.21 | 33.24 | 33.11 | 53.53 |
-| 1 | 45.51 | 42.01 | 35.76 | 35.53 | 57.39 |
-| 2 | 48.03 | 44.12 | 37.74 | 37.43 | 60.47 |
-| 3 | 50.10 | 45.81 | 39.28 | 38.93 | 63.01 |
-| 4 | 51.79 | 47.10 | 40.41 | 40.09 | 65.12 |
-| 5 | 53.24 | 48.08 | 41.10 | 40.96 | 66.96 |
-| 6 | 54.44 | 48.63 | 41.23 | 41.58 | 68.56 |
-| 7 | 55.41 | 48.62 | 40.71 | 41.92 | 69.97 |
-| code 0 against code 4 (%) | -18.2 | -16.8 | -17.7 | -17.4 | -17.8 |
-| code 7 against code 4 (%) | +7.0 | +3.2 | +0.7 | +4.6 | +7.4 |
+| 0 | 40.73 | 36.84 | 31.74 | 31.75 | 51.48 |
+| 1 | 42.84 | 38.79 | 33.39 | 33.36 | 54.08 |
+| 2 | 45.44 | 41.20 | 35.43 | 35.33 | 57.27 |
+| 3 | 48.12 | 43.71 | 37.54 | 37.36 | 60.55 |
+| 4 | 51.82 | 47.18 | 40.46 | 40.17 | 65.04 |
+| 5 | 55.26 | 50.43 | 43.19 | 42.76 | 69.20 |
+| 6 | 59.69 | 54.65 | 46.72 | 46.10 | 74.53 |
+| 7 | 64.34 | 59.11 | 50.45 | 49.58 | 80.10 |
+| code 0 against code 4 (%) | -21.4 | -21.9 | -21.6 | -21.0 | -20.9 |
+| code 7 against code 4 (%) | +24.2 | +25.3 | +24.7 | +23.4 | +23.2 |
+| smallest and largest step (%) | 5.2, 8.0 | 5.3, 8.4 | 5.2, 8.2 | 5.1, 7.8 | 5.0, 7.7 |
 
-Code 4 is the nominal one. Code 0 lowers the cutoff by 17 to 18% at every corner, but the codes
-above 4 raise it by only 1 to 7%, and at slow_hot code 7 sits 0.5 MHz below code 6. The
-integrators' source degeneration makes their gm follow the unit current less than a square law, so
-the upper codes compress, which is short of the plan's ±15% and listed as open. The trim is static
-and meant for a one-time setting at test.
+The sign-off holds code 0 at -20% or lower, code 7 at +20% or higher, and every step between 3 and
+9% at every corner. With this range a part at fast_hot (40.2 MHz at code 4) reaches 49.6 MHz at
+code 7, and one at fast_cold (65.0 MHz) comes down to 51.5 MHz at code 0. The trim is static, set
+once at test from the pins or by the sequencer's search.
 
 ## Self-test
 
@@ -178,16 +192,42 @@ ignored. Reset clears every output at once.
 The test screens a filter whose DC gain or offset puts the settled step outside 10 to 22 uA (for
 example a gain below about -4 dB, or an offset beyond about ±6 uA), a filter too slow to reach
 10 uA within 15 ns (a cutoff below about 19 MHz), a missing bias or step, and a comparator stuck at
-either level. It does not screen a filter that is too fast: a cutoff above 68 MHz still reads
+either level. The test alone does not screen a filter that is too fast: a cutoff above 68 MHz still reads
 inside the window at 15 ns, because the ideal step at 15 ns is within a few percent of its final
 value for any cutoff above about 30 MHz. It also does not measure the cutoff, the THD, the noise or
 the input impedance, and it reads the output with the test cascode in place of the pin's load, so
 an `iout` compliance fault is not seen.
 
+### Cutoff search
+
+A rising `search` makes the sequencer set the trim itself before it runs the test. It runs three
+successive-approximation trials on rising 16 uA steps and three on falling ones, MSB first. Each
+trial holds the trial code for 8 cycles so the filter settles (40 cycles where the comparator's
+reference changes, because its mirror takes up to 180 ns to follow), launches the step at a rising clock
+edge, and samples above_lo on the falling edge 7.5 ns later, against the low comparator's
+reference that the sequencer sets on `ref_code` (11.25 uA in a rising search trial, 4.75 uA in a
+falling one). A rising trial that reads high, or a falling trial that reads low, means the filter is
+fast at that code, and the bit is cleared. The code used is the mean of the two searches' codes,
+rounded up, because the filter's offset moves the two searches' thresholds in opposite directions.
+A rising and a falling trial at the 55 MHz reference and at the 45 MHz reference then check the
+code found. The part is out of range only where both trials at one limit agree, and then test_fail
+latches at once. In range, the test runs at the code found. The search, its check and the test
+take about 343 cycles (1.72 us) of the 200 MHz clock, and the code found drives the filter and the trim
+pins until reset.
+
+The search is signed off in RTL only (below). Its bench on transistors, the reference DAC that
+ref_code drives at the comparator, and its planted circuit fault are not built yet and stand on the
+pending list. Two findings limit it today. The comparator's delay on a 2 uA/ns ramp spreads from
+1.10 to 1.99 ns over the corners (block_window, schematic), which alone moves the searched cutoff by
+about ±8%. And at ±3 uA of offset the two searches' thresholds sit near 39 and 70 MHz, so both codes
+saturate, a part keeps code 4, and a part outside the trim range reads in range (RTL bench,
+ideal filter). The design notes give the error budget and the direction of a fix.
+
 The test passes at every corner and in every one of the 40 mismatch samples (extracted core, with
 the sequencer's RTL in co-simulation), and it fails a part held at +8 uA (24 uA after the step) and
-at -8 uA (8 uA after the step) at every corner. The early check keeps at least 4.8 ns between
-above_lo rising and the edge that samples it (testmode, slow_hot). At fast_hot the +8 uA part
+at -8 uA (8 uA after the step) at every corner. The early check keeps at least 4.6 ns between
+above_lo rising and the edge that samples it (testmode, slow_hot). The co-simulation launches inject
+0.22 ns after its clock edge, the typical clock-to-Q of the kit's sg13g2_dfrbpq_1. At fast_hot the +8 uA part
 settles at 22.1 uA (testmode waveforms, run by hand), only 0.1 uA above the high reference, so the
 high screen is tight there. This is
 listed as open.
@@ -196,14 +236,14 @@ The sequencer's own sign-off, from the same run:
 
 | Figure | Limit | Value |
 |---|---|---|
-| RTL bench failures, 27 scenarios against a reference model | 0 | 0 |
+| RTL bench failures, 57 scenarios (27 of the test, 21 searched parts, 9 search cases) against a reference model | 0 | 0 |
 | unknown outputs after reset in Icarus, reset asserted at five points | 0 | 0 |
-| worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate (ns) | at least 0 | 0.678 |
-| worst hold slack, same corners (ns) | at least 0 | 0.094 |
+| worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate (ns) | at least 0 | 0.674 |
+| worst hold slack, same corners (ns) | at least 0 | 0.073 |
 | detailed router violations | 0 | 0 |
 
 The flow is the stock OpenROAD flow on the ihp-sg13g2 platform with a 200 MHz clock (`flow/run.sh`).
-In the sign-off run it placed 104 cells in a block of 107.7 by 107.7 um.
+In the sign-off run it placed 360 cells in a block of 163.6 by 163.6 um.
 
 ## Model
 
@@ -215,27 +255,27 @@ filter (the `model` bench, in every sign-off run).
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold | Specification |
 |---|---|---|---|---|---|---|
-| model -3 dB frequency (MHz) | 51.25 | 46.49 | 40.16 | 40.11 | 64.47 | |
-| transistor -3 dB frequency, same run (MHz) | 51.77 | 47.09 | 40.40 | 40.08 | 65.10 | |
-| cutoff error (%) | 1.02 | 1.26 | 0.60 | 0.06 | 0.97 | at most 5 |
+| model -3 dB frequency (MHz) | 51.50 | 46.84 | 40.45 | 40.39 | 64.62 | |
+| transistor -3 dB frequency, same run (MHz) | 51.81 | 47.16 | 40.45 | 40.17 | 65.02 | |
+| cutoff error (%) | 0.59 | 0.69 | 0.00 | 0.56 | 0.62 | at most 5 |
 | yield of 1000 samples at 1.08 V (%) | 100 | 100 | 100 | 100 | 100 | at least 99 (stretch) |
-| DC gain error at 1.08 V, mean and σ (dB) | -0.086, 0.054 | -0.091, 0.056 | -0.131, 0.049 | -0.236, 0.049 | -0.073, 0.058 | |
-| offset at 1.08 V, mean and σ (uA) | -0.05, 0.67 | -0.07, 0.70 | -0.16, 0.58 | -0.18, 0.60 | 0.02, 0.76 | |
-| cutoff σ at 1.08 V (MHz) | 0.42 | 0.41 | 0.31 | 0.30 | 0.56 | |
-| THD at 1.08 V (dBc) | -50.2 | -48.4 | -47.6 | -53.7 | -53.1 | |
-| input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.1 | 10.8 | |
+| DC gain error at 1.08 V, mean and σ (dB) | -0.084, 0.050 | -0.089, 0.052 | -0.130, 0.046 | -0.237, 0.046 | -0.071, 0.054 | |
+| offset at 1.08 V, mean and σ (uA) | -0.10, 0.67 | -0.12, 0.70 | -0.20, 0.58 | -0.22, 0.60 | -0.03, 0.76 | |
+| cutoff σ at 1.08 V (MHz) | 0.41 | 0.41 | 0.31 | 0.30 | 0.55 | |
+| THD at 1.08 V (dBc) | -50.2 | -48.5 | -47.7 | -53.7 | -53.2 | |
+| input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.2 | 10.8 | |
 
 The yield counts the samples that meet the cutoff, gain error, offset and THD rows. At slow_cold the
 model's sigma stands beside the 40-sample transistor run:
 
 | Figure | model, 1000 samples | transistor, 40 samples | ratio |
 |---|---|---|---|
-| DC current gain error σ (dB) | 0.056 | 0.054 | 1.03 |
-| offset σ (uA) | 0.70 | 0.62 | 1.13 |
-| DC current gain error mean (dB) | -0.091 | -0.118 | |
-| offset mean (uA) | -0.07 | -0.21 | |
+| DC current gain error σ (dB) | 0.052 | 0.051 | 1.02 |
+| offset σ (uA) | 0.70 | 0.65 | 1.07 |
+| DC current gain error mean (dB) | -0.089 | -0.119 | |
+| offset mean (uA) | -0.12 | -0.05 | |
 
-The model's THD reads 1.8 to 5.6 dB lower than the transistor thd bench, because its two-state loop
+The model's THD reads 1.8 to 5.5 dB lower than the transistor thd bench, because its two-state loop
 holds only the core's static curves and leaves out in_buf's and out_mirror's distortion and the
 copies' excess phase. Treat it as a lower bound.
 
@@ -258,8 +298,8 @@ those of the model bench's 1.08 V runs in the sign-off run:
 ## Area
 
 The drawn core (both integrators with their MIMs, the feedback inverter, the node-B source and the
-x2 output copy) is 88.8 by 76.2 um (6,761 um², from the built GDS of `layout/core.py`), with 412 fF
-of extracted wiring capacitance. It passes the kit's DRC
+x2 output copy, with the trim segments and their switches) is 88.5 by 109.7 um (9,712 um², from the
+built GDS of `layout/core.py`), with 476 fF of extracted wiring capacitance. It passes the kit's DRC
 and LVS, and the project's own LU.b and wide-line spacing script. bias_gen, in_buf and out_mirror are
 not drawn. They hold 5,740 um² of gate and resistor area, mostly long-channel arrays, and we
 estimate them at two to three times that once drawn, so the whole filter comes to about 0.02 mm². The
@@ -282,7 +322,8 @@ model's plots are above.
 ## Open items
 
 The pending list (`signoff/pending`) holds every figure of the plan that is not met, with its
-reason, and the sign-off run prints it. In short: the output compliance's low end, the trim range
-above code 4, the integrator cascodes' headroom at fast_hot (the DC gain there is met), the high
+reason, and the sign-off run prints it. In short: the comparator's delay on a ramp and its spread,
+the cutoff search on transistors and the offset fault of its two-code mean, the output compliance's
+low end, the integrator cascodes' headroom at fast_hot (the DC gain there is met), the high
 screen's margin at fast_hot, the comparator's speed against the plan's 1 ns, in_buf's gain, the
 feedback pole, bias_gen's power, test_en's kick on the output branch, and the noise stretch row.

@@ -574,14 +574,17 @@ The sequencer sets the trim itself when `search` rises. It runs three successive
 trials on rising 16 uA steps and three on falling ones, MSB first, takes the mean of the two codes,
 checks the code found against the 45 and 55 MHz limits, and then runs the production test at that
 code (README, section Sequencer, has the trials and the ports). A trial holds inject for 8 cycles so
-the filter settles at the new code, launches the step at a rising edge, and samples above_lo on the
-falling edge 7.5 ns later. The whole search with its check and the test takes 151 cycles (0.76 us).
+the filter settles at the new code, or 40 cycles where the comparator's reference changes, launches
+the step at a rising edge, and samples above_lo on the falling edge 7.5 ns later. The ten trials
+take 312 cycles (1.56 us), and the test after them about 31 more.
 
 We sample at 7.5 ns because the step's half-value crossing (4.4 ns at 51.5 MHz), the comparator
 delay and the launch do not fit in 5 ns. The clock gives only 2.5 ns steps, so the threshold is set
-by the reference levels instead. The RTL bench takes a 1.25 ns comparator and a 0.22 ns launch, so
-the sample sees the current 6.03 ns after the step, where an ideal part at 51.5 MHz reads 11.28 uA
-(falling trials use 16 uA less the level). A rising and a falling trial at one code see the
+by the reference levels instead. The sequencer gives them to a 6-bit current DAC on the low
+comparator as ref_code, in steps of 0.25 uA. They take the comparator's 1.33 ns ramp delay at
+typical and a 0.22 ns launch, so the sample sees the current 5.95 ns after the step, where an ideal
+part at 51.5 MHz reads 11.14 uA. The nearest code, 45 (11.25 uA), marks 52.0 MHz instead (falling
+trials use 16 uA less the level). A rising and a falling trial at one code see the
 offset with opposite signs, so the mean of the two codes does not see the offset, to first order.
 
 ### Search error budget
@@ -605,18 +608,133 @@ three recorded attempts.
 The RTL bench showed a second fault, in the plan's decision rather than in a circuit. At the 6 ns
 instant an offset δ moves the rising trials' threshold by -δ/16 of the step and the falling
 trials' by +δ/16, which is about 9.5% of cutoff per uA. At ±3 uA the two thresholds sit at
-38.9 and 69.1 MHz, so for most parts one code ends at 0 and the other at 7. Their mean is then 3 or
+39.3 and 69.8 MHz, so for most parts one code ends at 0 and the other at 7. Their mean is then 3 or
 4 whatever the part's cutoff. A part at 45 or 56 MHz at code 4 keeps code 4, and a part outside
 the trim range reads in range, because the window check needs both edges to agree. The mean holds
 only while both codes stay inside the trim range, which for a part centred at code 4 is an offset
 below about 2 uA. The 40-sample mismatch run reaches +1.65 and -2.08 uA at 3σ.
 
-A decision that does not see the offset needs the settled levels. A reference DAC on the low
+A decision that does not see the offset needs the settled levels. The reference DAC on the low
 comparator would let the sequencer find the settled baseline and step levels by successive
 approximation and place the trial references between them, so that offset and gain drop out of
 every trial instead of averaging out. That changes the architecture of the test circuit and has
-not had the plan's review, so it is not built. The search bench on transistors and its rows stay on
-the pending list until then.
+not had the plan's review. The DAC itself is now in bias_gen (Reference DAC below), and the
+sequencer sets only the fixed levels above on it.
+
+### Reference DAC
+The low comparator's reference is a 6-bit current DAC in bias_gen, so that the search can compare
+the test current with several levels at one instant (rising trials near 9.8, 11.3 and 12.0 uA,
+falling ones near 4.0, 4.7 and 6.2 uA). It replaces the five fixed units of ilo. Code 40 gives the
+production test's 10 uA, so the window and every other row are unchanged at that code.
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref5 to ref0 | in, CMOS | DAC code, 0.25 uA a step, MSB first; 40 (101000) is the test's 10 uA |
+
+Each bit is a PMOS unit on the test array's own vbt, cascoded at vbtc at the array's density,
+and a PMOS pair under the cascode steers its current to ilo when the bit is high or to vss when it
+is low. A unit therefore runs at every code, and vbt and vbtc see the same load whatever the
+sequencer asks. Two inverters a bit in bias_gen give the pair's gates. The switches are 0.13 um long
+and carry at most 2 uA per um, so the one that is on sits in triode with a few mV across it and the
+unit and its cascode stay in saturation in both positions. At slow_cold, with ilo at 0.5 V
+(block_bias), the units keep at least 48 mV and the cascodes at least 73 mV above vdss.
+
+| Bit | Weight (uA) | Unit W/L (um) | Cascode W/L (um) | Switch W/L (um) |
+|---|---|---|---|---|
+| 5 | 8 | 32/8, four 8u/8u units | 16/1 | 4/0.13 |
+| 4 | 4 | 16/8 | 8/1 | 2/0.13 |
+| 3 | 2 | 8/8, the array's unit | 4/1 | 1/0.13 |
+| 2 | 1 | 4/8 | 2/1 | 0.5/0.13 |
+| 1 | 0.5 | 4/16 | 1/1 | 0.5/0.13 |
+| 0 | 0.25 | 4/32 | 0.5/1 | 0.5/0.13 |
+
+Bits 5 and 3 together hold 320 um² of unit area, the same as the five units they replace, so code 40
+keeps the old matching. The block bench (`benches/block_bias.sp`) sweeps the code from 16 to 48 on
+the schematic and gives the largest step error against the mean step (DNL). The typical run is
+`signoff sim signoff/banmira.toml block_bias --corner typical --out build/after_bias_typ` and the
+slow_cold one `signoff sim crossings/crossings.toml block_bias --corner slow_cold --out
+build/dac_bias_sc`.
+
+| Code | Ideal (uA) | typical (uA) | slow_cold (uA) |
+|---|---|---|---|
+| 16 | 4.00 | 3.9998 | 3.8488 |
+| 19 | 4.75 | 4.7477 | 4.5693 |
+| 40 | 10.00 | 9.9995 | 9.6220 |
+| 45 | 11.25 | 11.248 | 10.823 |
+| 48 | 12.00 | 11.999 | 11.546 |
+| largest DNL, codes 16 to 48 (LSB) | | 0.010 | 0.009 |
+
+At slow_cold the whole array runs 3.8% low, as the fixed ilo did (9.62 uA), so the levels keep
+their ratios. At code 40 and typical ilo moves from 10.0008 to 9.9995 uA, istep from 16.0037 to
+16.0028 uA and ihi from 22.0017 to 22.0005 uA (block_bias on the tree before and after). Two rows
+follow the DAC, its DNL at every corner (at most 0.5 LSB) and code 40 at typical (9.8 to 10.2 uA).
+
+The DC trip of above_lo follows ilo. The crossing deck `crossings/ref_dac.sp` feeds out_mirror in
+test mode from bias_gen, sweeps the sunk copy current, and compares the test current at which
+above_lo crosses mid-supply with the DAC's ilo at that point (`signoff sim crossings/crossings.toml
+ref_dac --corner slow_cold --out build/dac_refdac_sc`, schematic).
+
+| Code | ilo (uA) | trip (uA) | trip - ilo (uA) |
+|---|---|---|---|
+| 19 | 4.569 | 4.637 | +0.067 |
+| 40 | 9.622 | 9.650 | +0.028 |
+| 45 | 10.823 | 10.842 | +0.019 |
+
+The production test at code 40 is unchanged (schematic bias_gen, in_buf and out_mirror, extracted
+core). Before is a clean copy of the tree without the DAC, after is this tree.
+
+| Figure | Corner | before | after |
+|---|---|---|---|
+| testmode idle_pass, high_fail, low_fail | typical, slow_hot, fast_hot | 1, 1, 1 | 1, 1, 1 |
+| early_margin_ns | typical | 7.299 | 7.325 |
+| early_margin_ns | slow_hot | 4.617 | 4.619 |
+| early_margin_ns | fast_hot | 5.215 | 5.240 |
+| power (mW) | typical | 0.596 | 0.603 |
+| -3 dB frequency (MHz) | typical | 51.817 | 51.817 |
+| deviation from a Butterworth at the measured cutoff (dB) | typical | 0.071 | 0.071 |
+
+The power rises by 7 uW because the 5.75 uA of the bits that are low at code 40 is dumped. The
+startup (235 ns, 9.90 uA) and model (cutoff error 0.59%, yield 100%) benches meet their rows at
+typical, and a 2-sample mismatch run at slow_cold (`signoff sim -j 1 signoff/banmira.toml mismatch
+--corner slow_cold --samples 2 --out build/after_mismatch_sc`) passes the test in both samples,
+with offsets of -0.51 and +0.36 uA.
+
+### Reference settling
+With 8 cycles of settling the sequencer would change the code 47.5 ns before a trial's sample, so
+the reference would have to settle to 1% within 30 ns. It does not. `crossings/ref_dac.sp` steps the code from 40 to 45 and from 40 to 19
+with the test current held near 16 uA, and takes the last time that the current of out_mirror's
+ilo diode (xmref_lo, which every ilo copy repeats) lies outside 1% of its final value. The DAC's own
+output current settles within 0.5 ns. At slow_cold (schematic, build/dac_refdac_sc):
+
+| Step | ilo diode to 1% (ns) | low threshold at comp_in to 1% (ns) |
+|---|---|---|
+| 40 to 45 | 76 | 121 |
+| 40 to 19 | 166 | 181 |
+
+The low threshold is the sum of the ilo and ihi - ilo sinks at comp_in less the feed to low_node,
+so it also waits for the ihi diode and the PMOS diff diode. Every one of these mirrors has 144 um²
+devices for matching, three on each NMOS gate line, and the gate lines settle with C/gm of a
+device at 5 to 12 uA, about 35 ns at 4.6 uA. Cutting the NMOS mirror devices from 12/12 to 6/6 um
+(a quarter of the area) brought the ilo diode to 20 and 51 ns and the threshold to 62 and 101 ns,
+with the trip still within 0.08 uA of ilo. That is not enough, and it gives away the mirrors'
+matching, so out_mirror is unchanged. A reference that settles in time needs the DAC's current to
+reach the comparator without moving a large gate line, for example a DAC current added directly at
+low_node on top of a fixed ilo, which lowers the low trip by the DAC's current and leaves the ihi
+path alone. That changes the comparator and its window rows, so out_mirror stays as it is and the
+sequencer waits instead. A trial that changes the code now holds for 40 cycles before its step, so
+the sample comes 207.5 ns after the change, 26 ns after the slowest threshold above has settled to
+1%. The trials that keep the code keep the 8 cycles. This doubles the search to 1.56 us, inside the
+2 us budget, and a faster reference path stays an open item.
+
+### Design failures of the DAC
+**Narrow fingers.** The first cut built bit 1 and bit 0 as single 2u/8u and 1u/8u fingers. They gave
+0.525 and 0.281 uA at typical (5% and 12% high, narrow-width effect), and the DNL over codes 16 to
+48 was 0.23 LSB. Both now keep the array's 4u finger at 16 and 32 um length, which gives 0.500 and
+0.248 uA and a DNL of 0.010 LSB.
+
+**Reference settling.** The code step settles at the comparator in 76 to 181 ns at slow_cold
+against 30 ns, because the DAC's current must charge out_mirror's large mirror gates (section above).
+Not fixed.
 
 ## Simulation time
 The mismatch and testmode benches run the sequencer in co-simulation over 900 ns and 1.2 us, and
