@@ -25,7 +25,7 @@ CELLS = ["bias_gen", "in_buf", "core", "out_mirror"]
 # The pins hold a code away from the nominal one, so a search that leaves the trim alone shows.
 PIN_CODE = 3
 SEARCH_RISE_NS = 40
-STOP_NS = 860
+STOP_NS = 1800
 VVP = "$ROOT/build/seq.vvp"
 
 TRIM_BITS = ["v(seq_trim2)", "v(seq_trim1)", "v(seq_trim0)"]
