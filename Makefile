@@ -2,7 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/banmira.toml
-TYPICAL_BENCHES := ac step thd power startup noise testmode compliance trim model seq_rtl
+TYPICAL_BENCHES := ac step thd power startup noise testmode compliance trim model search seq_rtl
 CORNER ?= typical
 CROSSING_BENCHES := block_bias block_inbuf core_ac block_window ac
 

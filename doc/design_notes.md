@@ -736,6 +736,86 @@ the sample comes 207.5 ns after the change, 26 ns after the slowest threshold ab
 against 30 ns, because the DAC's current must charge out_mirror's large mirror gates (section above).
 Not fixed.
 
+## Search on transistors
+The search bench (`benches/search.py`, the command bench `search`) runs the cutoff search on the
+whole filter at every corner, with the extracted core and bias_gen, in_buf and out_mirror as
+schematics. Its first deck holds the top level with the DAC at iin and the next stage at iout as in
+the fixture, the sequencer in co-simulation through `benches/seq_cosim.inc`, and the 200 MHz bench
+clock of the testmode deck. The sequencer's trim and ref_code outputs drive the filter's trim and
+ref pins, and the trim pins hold code 3, so a search that left the trim alone would show. Reset is
+released at 20 ns and search rises at 40 ns, with no input current, and the transient runs to
+1.8 us. The code and in_range are read 1 ns after search_done rises, and the verdict at the end of
+the run. The second deck is the AC response of the whole filter in normal mode with the trim pins
+held at the code found, and the cutoff lies 3 dB below the gain at 100 kHz, as in the ac bench.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| search.code | trim code on the sequencer's trim outputs after the search | |
+| search.f3db_mhz | -3 dB frequency at that code | search_cutoff, 45 to 55 MHz |
+| search.in_range | in_range after the window check | search_in_range, at least 1 |
+| search.search_ns | time from the rise of search to the rise of search_done | search_time, at most 2000 ns |
+| search.verdict_pass | test_pass high and test_fail low at the end of the run | |
+
+A logic output that sits between 20% and 80% of the supply where it is read, a search_done that
+never rises, a verdict that is missing or doubled, and an operating point that falls back to a
+transient one each end the bench with an error. The figures below come from `signoff sim
+signoff/banmira.toml search --corner CORNER --out build/search_CORNER` on commit 13f0b04, which is
+main with the reference DAC and the sequencer's 40-cycle reference settling merged. CPU time is
+the user and system time of that command, two runs at a time on this 8-core machine.
+
+| Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| code found | 6 | 7 | 7 | 7 | 1 |
+| -3 dB frequency at that code (MHz) | 59.68 | 59.09 | 50.44 | 49.57 | 54.06 |
+| in_range | 1 | 1 | 0 | 0 | 1 |
+| search time (ns) | 1572.8 | 1572.7 | 1572.8 | 1572.7 | 1572.8 |
+| verdict_pass | 1 | 1 | 0 | 0 | 1 |
+| code nearest 50 MHz (trim bench) | 4 | 5 | 7 | 7 | 0 |
+| CPU time (s) | 75.4 | 72.8 | 66.1 | 66.4 | 79.7 |
+
+The search time is met with 427 ns to spare, and it is the same at every corner because the
+sequencer counts clock cycles. search_cutoff is missed at typical and slow_cold, where the search
+ends two codes above the one nearest 50 MHz, and search_in_range is missed at slow_hot and fast_hot,
+where code 7 gives about 50 MHz but the window check reads the part too slow. Both rows are
+findings against the search as built, and they are not on the pending list.
+
+The trials show where the time goes. Copies of the typical and slow_hot search decks were run by
+hand with above_lo, inject and the ref pins saved (build/diag_typical, build/diag_slow_hot). The
+sample falls 7.28 ns after inject crosses mid-supply. The table gives the time from that crossing to
+the crossing of above_lo in the rising trials.
+
+| Trial | Reference (uA) | typical, code: delay (ns) | slow_hot, code: delay (ns) |
+|---|---|---|---|
+| 1, search | 11.25 | 4: 7.96 | 4: 10.50 |
+| 2, search | 11.25 | 6: 7.30 | 6: 9.84 |
+| 3, search | 11.25 | 7: 6.96 | 7: 9.47 |
+| 7, fast limit | 11.75 | 6: 7.49 | 7: 9.57 |
+| 9, slow limit | 9.75 | 6: 6.57 | 7: 8.44 |
+
+At typical the part at code 4 (51.8 MHz) crosses the search level 0.68 ns after the sample, and
+each 0.1 ns at that instant is 1.7% of cutoff, so the search reads it about 12% slower than it is and
+ends two codes high. The falling trials end at code 5, the mean of the two codes rounds up to 6,
+and the window check, which is late by the same amount, passes the part at 59.7 MHz. At slow_hot even code 7 crosses the slow-limit level
+1.16 ns after the sample, so the part reads too slow at 50.4 MHz. The references assume the
+filter's ideal step and a 1.33 ns comparator. The transistor filter with the comparator is later
+than that by about 0.7 ns at typical and by more at the hot corners, where the comparator's ramp
+delay is near 2 ns (window-speed and ramp_delay on the pending list). Splitting the delay between
+the filter's excess phase and the comparator needs the test current itself, which these decks do
+not probe.
+
+The planted fault (`tests/faults/int1_mim_side_doubled.patch`) gives integrator 1's MIM twice its
+side in the schematic and the drawn core. The search then ends at code 7 with in_range low and the
+test failing at every corner, with cutoffs of 21.2 (typical), 18.8 (slow_cold), 16.4 (slow_hot),
+16.7 (fast_hot) and 27.2 MHz (fast_cold). These come from the fault's own runs in `signoff run
+signoff/banmira.toml --only faults -j 2` on a copy of commit 13f0b04 that lists this fault alone
+(build/faultrun). Because search_in_range fails at slow_hot and fast_hot without the fault, the
+sign-off's fault check cannot count this fault as caught until the row passes at every corner.
+A MIM given its area as its side (310.46 um for 17.62 um) puts the cutoff near 0.3 MHz. On the tree
+before the 40-cycle settling (build/fault_310.46, typical) that part read in range at code 4, and
+only the test failed it. A rising trial then reads slow and a falling trial fast, because the output
+never reaches either reference, and the window check needs both edges to agree. The fault check
+therefore uses the doubled side, which leaves a working filter at a cutoff the trim cannot reach.
+
 ## Simulation time
 The mismatch and testmode benches run the sequencer in co-simulation over 900 ns and 1.2 us, and
 they were the longest transients of the sign-off run. Their `tran 20p TSTOP` lines gave no maximum
