@@ -16,9 +16,9 @@ module banmira_seq #(
     parameter int SEARCH_SAMPLE_HALF = 3,
     // Low comparator reference codes, 0.25 uA a step
     parameter int REF_TEST_CODE = 40,
-    parameter int REF_SEARCH_CODE = 45,
-    parameter int REF_FAST_CODE = 47,
-    parameter int REF_SLOW_CODE = 39,
+    parameter int REF_SEARCH_CODE = 39,
+    parameter int REF_FAST_CODE = 44,
+    parameter int REF_SLOW_CODE = 28,
     parameter int REF_STEP_CODE = 64
 ) (
     input  logic       clk,

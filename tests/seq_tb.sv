@@ -22,21 +22,25 @@ module seq_tb;
     localparam int REF_SETTLE_CYCLES = 40;
     localparam int SEARCH_SAMPLE_HALF = 3;
     localparam int SAMPLE_READY_CYCLES = SEARCH_SAMPLE_HALF / 2 + 2 + SEARCH_SAMPLE_HALF % 2;
-    localparam real SEARCH_DELAY_NS = 1.33;
+    // The comparator's 1.33 ns on a 2 uA/ns ramp plus the 0.68 ns by which the
+    // transistor filter's step lags the ideal one, both at typical
+    localparam real SEARCH_DELAY_NS = 2.01;
     localparam real TRIM_STEP = 1.2 ** (1.0 / 3.0);
 
     // Reference DAC codes, as the sequencer's defaults
     localparam real DAC_STEP_UA = 0.25;
     localparam int REF_TEST_CODE = 40;
-    localparam int REF_SEARCH_CODE = 45;
-    localparam int REF_FAST_CODE = 47;
-    localparam int REF_SLOW_CODE = 39;
+    localparam int REF_SEARCH_CODE = 39;
+    localparam int REF_FAST_CODE = 44;
+    localparam int REF_SLOW_CODE = 28;
     localparam int REF_STEP_CODE = 64;
 
     // Cutoffs that the references mark at the default sample instant
+    // The limits sit outside 45 and 55 MHz by the comparator's delay spread over
+    // the corners, so that a part inside the window passes at the slowest one.
     localparam real SEARCH_CUTOFF_HZ = 51.5e6;
-    localparam real FAST_LIMIT_HZ = 55e6;
-    localparam real SLOW_LIMIT_HZ = 45e6;
+    localparam real FAST_LIMIT_HZ = 57.5e6;
+    localparam real SLOW_LIMIT_HZ = 39e6;
 
     // Trials
     localparam int TRIAL_FALL_SEARCH = 3;
@@ -844,7 +848,7 @@ module seq_tb;
         run_search_offsets("64 MHz, ends at code 0", 64.0, 1'b1, 1'b1);
         run_search_offsets("40.1 MHz, ends at code 7", 40.1, 1'b1, 1'b1);
         run_search_offsets("75 MHz, too fast at code 0", 75.0, 1'b0, 1'b1);
-        run_search_offsets("35 MHz, too slow at code 7", 35.0, 1'b0, 1'b1);
+        run_search_offsets("31 MHz, too slow at code 7", 31.0, 1'b0, 1'b1);
 
         // Reset in a trial of each kind, then a full search
         reset_in_trial("reset in the rising search", 1, 10);

@@ -190,20 +190,24 @@ each part also carries the verdict that the test must give it. Every output is c
 falling clock edge, and an output that changes away from a rising edge, a reset or a change of the
 trim pins counts as a failure too.
 
-The reference codes take the low comparator's delay on a 2 uA/ns ramp, 1.33 ns at typical
-(block_window, schematic, 1.10 to 1.99 ns over the corners), and the 0.22 ns launch of inject, so
-the sample at 7.5 ns sees the current 5.95 ns after the step. Each code is the current of an ideal
-second-order Butterworth step of 16 uA there at the marked cutoff, rounded to 0.25 uA. A falling
-trial uses REF_STEP_CODE less the code, which is 16 uA less the level. Rounding moves the cutoff
-that each level marks, as the last column shows. Searched parts in the bench see the same 1.33 ns,
-and the bench counts a failure when a default code is not the nearest step to its ideal level.
+The reference codes take an effective delay of 2.01 ns from the step to above_lo at typical: the
+low comparator's delay on a 2 uA/ns ramp (1.33 ns, block_window, schematic, 1.10 to 1.99 ns over the
+corners) and 0.68 ns by which the transistor filter's step lags the ideal one (search bench,
+typical, extracted core). With the 0.22 ns launch of inject, the sample at 7.5 ns sees the current
+5.27 ns after the step. Each code is the current of an ideal second-order Butterworth step of 16 uA
+there at the marked cutoff, rounded to 0.25 uA, and a falling trial uses REF_STEP_CODE less the
+code. The window check's references sit outside 45 and 55 MHz, at 39 and 57.5 MHz at typical,
+because the comparator's delay spread moves what they mark by about ±10% over the corners, and a
+part inside the window must pass at the slowest corner (search bench, slow_hot). Searched parts in
+the bench see the same 2.01 ns, and the bench counts a failure when a default code is not the
+nearest step to its ideal level.
 
-| Reference | Cutoff | Code, rising and falling | Rising trial (uA) | Falling trial (uA) | Cutoff at the rounded level |
-|---|---|---|---|---|---|
-| test window | | 40 | 10.00 | | |
-| search | 51.5 MHz | 45 and 19 | 11.25 | 4.75 | 52.0 MHz |
-| fast limit | 55 MHz | 47 and 17 | 11.75 | 4.25 | 54.5 MHz |
-| slow limit | 45 MHz | 39 and 25 | 9.75 | 6.25 | 45.3 MHz |
+| Reference | Cutoff at typical | Code, rising and falling | Rising trial (uA) | Falling trial (uA) |
+|---|---|---|---|---|
+| test window | | 40 | 10.00 | |
+| search | 51.5 MHz | 39 and 25 | 9.75 | 6.25 |
+| fast limit | 57.5 MHz | 44 and 20 | 11.00 | 5.00 |
+| slow limit | 39 MHz | 28 and 36 | 7.00 | 9.00 |
 
 A closed-form prediction of both searches and the window check gives each searched part's code and
 in_range, and trim, search_done and in_range must match it after the verdict. The searched parts
@@ -225,10 +229,10 @@ hold code 3 on the trim pins, which the search must override.
 | 50 MHz | code 4 (50.0 MHz), PASS | code 4 (50.0 MHz), PASS |
 | 45 MHz | code 6 (50.8 MHz), PASS | code 4 (45.0 MHz), PASS |
 | 56 MHz | code 2 (49.6 MHz), PASS | code 4 (56.0 MHz), PASS |
-| 64 MHz | code 0 (50.2 MHz), PASS | code 3 (60.2 MHz), PASS |
+| 64 MHz | code 0 (50.2 MHz), PASS | code 2 (56.7 MHz), PASS |
 | 40.1 MHz | code 7 (48.1 MHz), PASS | code 5 (42.6 MHz), PASS |
 | 75 MHz, too fast at code 0 | code 0 (58.8 MHz), out of range, FAIL | code 1 (62.5 MHz), PASS |
-| 35 MHz, too slow at code 7 | code 7 (42.0 MHz), out of range, FAIL | code 6 (39.5 MHz), PASS |
+| 31 MHz, too slow at code 7 | code 7 (37.2 MHz), out of range, FAIL | code 7 (37.2 MHz), PASS |
 
 | Search cases | Expected |
 |---|---|
@@ -236,14 +240,12 @@ hold code 3 on the trim pins, which the search must override.
 | a second search during a search, then a start and a search after its verdict | ignored |
 | a start during a search, a search after a test's verdict and during a test, a search held high through a reset | ignored |
 
-With these levels an offset of 3 uA moves the search threshold to 39.3 MHz on one edge and 69.8 MHz
+With these levels an offset of 3 uA moves the search threshold to 38.0 MHz on one edge and 67.6 MHz
 on the other. The mean of the two codes takes this back only while both stay inside the trim range,
 and the window check, which needs both edges to agree, then judges neither limit. So the 40.1 MHz
 part ends at 42.6 MHz, and the parts outside the trim range pass at ±3 uA. The prediction neglects
 what is left of earlier steps, and the bench's 10 ps grid places each crossing, which for these
-parts can move a decision by under 0.3% of cutoff. Every part keeps at least 0.56% of cutoff from
-each decision. The closest are the 35 MHz part at ±3 uA in its search trial at code 6 and the 64 MHz
-part at ±3 uA in a slow-limit trial (0.62%). The tightest test-only part is the one at 37 MHz, -0.7
+parts can move a decision by under 0.3% of cutoff. The tightest test-only part is the one at 37 MHz, -0.7
 dB and -3 uA, which reads 10.40 uA at the early sample through the slow comparator.
 
 The reset test (`tests/seq_reset_tb.sv`) drops rst_n before the first clock, in the first step, on a

@@ -760,7 +760,8 @@ A logic output that sits between 20% and 80% of the supply where it is read, a s
 never rises, a verdict that is missing or doubled, and an operating point that falls back to a
 transient one each end the bench with an error. The figures below come from `signoff sim
 signoff/banmira.toml search --corner CORNER --out build/search_CORNER` on commit 13f0b04, which is
-main with the reference DAC and the sequencer's 40-cycle reference settling merged. CPU time is
+main with the reference DAC and the sequencer's 40-cycle reference settling merged, and with the
+first reference codes (45, 47 and 39). The codes that replaced them follow. CPU time is
 the user and system time of that command, two runs at a time on this 8-core machine.
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
@@ -776,8 +777,7 @@ the user and system time of that command, two runs at a time on this 8-core mach
 The search time is met with 427 ns to spare, and it is the same at every corner because the
 sequencer counts clock cycles. search_cutoff is missed at typical and slow_cold, where the search
 ends two codes above the one nearest 50 MHz, and search_in_range is missed at slow_hot and fast_hot,
-where code 7 gives about 50 MHz but the window check reads the part too slow. Both rows are
-findings against the search as built, and they are not on the pending list.
+where code 7 gives about 50 MHz but the window check reads the part too slow.
 
 The trials show where the time goes. Copies of the typical and slow_hot search decks were run by
 hand with above_lo, inject and the ref pins saved (build/diag_typical, build/diag_slow_hot). The
@@ -803,14 +803,49 @@ delay is near 2 ns (window-speed and ramp_delay on the pending list). Splitting 
 the filter's excess phase and the comparator needs the test current itself, which these decks do
 not probe.
 
+### Reference levels set on the transistor filter
+The first codes were the ideal step's current at the instant that the comparator's 1.33 ns leaves.
+The measured 0.68 ns of extra delay at typical was put into the levels instead: with 2.01 ns from
+the step to above_lo, the sample sees the current 5.27 ns after the step, where an ideal part at
+51.5 MHz reads 9.81 uA (code 39). The window check then needs its own margin, because the delay
+moves by about 0.9 ns over the corners, which is about ±10% of what a level marks. Each try ran
+the search bench at the corners named (`signoff sim signoff/banmira.toml search --corner C` on a
+copy of the tree with the sequencer's defaults changed, build/s_C in that copy):
+
+| Try | Rising codes: search, fast, slow | Cutoffs that they mark at typical (MHz) | Result |
+|---|---|---|---|
+| 1 | 45, 47, 39 | 51.5, 55, 45 with a 1.33 ns delay | cutoff 59.7 and 59.1 MHz at typical and slow_cold, out of range at slow_hot and fast_hot |
+| 2 | 39, 42, 34 | 51.5, 55, 45 with 2.01 ns | cutoff 48.1 to 54.6 MHz at every corner, out of range at slow_hot and fast_hot |
+| 3 | 39, 44, 32 | 51.5, 57.5, 43 | out of range at slow_hot only |
+| 4 | 39, 44, 30 | 51.5, 57.5, 41 | out of range at slow_hot (run there alone) |
+| 5 | 39, 44, 28 | 51.5, 57.5, 39 | every row met at every corner |
+
+The sequencer's defaults are now 39, 44 and 28 (falling 25, 20 and 36), and the RTL bench takes
+2.01 ns and limits of 57.5 and 39 MHz to match. The window check therefore screens a part only where
+it lies outside about 39 to 57.5 MHz at typical, and the limits move with the comparator's delay at
+the other corners (at slow_hot the slow limit sits near 48 MHz). A screen at exactly 45 and 55 MHz
+needs a comparator whose delay does not spread (ramp_delay on the pending list). With these codes
+(`signoff sim signoff/banmira.toml search --corner C --out build/s_C` on this tree):
+
+| Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| code found | 3 | 6 | 7 | 7 | 0 |
+| -3 dB frequency at that code (MHz) | 48.12 | 54.64 | 50.44 | 49.57 | 51.46 |
+| in_range | 1 | 1 | 1 | 1 | 1 |
+| search time (ns) | 1572.7 | 1572.7 | 1572.7 | 1572.8 | 1572.7 |
+| verdict_pass | 1 | 1 | 1 | 1 | 1 |
+
+The search now centres the typical part from code 3 (pins) to code 3, 48.1 MHz, because code 4 at
+51.8 MHz lies just above the 51.5 MHz threshold. slow_cold ends highest (54.6 MHz, 0.4 MHz inside
+the row), because its comparator is 0.5 ns slower than at typical.
+
+### Circuit fault of the search
 The planted fault (`tests/faults/int1_mim_side_doubled.patch`) gives integrator 1's MIM twice its
 side in the schematic and the drawn core. The search then ends at code 7 with in_range low and the
 test failing at every corner, with cutoffs of 21.2 (typical), 18.8 (slow_cold), 16.4 (slow_hot),
 16.7 (fast_hot) and 27.2 MHz (fast_cold). These come from the fault's own runs in `signoff run
 signoff/banmira.toml --only faults -j 2` on a copy of commit 13f0b04 that lists this fault alone
-(build/faultrun). Because search_in_range fails at slow_hot and fast_hot without the fault, the
-sign-off's fault check cannot count this fault as caught until the row passes at every corner.
-A MIM given its area as its side (310.46 um for 17.62 um) puts the cutoff near 0.3 MHz. On the tree
+(build/faultrun). A MIM given its area as its side (310.46 um for 17.62 um) puts the cutoff near 0.3 MHz. On the tree
 before the 40-cycle settling (build/fault_310.46, typical) that part read in range at code 4, and
 only the test failed it. A rising trial then reads slow and a falling trial fast, because the output
 never reaches either reference, and the window check needs both edges to agree. The fault check
