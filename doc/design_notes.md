@@ -572,7 +572,7 @@ point, which the kit's deck refuses. Every MIM side is now a multiple of 10 nm.
 ## Cutoff search
 The sequencer sets the trim itself when `search` rises. It runs three successive-approximation
 trials on rising 16 uA steps and three on falling ones, MSB first, takes the mean of the two codes,
-checks the code found against the 45 and 55 MHz limits, and then runs the production test at that
+checks the code found against the window's limits, and then runs the production test at that
 code (README, section Sequencer, has the trials and the ports). A trial holds inject for 8 cycles so
 the filter settles at the new code, or 40 cycles where the comparator's reference changes, launches
 the step at a rising edge, and samples above_lo on the falling edge 7.5 ns later. The ten trials
@@ -581,24 +581,25 @@ take 312 cycles (1.56 us), and the test after them about 31 more.
 We sample at 7.5 ns because the step's half-value crossing (4.4 ns at 51.5 MHz), the comparator
 delay and the launch do not fit in 5 ns. The clock gives only 2.5 ns steps, so the threshold is set
 by the reference levels instead. The sequencer gives them to a 6-bit current DAC on the low
-comparator as ref_code, in steps of 0.25 uA. They take the comparator's 1.33 ns ramp delay at
-typical and a 0.22 ns launch, so the sample sees the current 5.95 ns after the step, where an ideal
-part at 51.5 MHz reads 11.14 uA. The nearest code, 45 (11.25 uA), marks 52.0 MHz instead (falling
-trials use 16 uA less the level). A rising and a falling trial at one code see the
+comparator as ref_code, in steps of 0.25 uA. They take 2.01 ns from the step to above_lo at
+typical (the comparator's 1.33 ns ramp delay and 0.68 ns by which the transistor filter lags the
+ideal step) and a 0.22 ns launch, so the sample sees the current 5.27 ns after the step, where an
+ideal part at 51.5 MHz reads 9.81 uA (code 39, 9.75 uA). Falling trials use 16 uA less the level.
+Search on transistors, below, gives the tries that set these codes. A rising and a falling trial at one code see the
 offset with opposite signs, so the mean of the two codes does not see the offset, to first order.
 
 ### Search error budget
-The plan's budget, worked with the figures that the benches now give. Each 0.1 ns at the 6 ns
-instant is 1.7% of cutoff, and the step rises at about 1.85 uA/ns there.
+The plan's budget, worked with the figures that the benches now give. Each 0.1 ns at the 5.27 ns
+instant is 1.9% of cutoff, and the step rises at about 2.05 uA/ns there.
 
 | Term | Bench figure | Cutoff error |
 |---|---|---|
 | half a trim step | steps of 5.0 to 8.4% (trim bench, extracted core) | ±2.5 to ±4.2% |
-| comparator delay on a 2 uA/ns ramp | 1.08 to 2.06 ns over the corners (block_window, schematic) | ±8.2% |
-| low reference | ±0.35 uA at 3σ, 0.19 ns | ±3.2% |
-| launch | clock-to-Q 0.165 to 0.385 ns (kit Liberty); 0.22 ns typical in the co-simulation | ±1.8% |
+| comparator delay on a 2 uA/ns ramp | 1.08 to 2.06 ns over the corners (block_window, schematic) | ±9.3% |
+| low reference | ±0.35 uA at 3σ, 0.17 ns | ±3.2% |
+| launch | clock-to-Q 0.165 to 0.385 ns (kit Liberty); 0.22 ns typical in the co-simulation | ±2.1% |
 | offset and gain | mean of a rising and a falling search | cancelled while both codes stay in range |
-| sum in quadrature, and worst case | | ±9.9%, ±17.4% |
+| sum in quadrature, and worst case | | ±10.9%, ±18.8% |
 
 The sum misses the plan's ±7% by the comparator term alone. Its spread over the corners (0.98 ns)
 is five times the 0.2 ns that the budget allows, and the ramp-delay row is on the pending list with
