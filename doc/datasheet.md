@@ -205,23 +205,32 @@ successive-approximation trials on rising 16 uA steps and three on falling ones,
 trial holds the trial code for 8 cycles so the filter settles (40 cycles where the comparator's
 reference changes, because its mirror takes up to 180 ns to follow), launches the step at a rising clock
 edge, and samples above_lo on the falling edge 7.5 ns later, against the low comparator's
-reference that the sequencer sets on `ref_code` (11.25 uA in a rising search trial, 4.75 uA in a
-falling one). A rising trial that reads high, or a falling trial that reads low, means the filter is
-fast at that code, and the bit is cleared. The code used is the mean of the two searches' codes,
-rounded up, because the filter's offset moves the two searches' thresholds in opposite directions.
-A rising and a falling trial at the 55 MHz reference and at the 45 MHz reference then check the
-code found. The part is out of range only where both trials at one limit agree, and then test_fail
-latches at once. In range, the test runs at the code found. The search, its check and the test
-take about 343 cycles (1.72 us) of the 200 MHz clock, and the code found drives the filter and the trim
-pins until reset.
+reference that the sequencer sets on `ref_code`, a 6-bit current DAC in bias_gen (9.75 uA in a
+rising search trial, 6.25 uA in a falling one). A rising trial that reads high, or a falling trial
+that reads low, means the filter is fast at that code, and the bit is cleared. The code used is the
+mean of the two searches' codes, rounded up, because the filter's offset moves the two searches'
+thresholds in opposite directions. A rising and a falling trial at each limit of the window then
+check the code found. The part is out of range only where both trials at one limit agree, and then
+test_fail latches at once. In range, the test runs at the code found. The search, its check and the
+test take about 343 cycles (1.72 us) of the 200 MHz clock, and the code found drives the filter and
+the trim pins until reset.
 
-The search is signed off in RTL only (below). Its bench on transistors, the reference DAC that
-ref_code drives at the comparator, and its planted circuit fault are not built yet and stand on the
-pending list. Two findings limit it today. The comparator's delay on a 2 uA/ns ramp spreads from
-1.10 to 1.99 ns over the corners (block_window, schematic), which alone moves the searched cutoff by
-about ±8%. And at ±3 uA of offset the two searches' thresholds sit near 39 and 70 MHz, so both codes
-saturate, a part keeps code 4, and a part outside the trim range reads in range (RTL bench,
-ideal filter). The design notes give the error budget and the direction of a fix.
+| Search figure | Limit | typical | slow_cold | slow_hot | fast_hot | fast_cold | Source |
+|---|---|---|---|---|---|---|---|
+| code found, from code 3 on the pins | | 3 | 6 | 7 | 7 | 0 | search, extracted |
+| -3 dB frequency at the code found (MHz) | 45 to 55 | 48.1 | 54.6 | 50.4 | 49.6 | 51.5 | search, extracted |
+| in range after the window check | 1 | 1 | 1 | 1 | 1 | 1 | search, extracted |
+| search time to search_done (ns) | at most 2000 | 1573 | 1573 | 1573 | 1573 | 1573 | search, extracted |
+
+The references are set for the transistor filter at typical, where 2.01 ns pass from the step to
+above_lo. The comparator's part of that delay spreads from 1.10 to 1.99 ns over the corners
+(block_window, schematic), which moves what each reference marks by about ±10%. The window check
+therefore marks 39 and 57.5 MHz at typical, so that a part inside 45 to 55 MHz passes at the
+slowest corner, and it screens a cutoff that the trim cannot centre (a missing or doubled MIM, a
+lost bias leg) rather than the 45 and 55 MHz limits themselves. The offset of the filter limits the
+search too. At ±3 uA the two searches' thresholds sit near 38 and 68 MHz, so both codes saturate, a
+part keeps code 4, and a part outside the trim range reads in range (RTL bench, ideal filter). The
+design notes give the error budget, the samples of the mismatch run and the direction of a fix.
 
 The test passes at every corner and in every one of the 40 mismatch samples (extracted core, with
 the sequencer's RTL in co-simulation), and it fails a part held at +8 uA (24 uA after the step) and
