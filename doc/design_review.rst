@@ -299,8 +299,9 @@ and fourth-order version, before any of them was built.
        co-simulation benches launch inject at the kit's clock-to-Q (0.22 ns, sg13g2_dfrbpq_1 in the
        typical Liberty). The mean holds only while both codes stay inside the trim range. At
        +3 uA and -3 uA a part outside the range reads in range (the RTL bench's expected verdicts).
-     - RTL bench parts at 0, +3 and -3 uA (seq_rtl); the search bench on transistors at five corners
-       and on mismatch samples is not built yet (pending, search)
+     - RTL bench parts at 0, +3 and -3 uA (seq_rtl); the search bench at five corners (rows
+       search_cutoff, search_in_range, search_time); the search bench on the 40 mismatch samples at
+       slow_cold, run outside CI and recorded in the design notes; pending (search-offset)
    * - The window check after the search fails good parts at the trim's ends. A nominal part at
        fast_hot ends at code 7 near 48 MHz, below a threshold near 52 MHz, so a fourth trial at the
        search threshold reads slow and FAIL. At fast_cold code 0 lands 0.4% from the threshold.
@@ -308,8 +309,10 @@ and fourth-order version, before any of them was built.
      - The check judges the code found against the window's own limits, with a rising and a falling
        trial at the 55 MHz reference and at the 45 MHz reference, and never against the search
        threshold. A part is out of range only where both trials at a limit agree.
-     - RTL bench parts that end at code 0 and at code 7 inside the window (seq_rtl);
-       search.in_range at every corner is not built yet (pending, search)
+     - RTL bench parts that end at code 0 and at code 7 inside the window (seq_rtl); search_in_range
+       at every corner, where fast_cold ends at code 0 and slow_hot and fast_hot at code 7; the
+       planted fault int1_mim_side_doubled; pending (search-window), because the check's references
+       are guard-banded by the comparator's delay spread
    * - The fourth order's early check at 20 ns lands on its overshoot. A part at +0.7 dB and +3 uA,
        which meets its rows, reads above 22 uA for cutoffs from 41 to 49 MHz.
      - high
