@@ -606,14 +606,15 @@ is five times the 0.2 ns that the budget allows, and the ramp-delay row is on th
 three recorded attempts.
 
 ### Offset breaks the mean of the two codes
-The RTL bench showed a second fault, in the plan's decision rather than in a circuit. At the 6 ns
+The RTL bench showed a second fault, in the plan's decision rather than in a circuit. At the 5.27 ns
 instant an offset δ moves the rising trials' threshold by -δ/16 of the step and the falling
-trials' by +δ/16, which is about 9.5% of cutoff per uA. At ±3 uA the two thresholds sit at
-39.3 and 69.8 MHz, so for most parts one code ends at 0 and the other at 7. Their mean is then 3 or
+trials' by +δ/16, which is about 10% of cutoff per uA. At ±3 uA the two thresholds sit at
+38.0 and 67.6 MHz, so for most parts one code ends at 0 and the other at 7. Their mean is then 3 or
 4 whatever the part's cutoff. A part at 45 or 56 MHz at code 4 keeps code 4, and a part outside
 the trim range reads in range, because the window check needs both edges to agree. The mean holds
 only while both codes stay inside the trim range, which for a part centred at code 4 is an offset
-below about 2 uA. The 40-sample mismatch run reaches +1.65 and -2.08 uA at 3σ.
+below about 2 uA. The 40-sample mismatch run reaches -2.39 and +1.89 uA at 3σ (mismatch bench,
+build/mismatch_mm), and its samples lie between -1.54 and +1.75 uA.
 
 A decision that does not see the offset needs the settled levels. The reference DAC on the low
 comparator would let the sequencer find the settled baseline and step levels by successive
@@ -839,6 +840,67 @@ needs a comparator whose delay does not spread (ramp_delay on the pending list).
 The search now centres the typical part from code 3 (pins) to code 3, 48.1 MHz, because code 4 at
 51.8 MHz lies just above the 51.5 MHz threshold. slow_cold ends highest (54.6 MHz, 0.4 MHz inside
 the row), because its comparator is 0.5 ns slower than at typical.
+
+### The search on mismatch samples
+The search bench ran once on the 40 fixed-seed samples of the mismatch run at slow_cold, outside CI
+(`signoff sim -j 5 signoff/banmira.toml search --corner slow_cold --samples 40 --out
+build/search_mm`), beside the mismatch bench on the same samples (`signoff sim -j 2
+signoff/banmira.toml mismatch --corner slow_cold --samples 40 --out build/mismatch_mm`), both on the
+extracted core. Both runs give sample k the same seed and the same top-level instance, and the 100
+kHz gain of the search's AC run follows the mismatch bench's gain error from sample to sample
+(correlation 0.993, 0.02 dB apart on average), so each row below is one part. The table is sorted
+by offset.
+
+| Sample | offset (uA) | gain error (dB) | code found | cutoff at that code (MHz) |
+|---|---|---|---|---|
+| 40 | -1.54 | +0.039 | 6 | 53.8 |
+| 22 | -1.45 | -0.095 | 6 | 54.1 |
+| 3 | -1.40 | +0.049 | 6 | 53.7 |
+| 16 | -0.95 | -0.145 | 6 | 54.1 |
+| 13 | -0.89 | -0.109 | 6 | 54.0 |
+| 9 | -0.83 | -0.054 | 6 | 53.8 |
+| 10 | -0.74 | -0.083 | 6 | 54.1 |
+| 14 | -0.68 | -0.118 | 6 | 54.4 |
+| 33 | -0.67 | -0.104 | 6 | 54.1 |
+| 5 | -0.65 | -0.166 | 6 | 54.2 |
+| 18 | -0.59 | -0.006 | 6 | 54.0 |
+| 24 | -0.58 | -0.077 | 7 | 59.1 |
+| 37 | -0.55 | -0.122 | 6 | 54.6 |
+| 31 | -0.53 | -0.062 | 7 | 58.4 |
+| 20 | -0.51 | -0.127 | 7 | 59.0 |
+| 2 | -0.51 | -0.064 | 7 | 58.3 |
+| 23 | -0.50 | -0.181 | 6 | 54.9 |
+| 39 | -0.48 | -0.095 | 6 | 54.2 |
+| 35 | -0.46 | -0.140 | 6 | 54.3 |
+| 38 | -0.43 | -0.166 | 6 | 54.5 |
+| 7 | -0.42 | -0.051 | 6 | 54.4 |
+| 6 | -0.41 | -0.087 | 7 | 59.0 |
+| 21 | -0.41 | -0.077 | 7 | 58.4 |
+| 29 | -0.34 | -0.059 | 6 | 54.4 |
+| 11 | -0.32 | -0.091 | 7 | 58.6 |
+| 28 | -0.20 | -0.054 | 6 | 54.0 |
+| 34 | -0.16 | -0.036 | 6 | 54.0 |
+| 32 | -0.16 | -0.061 | 6 | 54.4 |
+| 30 | -0.14 | -0.035 | 6 | 53.6 |
+| 4 | +0.11 | -0.133 | 6 | 54.4 |
+| 36 | +0.17 | -0.133 | 7 | 58.6 |
+| 17 | +0.18 | -0.088 | 6 | 54.5 |
+| 27 | +0.28 | -0.195 | 6 | 54.8 |
+| 1 | +0.36 | -0.094 | 6 | 54.6 |
+| 19 | +0.71 | -0.045 | 6 | 54.6 |
+| 12 | +0.74 | -0.142 | 6 | 55.3 |
+| 8 | +0.80 | -0.169 | 6 | 54.9 |
+| 26 | +1.21 | -0.269 | 6 | 55.1 |
+| 25 | +1.26 | -0.192 | 6 | 55.4 |
+| 15 | +1.75 | -0.205 | 5 | 51.3 |
+
+Every sample reads in range and passes the test. The code found is 5 in one sample, 6 in 31 and 7 in
+eight, and the cutoff at that code is 55.1 MHz on average with a sigma of 1.9 MHz (51.3 to
+59.1 MHz). Eleven samples end above 55 MHz. The offsets of this run (-1.54 to +1.75 uA) do not move
+the result, because the correlation of offset and searched cutoff is -0.07. The two-code mean
+works inside this range, as the offset finding above predicts for offsets below about 2 uA. What
+moves the searched cutoff is the comparator's delay at slow_cold, which puts the nominal corner at
+54.6 MHz, and the half trim step around it. This is the search-window item on the pending list.
 
 ### Circuit fault of the search
 The planted fault (`tests/faults/int1_mim_side_doubled.patch`) gives integrator 1's MIM twice its
