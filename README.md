@@ -83,6 +83,11 @@ Rows of the project's own, from the same run:
 | cutoff at trim code 7 against code 4 (%) | at least +20 | +24.2 | +25.3 | +24.7 | +23.4 | +23.2 | 3.2 points (fast_cold) |
 | smallest step from one trim code to the next (%) | at least 3 | 5.2 | 5.3 | 5.2 | 5.1 | 5.0 | 2.0 points (fast_cold) |
 | largest step from one trim code to the next (%) | at most 9 | 8.0 | 8.4 | 8.2 | 7.8 | 7.7 | 0.6 points (slow_cold) |
+| low reference DAC, largest step error over codes 16 to 48 (LSB) | at most 0.5 | 0.010 | 0.009 | 0.013 | 0.013 | 0.009 | 0.49 LSB (fast_hot) |
+| low reference at DAC code 40 (uA) | 9.8 to 10.2, typical | 10.00 | | | | | 0.20 uA |
+| cutoff at the code that the search finds (MHz) | 45 to 55 | 48.1 | 54.6 | 50.4 | 49.6 | 51.5 | 0.4 MHz, 4% (slow_cold) |
+| in range after the search's window check | at least 1 | 1 | 1 | 1 | 1 | 1 | |
+| search time to search_done (ns) | at most 2000 | 1573 | 1573 | 1573 | 1573 | 1573 | 427 ns |
 
 The window reads low at 9 uA, high at 11 uA, below the high threshold at 21 uA and above it at
 23 uA at every corner (block_window), and the test rejects an input held at +8 uA and at -8 uA at
@@ -109,6 +114,15 @@ script (`layout/rules.py`) reports no LU.b and no wide-line spacing violation on
 | -3 dB frequency, node A to copy_drain (MHz) | 40 to 70 | 51.3 | 46.8 | 63.4 |
 | DC current ratio, node A to copy_drain | 0.97 to 1.03 | 1.001 | 1.001 | 1.001 |
 | area (um²) | | 9712 | | |
+
+The search bench (`benches/search.py`) runs the sequencer's cutoff search on the whole filter in
+co-simulation at every corner, from code 3 on the trim pins, and then the AC response at the code
+found. It ends at code 3 at typical, 6 at slow_cold, 7 at slow_hot and fast_hot and 0 at fast_cold.
+The window check after the search marks 39 and 57.5 MHz at typical rather than 45 and 55 MHz,
+because the comparator's delay spread moves what its references mark over the corners, and the
+search needs a filter offset below about 2 uA to hold its two-code mean. Both stand on the pending
+list, and the datasheet and the design notes give the search in full, with its run on the 40
+mismatch samples.
 
 The compliance and trim benches run at every corner. The output keeps its DC gain within 0.1 dB of
 its 0.55 V value from 0.36 to 0.94 V at typical and from 0.41 to 0.79 V at slow_hot and fast_hot,

@@ -231,6 +231,8 @@ lost bias leg) rather than the 45 and 55 MHz limits themselves. The offset of th
 search too. At ±3 uA the two searches' thresholds sit near 38 and 68 MHz, so both codes saturate, a
 part keeps code 4, and a part outside the trim range reads in range (RTL bench, ideal filter). The
 design notes give the error budget, the samples of the mismatch run and the direction of a fix.
+On the 40 mismatch samples at slow_cold (search bench, run outside CI), every part reads in range and
+passes the test, and the searched cutoff lies between 51.3 and 59.1 MHz, above 55 MHz in 11 of them.
 
 The test passes at every corner and in every one of the 40 mismatch samples (extracted core, with
 the sequencer's RTL in co-simulation), and it fails a part held at +8 uA (24 uA after the step) and
