@@ -382,12 +382,19 @@ The plots are drawn by `doc/plots.py` from runs of the ac, step and testmode ben
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply |
 | iref | in | 10 uA into the pin | bench reference |
-| trim2, trim1, trim0 | in | static CMOS | code 4 (100) is nominal; segment k of both nodes is connected while bit k is low |
+| trim2, trim1, trim0 | in | static CMOS | code 4 (100) is nominal; segment k of both nodes is connected while bit k is low; through the sequencer until a search runs |
 | iin | in | signal current into the pin, ±10 uA peak | sits near 0.25 V |
 | iout | out | signal current out of the pin | bench load 0.55 V through 500 ohm and 200 fF |
 | clk | in | 200 MHz bench clock | sequencer |
 | rst_n, start | in | CMOS | asynchronous reset; a rising start runs the test once |
+| search | in | CMOS | a rising search sets the trim by the cutoff search, checks it and runs the test |
+| trim[2:0] | out | CMOS | the trim code that drives the filter: the pins' code, or the code found, held until reset |
+| search_done, in_range | out | CMOS | the search has ended, and the code found passed its window check |
 | test_pass, test_fail | out | CMOS | both low until the result latches, exactly one high after, until reset |
+
+Between the sequencer and the filter, inject, test_en, trim[2:0] and the low comparator's
+reference code ref5 to ref0 (0.25 uA a step, 40 for the test's 10 uA) go one way, and above_lo and
+above_hi the other.
 
 ## Files
 

@@ -25,7 +25,8 @@ on the filter's own step response.
 | iout | out | signal current out of the pin | DC at the load's level, see the compliance table |
 | inject | in | CMOS, from the sequencer | steers the 16 uA step into the input |
 | test_en | in | CMOS, from the sequencer | steers the output branch into the window comparator |
-| above_lo, above_hi | out | CMOS, to the sequencer | the output current is above 10 uA, above 22 uA |
+| ref5 to ref0 | in | CMOS, from the sequencer | the low comparator's reference, a DAC of 0.25 uA a step; 40 (101000) gives the test's 10 uA |
+| above_lo, above_hi | out | CMOS, to the sequencer | the output current is above the low reference (10 uA in the test), above 22 uA |
 
 The sequencer (`rtl/banmira_seq.sv`) is a separate digital block:
 
