@@ -72,7 +72,7 @@ Rows of the project's own, from the same run:
 | DC gain at fast_hot (dB) | -0.3 to 0.3 | | | | -0.24 | | 0.06 dB, 10% |
 | gain at eight times the cutoff (dB) | at most -33 | -36.3 | -35.3 | -35.2 | -35.1 | -37.3 | 2.1 dB (fast_hot) |
 | iout after start-up with +10 uA in (uA) | 8.91 to 11.22 | 9.90 | 9.77 | 9.64 | 9.43 | 10.02 | 0.52 uA, 23% (fast_hot) |
-| early-check margin of the test (ns) | at least 2 | 7.3 | 6.4 | 4.6 | 5.2 | 8.8 | 2.6 ns (slow_hot) |
+| early-check margin of the test (ns) | at least 2 | 7.3 | 6.3 | 4.6 | 5.2 | 8.8 | 2.6 ns (slow_hot) |
 | comparator follower loop ring after a 16 uA step (%) | at most 10 | 0.2 | 0.1 | 0.1 | 1.7 | 4.2 | 5.8 points (fast_cold) |
 | comparator shunt loop ring after a 1 uA step (%) | at most 10 | 0.9 | 2.0 | 0.9 | 1.4 | 1.5 | 8.0 points (slow_cold) |
 | comparator delay on a 2 uA/ns ramp (ns) | at most 1.5 | 1.33 | 1.83 | 1.99 | 1.52 | 1.10 | missed by 0.49 ns (slow_hot), pending |
@@ -99,8 +99,8 @@ the test sequence in co-simulation, on the extracted core.
 
 | Row | Limit | mean - 3σ | mean + 3σ | Margin |
 |---|---|---|---|---|
-| DC current gain error (dB) | ±0.7 | -0.273 | +0.035 | 0.43 dB, 30% |
-| output offset current (uA) | ±3 | -2.01 | +1.92 | 0.99 uA, 16% |
+| DC current gain error (dB) | ±0.7 | -0.294 | +0.092 | 0.41 dB, 29% |
+| output offset current (uA) | ±3 | -2.39 | +1.89 | 0.61 uA, 10% |
 | test PASS in every sample that meets gain and offset | 1 | all 40 samples read 1 | | |
 
 The core alone has a configuration of its own, `signoff/core.toml` (kind analog), which passed in
@@ -291,15 +291,15 @@ the mean clock arrival.
 |---|---|---|
 | RTL bench failures, 57 scenarios | 0 | 0 |
 | unknown outputs after reset | 0 | 0 |
-| worst setup slack, slow and fast (ns) | at least 0 | 0.674 |
-| worst hold slack, slow and fast (ns) | at least 0 | 0.073 |
+| worst setup slack, slow and fast (ns) | at least 0 | 0.679 |
+| worst hold slack, slow and fast (ns) | at least 0 | 0.092 |
 | detailed router violations | 0 | 0 |
-| cells | | 360 |
-| die (um) | | 163.6 by 163.6 |
+| cells | | 398 |
+| die (um) | | 169.0 by 169.0 |
 
-These figures come from `make seq-rtl` and `make flow` on this tree, not from the whole sign-off
-run above. The RTL benches take about 3 s and the flow about a minute. The planted logic faults
-make the settled check read only above_lo, so the 30 MHz part at +7 uA passes and the bench counts
+These figures come from the whole sign-off run above (seq_rtl and flow benches). The RTL benches
+take about 3 s and the flow about a minute. The planted logic faults make the settled check read
+only above_lo, so the 30 MHz part at +7 uA passes and the bench counts
 three failures, and take the search's trials LSB first, for which the bench counts 61 failures.
 
 ## Model
@@ -331,18 +331,18 @@ about 8 s on one core.
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
 | model -3 dB frequency (MHz) | 51.50 | 46.84 | 40.45 | 40.39 | 64.62 |
-| transistor -3 dB frequency, same run (MHz) | 51.81 | 47.16 | 40.45 | 40.17 | 65.02 |
+| transistor -3 dB frequency, same run (MHz) | 51.80 | 47.16 | 40.45 | 40.17 | 65.02 |
 | cutoff error, row model_cutoff at most 5 (%) | 0.59 | 0.69 | 0.00 | 0.56 | 0.62 |
 | yield at 1.08 V, row model_yield at least 99 (%) | 100 | 100 | 100 | 100 | 100 |
-| DC gain error, mean and sigma (dB) | -0.079, 0.049 | -0.089, 0.052 | -0.130, 0.046 | -0.237, 0.046 | -0.076, 0.053 |
-| offset, mean and sigma (uA) | -0.01, 0.68 | -0.12, 0.70 | -0.20, 0.58 | -0.22, 0.60 | 0.10, 0.78 |
-| cutoff sigma (MHz) | 0.42 | 0.41 | 0.31 | 0.30 | 0.55 |
+| DC gain error, mean and sigma (dB) | -0.077, 0.051 | -0.087, 0.053 | -0.128, 0.047 | -0.235, 0.047 | -0.073, 0.055 |
+| offset, mean and sigma (uA) | -0.06, 0.70 | -0.16, 0.72 | -0.23, 0.60 | -0.26, 0.61 | 0.05, 0.80 |
+| cutoff sigma (MHz) | 0.42 | 0.40 | 0.30 | 0.30 | 0.55 |
 | THD at 1.08 V, model (dBc) | -50.2 | -48.5 | -47.7 | -53.7 | -53.2 |
 | THD at 1.08 V, thd bench (dBc) | -47.8 | -44.8 | -45.9 | -48.2 | -50.0 |
 | input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.2 | 10.8 |
 
-At slow_cold the model's sigmas (0.052 dB and 0.70 uA) sit beside those of the 40-sample
-transistor run (0.051 dB and 0.66 uA), and at typical its noise beside the noise bench's 10.8 pA/√Hz.
+At slow_cold the model's sigmas (0.053 dB and 0.72 uA) sit beside those of the 40-sample
+transistor run (0.064 dB and 0.71 uA), and at typical its noise beside the noise bench's 10.8 pA/√Hz.
 The model's THD reads 1.8 to 5.5 dB lower than the thd bench. It holds only the core's static curves
 in a two-state loop, so in_buf's and out_mirror's own distortion and the copies' excess phase are
 left out. The figures come from the whole sign-off run above, THD and yield from the model's runs at 1.08 V. `make spectra` runs the bench at each corner at 1.08 V and draws the
@@ -437,11 +437,13 @@ redraws the model's plots, and `make plots` runs the ac and step benches at the 
 testmode at typical into `build/plots` and redraws the transistor plots in `doc/` (none of these
 runs in CI).
 
-`.ci/run` on a clean clone with an empty HOME took 367 s of wall time and 38.9 CPU-minutes (user
+`.ci/run` on a clean clone with an empty HOME took 847 s of wall time and 65.8 CPU-minutes (user
 and system time of the whole script, from /usr/bin/time) on 8 cores. It ended SIGNOFF OPEN for
 banmira, with only the pending ramp-delay row failing, and SIGNOFF PASS for the core. Its banmira
-run caught the four planted faults of that configuration (the inject steering gates swapped, caught
+run caught the five planted faults of that configuration (the inject steering gates swapped, caught
 by startup_level; the trim bus reversed at the top level, caught by model_cutoff; the settled check
-reading only above_lo, and the search's trials taken LSB first, both caught by logic_bench), and its
-core run the layout fault (a via list without Via3, caught by LVS). The 40-sample mismatch run is
-the largest part, at about 23 s of CPU time a sample on this machine.
+reading only above_lo, and the search's trials taken LSB first, both caught by logic_bench;
+integrator 1's MIM drawn with twice its side, caught by search_in_range), and its core run the
+layout fault (a via list without Via3, caught by LVS). The 40-sample mismatch run and the search
+bench with its fault take most of the time, at about 23 s of CPU time a mismatch sample and about
+75 s a search corner on this machine.

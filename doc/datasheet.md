@@ -79,7 +79,7 @@ the typical corner.
 | gain at eight times the cutoff | -37.3 | -36.3 | -35.1 | dB | at most -33 (project row) | ac, extracted |
 | input impedance at 1 MHz | 0.66 | 0.80 | 0.99 | kohm | at most 3 | ac, extracted |
 | THD, 10 MHz, 10 uA peak, at 1.08 V | -50.0 | -47.8 | -44.8 | dBc | at most -40 | thd, extracted |
-| supply power, input idle, 1.2 V | | 0.596 | | mW | at most 1.1, typical | power, extracted |
+| supply power, input idle, 1.2 V | | 0.603 | | mW | at most 1.1, typical | power, extracted |
 | overshoot for a 10 uA step | 4.0 | 5.2 | 5.9 | % | at most 10 | step, extracted |
 | start-up, supply at 90% to iout within 1 uA | 205 | 235 | 276 | ns | at most 1000 | startup, extracted |
 | iout after start-up with +10 uA in | 9.43 | 9.90 | 10.02 | uA | 8.91 to 11.22 (project row) | startup, extracted |
@@ -92,8 +92,8 @@ are the mean less and plus three sigma.
 
 | Parameter | mean - 3σ | mean | mean + 3σ | σ | Specification |
 |---|---|---|---|---|---|
-| DC current gain error (dB) | -0.273 | -0.119 | +0.035 | 0.051 | ±0.7 |
-| output offset current (uA) | -2.01 | -0.05 | +1.92 | 0.65 | ±3 |
+| DC current gain error (dB) | -0.294 | -0.101 | +0.092 | 0.064 | ±0.7 |
+| output offset current (uA) | -2.39 | -0.25 | +1.89 | 0.71 | ±3 |
 
 Every one of the 40 samples meets both rows and reads PASS in the test. The noise figure comes from
 `.noise` of the whole filter at typical, because ngspice's devices are silent in a transient run and
@@ -104,8 +104,8 @@ left out.
 
 From a copy of the power bench with each block's supply fed through its own 0 V source, run by hand
 at typical (`signoff sim`, extracted core, input idle, normal mode) before the capacitor trim, when
-the whole filter drew 0.595 mW. With the trim the power bench reads 0.596 mW, and the split was not
-run again. The reference current itself is not counted.
+the whole filter drew 0.595 mW. With the trim and the reference DAC, whose steering dumps the
+unused 5.75 uA at code 40, the power bench reads 0.603 mW, and the split was not run again. The reference current itself is not counted.
 
 | Block | Power (mW) |
 |---|---|
@@ -250,12 +250,12 @@ The sequencer's own sign-off, from the same run:
 |---|---|---|
 | RTL bench failures, 57 scenarios (27 of the test, 21 searched parts, 9 search cases) against a reference model | 0 | 0 |
 | unknown outputs after reset in Icarus, reset asserted at five points | 0 | 0 |
-| worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate (ns) | at least 0 | 0.674 |
-| worst hold slack, same corners (ns) | at least 0 | 0.073 |
+| worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate (ns) | at least 0 | 0.679 |
+| worst hold slack, same corners (ns) | at least 0 | 0.092 |
 | detailed router violations | 0 | 0 |
 
 The flow is the stock OpenROAD flow on the ihp-sg13g2 platform with a 200 MHz clock (`flow/run.sh`).
-In the sign-off run it placed 360 cells in a block of 163.6 by 163.6 um.
+In the sign-off run it placed 398 cells in a block of 169.0 by 169.0 um.
 
 ## Model
 
@@ -268,12 +268,12 @@ filter (the `model` bench, in every sign-off run).
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold | Specification |
 |---|---|---|---|---|---|---|
 | model -3 dB frequency (MHz) | 51.50 | 46.84 | 40.45 | 40.39 | 64.62 | |
-| transistor -3 dB frequency, same run (MHz) | 51.81 | 47.16 | 40.45 | 40.17 | 65.02 | |
+| transistor -3 dB frequency, same run (MHz) | 51.80 | 47.16 | 40.45 | 40.17 | 65.02 | |
 | cutoff error (%) | 0.59 | 0.69 | 0.00 | 0.56 | 0.62 | at most 5 |
 | yield of 1000 samples at 1.08 V (%) | 100 | 100 | 100 | 100 | 100 | at least 99 (stretch) |
-| DC gain error at 1.08 V, mean and σ (dB) | -0.084, 0.050 | -0.089, 0.052 | -0.130, 0.046 | -0.237, 0.046 | -0.071, 0.054 | |
-| offset at 1.08 V, mean and σ (uA) | -0.10, 0.67 | -0.12, 0.70 | -0.20, 0.58 | -0.22, 0.60 | -0.03, 0.76 | |
-| cutoff σ at 1.08 V (MHz) | 0.41 | 0.41 | 0.31 | 0.30 | 0.55 | |
+| DC gain error at 1.08 V, mean and σ (dB) | -0.082, 0.052 | -0.087, 0.053 | -0.128, 0.047 | -0.235, 0.047 | -0.068, 0.056 | |
+| offset at 1.08 V, mean and σ (uA) | -0.14, 0.69 | -0.16, 0.72 | -0.23, 0.60 | -0.26, 0.61 | -0.08, 0.79 | |
+| cutoff σ at 1.08 V (MHz) | 0.41 | 0.40 | 0.30 | 0.30 | 0.54 | |
 | THD at 1.08 V (dBc) | -50.2 | -48.5 | -47.7 | -53.7 | -53.2 | |
 | input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.2 | 10.8 | |
 
@@ -282,10 +282,10 @@ model's sigma stands beside the 40-sample transistor run:
 
 | Figure | model, 1000 samples | transistor, 40 samples | ratio |
 |---|---|---|---|
-| DC current gain error σ (dB) | 0.052 | 0.051 | 1.02 |
-| offset σ (uA) | 0.70 | 0.65 | 1.07 |
-| DC current gain error mean (dB) | -0.089 | -0.119 | |
-| offset mean (uA) | -0.12 | -0.05 | |
+| DC current gain error σ (dB) | 0.053 | 0.064 | 0.83 |
+| offset σ (uA) | 0.72 | 0.71 | 1.01 |
+| DC current gain error mean (dB) | -0.087 | -0.101 | |
+| offset mean (uA) | -0.16 | -0.25 | |
 
 The model's THD reads 1.8 to 5.5 dB lower than the transistor thd bench, because its two-state loop
 holds only the core's static curves and leaves out in_buf's and out_mirror's distortion and the
