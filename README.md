@@ -40,7 +40,7 @@ The core (both integrators, the feedback inverter, the node-B source and the x2 
 simulated from its drawn layout, extracted with wiring capacitance. bias_gen, in_buf and out_mirror
 are schematics with estimated wire loads, which is why signoff reports each row "on the schematic".
 The trim is at code 4. Every figure comes from the whole sign-off run `signoff run
-signoff/banmira.toml` made by `.ci/run` on a clean clone of this tree on 2026-12-25 (its table is
+signoff/banmira.toml` made by `.ci/run` on a clean clone of this tree on 2026-12-26 (its table is
 `build/signoff/banmira/spec/table.md`). That run ended SIGNOFF OPEN, because the comparator's ramp
 delay (a row of the project's own, below) is missed and stands on the pending list. Every row of the
 specification passed. The datasheet (`doc/datasheet.md`) gives the same figures with minimum,

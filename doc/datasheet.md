@@ -66,7 +66,7 @@ MIMs are typical at typical, wcs at the three 1.08 V corners and bcs at fast_col
 Every figure below names where it comes from. "Extracted" means the whole filter with the core
 simulated from its drawn and extracted layout and bias_gen, in_buf and out_mirror as schematics with
 estimated wire loads. Unless a line says otherwise, figures come from the whole sign-off run
-`signoff run signoff/banmira.toml` made by `.ci/run` on a clean clone on 2026-12-25, whose table is
+`signoff run signoff/banmira.toml` made by `.ci/run` on a clean clone on 2026-12-26, whose table is
 `build/signoff/banmira/spec/table.md`. Minimum and maximum are over the five corners, and typical is
 the typical corner.
 

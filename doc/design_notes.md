@@ -427,6 +427,14 @@ slow_cold on the extracted core (the whole sign-off run of 2026-12-25) gave a me
 sigma of 0.62 uA, so the offset row reads -2.08 to +1.65 uA at 3 sigma, and the gain error -0.280 to
 +0.044 dB.
 
+With the capacitor trim and the reference DAC the same run (the whole sign-off run of 2026-12-26)
+gives a mean of -0.25 uA and a sigma of 0.71 uA, so the offset row reads -2.39 to +1.89 uA, and the
+gain error -0.294 to +0.092 dB. Neither addition carries DC current into a signal node, and with
+the segments' top plates moved to vss the offsets of a short run agree to 1 pA sample by sample
+(Trim). The new instances shift every later device's draw, so this run draws other parts, and its
+sigma lies within the spread of 40-sample estimates of the same design (the model's 1000 samples
+give 0.72 uA at slow_cold).
+
 ## Trim
 The 3-bit trim switches capacitance, not current. I_U stays at 25 uA at every code (both unit legs
 of bias_gen are always on), so every code has the operating points and headroom of code 4. Each
