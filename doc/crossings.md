@@ -3,16 +3,20 @@
 Sign-off runs every row at five corners. Here we ran each block's shortest bench once more at the
 crossings that the specified ranges allow, to catch a block that only fails where two extremes meet.
 The crossings are corners of their own in `crossings/crossings.toml`, which sits outside `signoff/`
-so that CI never runs it. `make crossings` repeats every run below. The figures come from the runs of
-2026-12-25 made with these commands:
+so that CI never runs it. `make crossings` repeats every run below. The blocks that the capacitor
+trim and the reference DAC changed (bias_gen and the core) were run again on 2026-12-26 with
+
+    signoff sim -j 3 crossings/crossings.toml block_bias core_ac ac --out build/crossings
+
+and their tables below come from that run. in_buf and out_mirror did not change, and their tables
+and the headroom deck's come from the runs of 2026-12-25, made before the capacitor trim with
 
     signoff sim -j 2 crossings/crossings.toml block_bias block_inbuf core_ac ac --out build/crossings
     signoff sim -j 1 crossings/crossings.toml block_window --out build/crossings
     signoff sim -j 2 crossings/crossings.toml stack --schematic --out build/crossings_stack
 
-These runs predate the capacitor trim, under which I_U no longer follows the code. The headroom
-deck at codes 0 and 7 on the capacitor trim, including the crossings fast_hot_code0 and
-fast_hot_code7, is reported in the design notes (section Trim).
+The headroom deck at codes 0 and 7 on the capacitor trim, including the crossings fast_hot_code0
+and fast_hot_code7, is reported in the design notes (section Trim).
 
 The benches that include the core (core_ac, ac) simulate its extracted layout. The headroom deck
 probes devices inside the core, which the extracted netlist does not keep, so it runs on the
@@ -28,22 +32,28 @@ schematic core. The other blocks have no layout and are schematic everywhere.
 | fast_cold_wcs | ff | 1.32 | -20 | wcs | 4 |
 | slow_cold_code0 | ss | 1.08 | -20 | wcs | 0, step injected |
 | slow_cold_code7 | ss | 1.08 | -20 | wcs | 7, step injected |
+| fast_hot_code0 | ff | 1.08 | 85 | wcs | 0, step injected |
+| fast_hot_code7 | ff | 1.08 | 85 | wcs | 7, step injected |
 
 The trim code and the injected step reach the whole-filter ac bench (trim only) and the headroom
-deck (both). block_bias runs codes 0, 4 and 7 on its own, and block_inbuf and block_window set their
-own inputs, so their last two columns repeat slow_cold.
+deck (both). block_bias, core_ac, block_inbuf and block_window set their own inputs, so their code
+columns repeat the crossing without the code. The tables of the older runs have no fast_hot code
+columns.
 
 ## bias_gen (block_bias)
 
-| Figure | slow_cold | fast_hot_low | fast_hot_high | slow_cold_bcs | slow_hot_bcs | fast_cold_wcs | slow_cold_code0 | slow_cold_code7 |
-|---|---|---|---|---|---|---|---|---|
-| I_U, code 4 (uA) | 24 | 25 | 25.8 | 24 | 24.1 | 25.9 | 24 | 24 |
-| I_U, code 0 (uA) | 12.7 | 13.2 | 13.6 | 12.7 | 12.8 | 13.7 | 12.7 | 12.7 |
-| I_U, code 7 (uA) | 32.3 | 33.7 | 34.9 | 32.3 | 32.5 | 35.1 | 32.3 | 32.3 |
-| step (uA) | 15.4 | 16 | 16.5 | 15.4 | 15.5 | 16.6 | 15.4 | 15.4 |
-| low reference (uA) | 9.62 | 10 | 10.3 | 9.62 | 9.68 | 10.4 | 9.62 | 9.62 |
-| high reference (uA) | 21.2 | 22 | 22.6 | 21.2 | 21.3 | 22.8 | 21.2 | 21.2 |
-| vbnc (V) | 0.731 | 0.71 | 0.724 | 0.712 | 0.766 | 0.671 | 0.731 | 0.731 |
+The unit current no longer follows the code, and block_bias reads the low reference DAC at
+several codes.
+
+| Figure | slow_cold | fast_hot_low | fast_hot_high | slow_cold_bcs | slow_hot_bcs | fast_cold_wcs | slow_cold_code0 | slow_cold_code7 | fast_hot_code0 | fast_hot_code7 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| I_U, every code (uA) | 24.0 | 25.0 | 25.8 | 24.0 | 24.2 | 26.0 | 24.0 | 24.0 | 25.0 | 25.0 |
+| step (uA) | 15.4 | 16.0 | 16.5 | 15.4 | 15.5 | 16.6 | 15.4 | 15.4 | 16.0 | 16.0 |
+| low reference, DAC code 40 (uA) | 9.62 | 10.01 | 10.29 | 9.62 | 9.68 | 10.37 | 9.62 | 9.62 | 10.01 | 10.01 |
+| low reference, codes 19 and 45 (uA) | 4.57, 10.82 | 4.75, 11.26 | 4.89, 11.58 | 4.57, 10.82 | 4.59, 10.89 | 4.92, 11.67 | 4.57, 10.82 | 4.57, 10.82 | 4.75, 11.26 | 4.75, 11.26 |
+| DAC largest step error (LSB) | 0.009 | 0.013 | 0.014 | 0.009 | 0.013 | 0.009 | 0.009 | 0.009 | 0.013 | 0.013 |
+| high reference (uA) | 21.2 | 22.0 | 22.6 | 21.2 | 21.3 | 22.8 | 21.2 | 21.2 | 22.0 | 22.0 |
+| vbnc (V) | 0.732 | 0.711 | 0.724 | 0.713 | 0.767 | 0.672 | 0.732 | 0.732 | 0.711 | 0.711 |
 
 ## in_buf (block_inbuf)
 
@@ -58,10 +68,13 @@ The node-A load is a stand-in integrator diode (6/1 um with its 4 kohm source re
 
 ## Core alone (core_ac, extracted)
 
-| Figure | slow_cold | fast_hot_low | fast_hot_high | slow_cold_bcs | slow_hot_bcs | fast_cold_wcs | slow_cold_code0 | slow_cold_code7 |
-|---|---|---|---|---|---|---|---|---|
-| core -3 dB (MHz) | 46.71 | 40.91 | 41.31 | 61.11 | 52.04 | 48.54 | 46.71 | 46.71 |
-| core DC ratio | 1.001 | 0.9859 | 0.9851 | 1.002 | 0.9994 | 1 | 1.001 | 1.001 |
+core_ac drives the segment selects at code 4 itself, so its code-0 and code-7 columns repeat
+slow_cold and fast_hot_low.
+
+| Figure | slow_cold | fast_hot_low | fast_hot_high | slow_cold_bcs | slow_hot_bcs | fast_cold_wcs | slow_cold_code0 | slow_cold_code7 | fast_hot_code0 | fast_hot_code7 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| core -3 dB (MHz) | 46.77 | 40.99 | 41.42 | 60.91 | 51.88 | 48.67 | 46.77 | 46.77 | 40.99 | 40.99 |
+| core DC ratio | 1.0007 | 0.9856 | 0.9848 | 1.0024 | 0.9994 | 1.0000 | 1.0007 | 1.0007 | 0.9856 | 0.9856 |
 
 ## out_mirror and the window comparator (block_window)
 
@@ -78,13 +91,15 @@ The node-A load is a stand-in integrator diode (6/1 um with its 4 kohm source re
 
 ## Whole filter (ac, extracted core)
 
-| Figure | slow_cold | fast_hot_low | fast_hot_high | slow_cold_bcs | slow_hot_bcs | fast_cold_wcs | slow_cold_code0 | slow_cold_code7 |
-|---|---|---|---|---|---|---|---|---|
-| -3 dB frequency (MHz) | 47.1 | 40.09 | 40.87 | 61.73 | 52.06 | 49.62 | 39.21 | 48.62 |
-| DC gain (dB) | -0.09068 | -0.2358 | -0.2371 | -0.07679 | -0.1119 | -0.08356 | -0.09131 | -0.2129 |
-| shape error (dB) | 0.3266 | 0.1614 | 0.03257 | 0.2883 | 0.2383 | 0.2443 | 0.07149 | 0.7778 |
-| gain at 8 f3db (dB) | -35.44 | -35.2 | -35.36 | -36.74 | -36.7 | -36.01 | -36.73 | -34.03 |
-| input impedance (kohm) | 0.7078 | 0.9899 | 0.9684 | 0.6934 | 0.9695 | 0.6787 | 1.093 | 0.5869 |
+The last four columns run the whole filter at trim codes 0 and 7.
+
+| Figure | slow_cold | fast_hot_low | fast_hot_high | slow_cold_bcs | slow_hot_bcs | fast_cold_wcs | slow_cold_code0 | slow_cold_code7 | fast_hot_code0 | fast_hot_code7 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| -3 dB frequency (MHz) | 47.17 | 40.17 | 40.98 | 61.57 | 51.91 | 49.78 | 36.84 | 59.11 | 31.75 | 49.58 |
+| DC gain (dB) | -0.091 | -0.238 | -0.239 | -0.077 | -0.112 | -0.084 | -0.091 | -0.091 | -0.236 | -0.240 |
+| shape error (dB) | 0.358 | 0.187 | 0.047 | 0.251 | 0.203 | 0.264 | 0.673 | 0.084 | 0.535 | 0.185 |
+| gain at 8 f3db (dB) | -35.26 | -35.05 | -35.24 | -36.52 | -36.48 | -35.86 | -34.79 | -35.87 | -34.72 | -35.40 |
+| input impedance (kohm) | 0.706 | 0.988 | 0.967 | 0.692 | 0.968 | 0.677 | 0.706 | 0.706 | 0.989 | 0.988 |
 
 ## Headroom (stack deck, schematic core, -10 uA at the input)
 
@@ -102,13 +117,16 @@ Each figure is Vds less PSP's vdss. The last row lists every device inside vdss 
 ## What the crossings showed
 
 Every block keeps working at every crossing, and every row of the specification that these benches
-measure is met there: the cutoff runs from 39.2 MHz (slow_cold, code 0) to 61.7 MHz (slow_cold with
-best-case passives), the shape error stays under 0.8 dB, the gain at eight times the cutoff under
--34 dB, and the window reads correctly on both sides of both thresholds. No block had to be mended
-for a crossing after the repairs of this cut.
+measure is met there at code 4: the cutoff runs from 40.2 MHz (fast_hot_low) to 61.6 MHz (slow_cold
+with best-case passives), the shape error stays under 0.7 dB at every code run, the gain at eight
+times the cutoff under -34.7 dB, and the window reads correctly on both sides of both thresholds.
+The capacitor trim spans 36.8 to 59.1 MHz at slow_cold and 31.8 to 49.6 MHz at fast_hot, and the
+reference DAC keeps its step error under 0.015 LSB at every crossing. No block had to be mended for
+a crossing.
 
-Two findings are not met and stay on the pending list. At ff and 85 C, at either supply, the
+One finding is not met and stays on the pending list. At ff and 85 C, at either supply, the
 integrator cascodes sit up to 127 mV inside vdss (stack-headroom), which the DC gain row there
-survives at -0.24 dB. The trim moves the cutoff by only -17% and +3% at slow_cold (trim-range).
-The sink of bias_gen's vbpc leg also sits 58 to 162 mV inside vdss wherever vbpc is low, while the
-PMOS units that vbpc biases clear vdss at every crossing with code 4.
+survives at -0.24 dB. The sink of bias_gen's vbpc leg also sits 58 to 162 mV inside vdss wherever
+vbpc is low, while the PMOS units that vbpc biases clear vdss at every crossing with code 4. These
+headroom figures come from the older runs, before the capacitor trim. The trim leaves the operating
+point alone, which the headroom deck at codes 0 and 7 shows (design notes, section Trim).
