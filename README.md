@@ -133,11 +133,12 @@ capacitor trim spans -20.9 to -21.9% at code 0 and +23.2 to +25.3% at code 7, in
 
 Every row of the specification is met. The figures of the plan that are not, each with its reason,
 stand in `signoff/pending`, which the sign-off run prints: the comparator's delay on a ramp and its
-spread, the cutoff search on transistors and the offset fault of its two-code mean, the output
-compliance's low end, the integrator cascodes' headroom at fast_hot, the high screen's margin at
-fast_hot, the comparator's speed, in_buf's gain, the feedback pole, bias_gen's power, test_en's
-kick on the output branch and the noise stretch row. The block benches were also run at the
-crossings of the specified ranges (`doc/crossings.md`), before the capacitor trim.
+spread, the search's guard-banded window and the offset fault of its two-code mean, the reference
+DAC's settling, the output compliance's low end, the integrator cascodes' headroom at fast_hot, the
+high screen's margin at fast_hot, the comparator's speed, in_buf's gain, the feedback pole,
+bias_gen's power, test_en's kick on the output branch and the noise stretch row. The block benches
+were also run at the crossings of the specified ranges (`doc/crossings.md`), those of bias_gen and
+the core again with the capacitor trim and the DAC.
 
 ## Sequencer
 

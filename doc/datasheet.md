@@ -335,7 +335,7 @@ model's plots are above.
 
 The pending list (`signoff/pending`) holds every figure of the plan that is not met, with its
 reason, and the sign-off run prints it. In short: the comparator's delay on a ramp and its spread,
-the cutoff search on transistors and the offset fault of its two-code mean, the output compliance's
-low end, the integrator cascodes' headroom at fast_hot (the DC gain there is met), the high
+the search's guard-banded window and the offset fault of its two-code mean, the reference DAC's
+settling, the output compliance's low end, the integrator cascodes' headroom at fast_hot (the DC gain there is met), the high
 screen's margin at fast_hot, the comparator's speed against the plan's 1 ns, in_buf's gain, the
 feedback pole, bias_gen's power, test_en's kick on the output branch, and the noise stretch row.
