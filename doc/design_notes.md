@@ -533,13 +533,14 @@ The core's own configuration (`signoff run signoff/core.toml`) passes with zero 
 match and its layout fault caught. Its area grows from 6761 to 9712 um² and its wiring from 412 to
 476 fF, and its AC bench at code 4 gives 51.31, 46.77 and 63.40 MHz at typical, slow_cold and
 fast_cold (51.3, 46.7 and 63.5 MHz before). The noise and compliance benches at typical give the
-same figures as before (10.8 pA/√Hz, output band 0.364 to 0.935 V). A mismatch run of nine samples at
-slow_cold (`signoff sim -j 3 signoff/banmira.toml mismatch --corner slow_cold --samples 9`) gives an
-offset of -2.47 to +2.59 uA at 3σ (σ 0.84 uA) and a gain error of -0.23 to 0.00 dB, with the test
-passing in every sample. Nine samples on the tree before the change gave σ 0.58 uA. The new
-devices carry no DC current into the signal nodes, and the added instances shift every later
-device's draw, so the two sets are not the same parts and only the whole 40-sample run can compare
-the spreads.
+same figures as before (10.8 pA/√Hz, output band 0.364 to 0.935 V). Mismatch runs at slow_cold
+(`signoff sim -j 3 signoff/banmira.toml mismatch --corner slow_cold --samples N`, extracted core)
+gave an offset σ of 0.84 uA over nine samples and 0.72 uA over 18 more (`--seed 7`), with the
+test passing in every sample, against 0.58 and 0.48 uA for the same commands on the tree before the
+change. The added instances shift every later device's draw, so the two trees do not get the same
+parts. Every sample's offset is the same to 0.1 nA with the segments' top plates moved from the
+nodes to vss (nine samples, schematic core, the same draws), so the segments add no offset. Only
+the whole 40-sample run can say whether the spread has moved.
 
 ### Headroom at codes 0 and 7
 The headroom deck (`crossings/stack.sp`) was run at codes 0 and 7 at slow_cold and fast_hot with
