@@ -538,7 +538,7 @@ same figures as before (10.8 pA/√Hz, output band 0.364 to 0.935 V). Mismatch r
 gave an offset σ of 0.84 uA over nine samples and 0.72 uA over 18 more (`--seed 7`), with the
 test passing in every sample, against 0.58 and 0.48 uA for the same commands on the tree before the
 change. The added instances shift every later device's draw, so the two trees do not get the same
-parts. Every sample's offset is the same to 0.1 nA with the segments' top plates moved from the
+parts. Every sample's offset is the same to 1 pA with the segments' top plates moved from the
 nodes to vss (nine samples, schematic core, the same draws), so the segments add no offset. Only
 the whole 40-sample run can say whether the spread has moved.
 
