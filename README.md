@@ -438,7 +438,7 @@ redraws the model's plots, and `make plots` runs the ac and step benches at the 
 testmode at typical into `build/plots` and redraws the transistor plots in `doc/` (none of these
 runs in CI).
 
-`.ci/run` on a clean clone with an empty HOME took 847 s of wall time and 65.8 CPU-minutes (user
+`.ci/run` on a clean clone with an empty HOME took 889 s of wall time and 66.4 CPU-minutes (user
 and system time of the whole script, from /usr/bin/time) on 8 cores. It ended SIGNOFF OPEN for
 banmira, with only the pending ramp-delay row failing, and SIGNOFF PASS for the core. Its banmira
 run caught the five planted faults of that configuration (the inject steering gates swapped, caught
