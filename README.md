@@ -143,8 +143,8 @@ the core again with the capacitor trim and the DAC.
 ## Sequencer
 
 The sequencer (`rtl/banmira_seq.sv`) runs the production test on a rising start, and on a rising
-search it first sets the trim by a cutoff search, checks the code found against the 45 and 55 MHz
-limits and then runs the test at that code. Its ports beside clk, rst_n, start, above_lo, above_hi,
+search it first sets the trim by a cutoff search, checks the code found against the window's limits
+and then runs the test at that code. Its ports beside clk, rst_n, start, above_lo, above_hi,
 inject, test_en, test_pass and test_fail are these.
 
 | Port | Direction | Function |
