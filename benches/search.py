@@ -20,7 +20,6 @@ SEQ_PORTS = ["clk", "rst_n", "start", "above_lo", "above_hi", "inject", "test_en
              "search", "trim_pin2", "trim_pin1", "trim_pin0", "trim2", "trim1", "trim0",
              "ref_sel2", "ref_sel1", "ref_sel0", "search_done", "in_range",
              "ref_code5", "ref_code4", "ref_code3", "ref_code2", "ref_code1", "ref_code0"]
-CELLS = ["bias_gen", "in_buf", "core", "out_mirror"]
 
 # The pins hold a code away from the nominal one, so a search that leaves the trim alone shows.
 PIN_CODE = 3
@@ -108,25 +107,15 @@ def read_cutoff(path):
 
 # decks
 
-def ports_of(path, cell):
-    for line in model.spice_lines(path):
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1].lower() == cell:
-            return [word.lower() for word in words[2:] if "=" not in word]
-    raise measure.SimulationError(f"{Path(path).name} holds no subcircuit {cell}")
-
-
 def expect_ports(path, cell, expected):
     """The subcircuit's ports in their own order, which must be exactly the expected names."""
-    found = ports_of(path, cell)
+    found = model.netlist_ports(path).get(cell)
+    if found is None:
+        raise measure.SimulationError(f"{Path(path).name} holds no subcircuit {cell}")
     if sorted(found) != sorted(expected) or len(set(found)) != len(found):
         raise measure.SimulationError(f"{cell} in {Path(path).name} has ports {' '.join(found)}, "
                                       f"the bench expects {' '.join(expected)}")
     return found
-
-
-def plain_lines(path):
-    return [line for line in model.spice_lines(path) if not line.lower().startswith(".include")]
 
 
 def with_trim_code(lines, code):
@@ -139,27 +128,19 @@ def with_trim_code(lines, code):
     return lines
 
 
-class Decks:
+class Decks(model.Decks):
+    """The model's decks, with the top level and the sequencer's co-simulation beside them."""
+
     def __init__(self, header, netlist):
-        self.header, self.netlist = header, netlist
-        missing = [cell for cell in CELLS if cell not in model.netlist_ports(netlist)]
-        if missing:
-            raise measure.SimulationError(f"the netlist holds no subcircuit {', '.join(missing)}")
+        super().__init__(header, netlist)
         self.top_path = ROOT / "ip" / "banmira.spice"
         self.fixture_path = ROOT / "benches" / "fixture.inc"
         self.cosim_path = ROOT / "benches" / "seq_cosim.inc"
         # instances follow each subcircuit's own port order
         self.top_ports = expect_ports(self.top_path, "banmira", TOP_PORTS)
         self.seq_ports = expect_ports(self.cosim_path, "seq_cosim", SEQ_PORTS)
-        self.top = plain_lines(self.top_path)
-        self.fixture, self.fixture_params = model.bench_elements(self.fixture_path)
-        self.ac_sources, _ = model.bench_elements(ROOT / "benches" / "ac.sp")
+        self.top = model.lines_without_includes(self.top_path)
         self.tran_sources, _ = model.bench_elements(ROOT / "benches" / "testmode.sp")
-
-    def deck(self, title, lines, control):
-        return "\n".join([f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
-                          *lines, ".control", "set wr_singlescale", "set wr_vecnames", *control,
-                          ".endc", ".end", ""])
 
     def cosim_include(self, folder):
         """seq_cosim.inc in the run folder, pointing at a copy of the sequencer there.
@@ -203,8 +184,8 @@ class Decks:
         return self.deck("cutoff search in co-simulation, trim pins at code 3", lines, control)
 
     def ac(self, code):
-        lines = (self.top + with_trim_code(plain_lines(self.fixture_path), code)
-                 + model.pick(self.ac_sources, ["vdd", "iref", "rref", "cref", "vinj", "vten", "isrc"])
+        lines = (self.top + with_trim_code(model.lines_without_includes(self.fixture_path), code)
+                 + model.pick(self.sources, ["vdd", "iref", "rref", "cref", "vinj", "vten", "isrc"])
                  + [".save i(vpout)"])
         control = ["ac dec 50 100k 2g", "wrdata search_ac.txt i(vpout)"]
         return self.deck(f"AC response at trim code {code}", lines, control)

@@ -70,6 +70,11 @@ def spice_lines(path):
     return lines
 
 
+def lines_without_includes(path):
+    """spice_lines of a file that a deck takes in whole, with its own .include lines left out."""
+    return [line for line in spice_lines(path) if not line.lower().startswith(".include")]
+
+
 def read_subcircuits(paths):
     circuits, current = {}, None
     for path in paths:
@@ -271,9 +276,8 @@ class Decks:
         return self.deck("block noise at 1 MHz on ideal bias lines, and bias_gen's own", lines, control)
 
     def filter(self):
-        top = [line for line in spice_lines(ROOT / "ip" / "banmira.spice") if not line.lower().startswith(".include")]
-        fixture = [line for line in spice_lines(ROOT / "benches" / "fixture.inc")
-                   if not line.lower().startswith(".include")]
+        top = lines_without_includes(ROOT / "ip" / "banmira.spice")
+        fixture = lines_without_includes(ROOT / "benches" / "fixture.inc")
         control = ["ac dec 50 100k 2g", "wrdata filter.txt i(vpout) v(iin) i(vpin)"]
         return self.deck("assembled filter", top + fixture + list(self.sources.values()), control)
 
