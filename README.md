@@ -403,7 +403,7 @@ above_hi the other.
 |---|---|
 | ip/ | hand-written SPICE: bias_gen, in_buf, integrator, fb_inverter, core, out_mirror and the top level banmira |
 | rtl/ | the test sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one a figure group, with a shared fixture; block benches block_*.sp and core_ac.sp; compliance.py, the compliance bench's search; search.py, the command bench that runs the cutoff search on the whole filter |
+| benches/ | ngspice testbenches, one a figure group, with a shared fixture and, for the co-simulation benches, a shared block of the sequencer with its search unused; block benches block_*.sp and core_ac.sp; compliance.py, the compliance bench's search; search.py, the command bench that runs the cutoff search on the whole filter |
 | layout/ | the core's layout script, its picture script and the rule script for LU.b and wide-line spacing |
 | signoff/ | the sign-off configurations (banmira, and core for the drawn core alone), the locked limits and the pending list |
 | crossings/ | the crossing corners, run by hand, the headroom deck with the script that writes it, the output stack and mode-shift decks, and the reference DAC's settling deck |
