@@ -5,7 +5,7 @@
 // comparator at the end of the baseline, once the first step has settled and
 // shortly after the second. A rising search first sets the trim by successive
 // approximation on a rising and a falling step, checks the code found against
-// the 45 and 55 MHz limits, and then runs the test at that code or fails at once.
+// the window's limits, and then runs the test at that code or fails at once.
 // Each verdict holds until reset, trim follows the pins until a search runs, and
 // ref_code sets the low comparator's reference DAC to 10 uA outside the trials.
 module banmira_seq #(
