@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Cutoff search of the whole filter in co-simulation, and the AC response at the code it finds."""
 
+import argparse
 import os
 import shutil
 import sys
@@ -14,21 +15,21 @@ sys.path.insert(0, str(ROOT / "model"))
 import banmira as model  # noqa: E402
 import measure  # noqa: E402
 
+LEVEL_PINS = [f"level{bit}" for bit in range(7, -1, -1)]
 TOP_PORTS = ["vdd", "vss", "iref", "trim2", "trim1", "trim0", "iin", "iout", "inject", "test_en",
-             "above_lo", "above_hi", "ref5", "ref4", "ref3", "ref2", "ref1", "ref0"]
+             "above_lo", "above_hi", "inject2", "freeze_en", "hold", "above_level", *LEVEL_PINS]
 SEQ_PORTS = ["clk", "rst_n", "start", "above_lo", "above_hi", "inject", "test_en", "test_pass", "test_fail",
              "search", "trim_pin2", "trim_pin1", "trim_pin0", "trim2", "trim1", "trim0",
-             "ref_sel2", "ref_sel1", "ref_sel0", "search_done", "in_range",
-             "ref_code5", "ref_code4", "ref_code3", "ref_code2", "ref_code1", "ref_code0"]
+             "search_done", "in_range", "check", "above_level", "inject2", "freeze_en", "hold", *LEVEL_PINS]
 
 # The pins hold a code away from the nominal one, so a search that leaves the trim alone shows.
 PIN_CODE = 3
-SEARCH_RISE_NS = 40
-STOP_NS = 1800
+TRIGGER_RISE_NS = 40
+STOP_NS = 1600
 VVP = "$ROOT/build/seq.vvp"
 
 TRIM_BITS = ["v(seq_trim2)", "v(seq_trim1)", "v(seq_trim0)"]
-TRAN_VECTORS = ["v(search)", "v(search_done)", "v(in_range)", *TRIM_BITS, "v(test_pass)", "v(test_fail)"]
+RESULT_VECTORS = ["v(search_done)", "v(in_range)", *TRIM_BITS, "v(test_pass)", "v(test_fail)"]
 
 # a logic output must sit within 20% of a rail where it is read
 LOGIC_MARGIN = 0.2
@@ -68,15 +69,16 @@ def logic_at(time, signal, when, supply, name):
     raise measure.SimulationError(f"{name} at {value:.3f} V at {when * 1e9:.2f} ns, neither low nor high")
 
 
-def read_search(path, supply):
-    """Code, in_range, verdict and search time from the co-simulation's output table."""
-    time, columns = measure.read_table(path, TRAN_VECTORS, least_rows=100)
-    signals = dict(zip(TRAN_VECTORS, columns))
+def read_search(path, supply, trigger="search"):
+    """Code, in_range, verdict and the time from the trigger's rise to the verdict, from the co-simulation's table."""
+    vectors = [f"v({trigger})", *RESULT_VECTORS]
+    time, columns = measure.read_table(path, vectors, least_rows=100)
+    signals = dict(zip(vectors, columns))
     mid = supply / 2
 
-    rise = crossing_ns(time, signals["v(search)"], mid)
+    rise = crossing_ns(time, signals[f"v({trigger})"], mid)
     if rise is None:
-        raise measure.SimulationError(f"{Path(path).name}: search never rises")
+        raise measure.SimulationError(f"{Path(path).name}: {trigger} never rises")
     done = crossing_ns(time, signals["v(search_done)"], mid, after=rise * 1e-9)
     if done is None:
         raise measure.SimulationError(f"{Path(path).name}: search_done never rises after the search "
@@ -93,8 +95,9 @@ def read_search(path, supply):
     if passed == failed:
         raise measure.SimulationError(f"{Path(path).name}: test_pass and test_fail both read {passed} "
                                       "at the end of the run")
+    verdict = crossing_ns(time, signals["v(test_pass)" if passed else "v(test_fail)"], mid, after=rise * 1e-9)
     return {"code": code_from_bits(bits), "in_range": in_range, "verdict_pass": passed,
-            "search_ns": done - rise}
+            "search_ns": verdict - rise}
 
 
 def read_cutoff(path):
@@ -156,19 +159,22 @@ class Decks(model.Decks):
         shutil.copyfile(built, Path(folder) / "seq.vvp")
         (Path(folder) / "seq_cosim.inc").write_text(text.replace(VVP, "seq.vvp"))
 
-    def search(self):
+    def search(self, trigger="search", pin_code=PIN_CODE):
+        """The search (or the check) in co-simulation, the sequencer driving the filter's trim and level pins."""
         dut = {port: port for port in TOP_PORTS}
         dut.update({"vss": "0", "trim2": "seq_trim2", "trim1": "seq_trim1", "trim0": "seq_trim0"})
         sequencer = {port: port for port in SEQ_PORTS}
         sequencer.update({"start": "0", "trim_pin2": "trim2", "trim_pin1": "trim1", "trim_pin0": "trim0",
                           "trim2": "seq_trim2", "trim1": "seq_trim1", "trim0": "seq_trim0"})
-        sequencer.update({f"ref_code{bit}": f"ref{bit}" for bit in range(6)})
-        loads = ["test_pass", "test_fail", "ref_sel2", "ref_sel1", "ref_sel0", "search_done", "in_range"]
+        idle = "check" if trigger == "search" else "search"
+        sequencer[idle] = "0"
+        loads = ["test_pass", "test_fail", "search_done", "in_range"]
 
-        rise = SEARCH_RISE_NS
-        lines = (with_trim_code(self.fixture_params, PIN_CODE)
+        rise = TRIGGER_RISE_NS
+        vectors = [f"v({trigger})", *RESULT_VECTORS]
+        lines = (with_trim_code(self.fixture_params, pin_code)
                  + model.pick(self.fixture, ["vt2", "vt1", "vt0", "rdac", "cdac", "vpin", "vpout", "rload",
-                                             "cload", "vload", "cdlo", "cdhi"])
+                                             "cload", "vload", "cdlo", "cdhi", "cdlev"])
                  + model.pick(self.tran_sources, ["vdd", "iref", "rref", "cref", "vclk", "rclk", "cclk"])
                  + self.top
                  + [f"Xdut {' '.join(dut[port] for port in self.top_ports)} banmira",
@@ -176,22 +182,29 @@ class Decks(model.Decks):
                     f"Xseq {' '.join(sequencer[port] for port in self.seq_ports)} seq_cosim",
                     *[f"C{net} {net} 0 5f" for net in loads],
                     "Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})",
-                    f"Vsearch search 0 pwl(0 0 {rise}n 0 {rise + 0.1:g}n {{vdd}})",
+                    f"V{trigger} {trigger} 0 pwl(0 0 {rise}n 0 {rise + 0.1:g}n {{vdd}})",
                     "Isrc 0 dac dc 0",
-                    f".save {' '.join(TRAN_VECTORS)}"])
+                    f".save {' '.join(vectors)}"])
         # ngspice holds every step to TSTEP unless given a ceiling; the clock edges are breakpoints.
-        control = [f"tran 20p {STOP_NS}n 0 500p", f"wrdata search.dat {' '.join(TRAN_VECTORS)}"]
-        return self.deck("cutoff search in co-simulation, trim pins at code 3", lines, control)
+        control = [f"tran 20p {STOP_NS}n 0 500p", f"wrdata search.dat {' '.join(vectors)}"]
+        return self.deck(f"cutoff {trigger} in co-simulation, trim pins at code {pin_code}", lines, control)
 
     def ac(self, code):
         lines = (self.top + with_trim_code(model.lines_without_includes(self.fixture_path), code)
-                 + model.pick(self.sources, ["vdd", "iref", "rref", "cref", "vinj", "vten", "isrc"])
+                 + model.pick(self.sources, ["vdd", "iref", "rref", "cref", "vinj", "vten", "vinj2", "vfen", "vhold",
+                                               "isrc"])
                  + [".save i(vpout)"])
         control = ["ac dec 50 100k 2g", "wrdata search_ac.txt i(vpout)"]
         return self.deck(f"AC response at trim code {code}", lines, control)
 
 
-def main():
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--check", action="store_true", help="run the check input at the pins' code instead of a search")
+    parser.add_argument("--pins", type=int, default=PIN_CODE, choices=range(8), help="trim code on the pins")
+    options = parser.parse_args(arguments)
+    trigger = "check" if options.check else "search"
+
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -201,11 +214,11 @@ def main():
     decks = Decks(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
     decks.cosim_include(folder)
-    log = measure.run_ngspice(decks.search(), folder, "search")
+    log = measure.run_ngspice(decks.search(trigger, options.pins), folder, "search")
     # A failed operating point falls back to a transient one, which leaves the latches undefined.
     if "Transient op started" in log:
         raise measure.SimulationError("search: the operating point failed and ngspice fell back to a transient one")
-    found = read_search(folder / "search.dat", supply)
+    found = read_search(folder / "search.dat", supply, trigger)
 
     measure.run_ngspice(decks.ac(found["code"]), folder, "search_ac")
     cutoff = read_cutoff(folder / "search_ac.txt")
@@ -218,7 +231,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (measure.SimulationError, ValueError, KeyError, OSError) as error:
         print(f"search failed: {error}", file=sys.stderr)
         sys.exit(1)

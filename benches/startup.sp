@@ -10,6 +10,9 @@ Cref iref 0 100f
 
 Vinj inject 0 0
 Vten test_en 0 0
+Vinj2 inject2 0 0
+Vfen freeze_en 0 0
+Vhold hold 0 0
 
 * An idle input would read near 0 at iout even with the bias off, so the input is held at
 * +10 uA and the bench fails unless iout ends within 1 dB of it.

@@ -9,6 +9,9 @@ Cref iref 0 100f
 
 Vinj inject 0 0
 Vten test_en 0 0
+Vinj2 inject2 0 0
+Vfen freeze_en 0 0
+Vhold hold 0 0
 
 * 10 uA input step with a 1 ns edge
 Isrc 0 dac pwl(0 0 50n 0 51n 10u)

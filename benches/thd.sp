@@ -9,6 +9,9 @@ Cref iref 0 100f
 
 Vinj inject 0 0
 Vten test_en 0 0
+Vinj2 inject2 0 0
+Vfen freeze_en 0 0
+Vhold hold 0 0
 
 * 10 MHz, 10 uA peak
 Isrc 0 dac sin(0 10u 10meg)

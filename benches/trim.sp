@@ -10,6 +10,9 @@ Cref iref 0 100f
 * normal mode
 Vinj inject 0 0
 Vten test_en 0 0
+Vinj2 inject2 0 0
+Vfen freeze_en 0 0
+Vhold hold 0 0
 
 Isrc 0 dac dc 0 ac 1
 

@@ -10,6 +10,9 @@ Rref iref 0 1meg
 Cref iref 0 100f
 Vinj inject 0 {vdd*inject_on}
 Vten test_en 0 0
+Vinj2 inject2 0 0
+Vfen freeze_en 0 0
+Vhold hold 0 0
 Isrc 0 dac dc {iin_ua*1e-6}
 
 .control

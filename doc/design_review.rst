@@ -10,7 +10,9 @@ crossings of the specified ranges, with the repairs made before the core was dra
 what a reviewer who saw only the specification, the plan and the changed netlists found in the second
 cut, which was by then already drawn. The sixth holds the cases that a reviewer who saw only the
 specification, the plan and the landed netlists and results found in the plan's trim, cutoff search
-and fourth-order version, before any of them was built.
+and fourth-order version, before any of them was built. The seventh holds the cases that a reviewer
+who saw the specification, the plan, the landed netlists and the first search's figures found in the
+plan's search on held levels, before it was built.
 
 .. list-table:: Findings of the plan review
    :header-rows: 1
@@ -332,3 +334,54 @@ and fourth-order version, before any of them was built.
      - medium
      - Stage 2 runs at 2 I_U. Not built yet.
      - the fourth-order version's power, thd and mismatch offset, not built yet
+
+.. list-table:: Cases from the review of the held-level search
+   :header-rows: 1
+   :widths: 40 8 32 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A negative baseline reads as zero. A part at -3 uA of offset has its baseline below DAC code
+       0, so the level sits (1 - r) 3 = 1.3 uA too high, the threshold marks 56.6 MHz, the search
+       ends at 55.3 MHz and the 55 MHz check, raised alike, passes it.
+     - high
+     - The freeze adds a pedestal of about 4 uA to the held current where it meets the level DAC,
+       so readings span about -4 to +27 uA, and a reading at either end of the range (code 0 or
+       127) fails the part.
+     - RTL bench parts at -6, -3, +3 and +6 uA (seq_rtl); search_cutoff_mismatch on ten samples at
+       slow_cold; the search on the 40 mismatch samples, run outside CI and recorded in the design
+       notes
+   * - The search truncates. Successive approximation ends at the highest code that reads slow, so
+       the cutoff lands up to one step below the level, and with the level at 50 MHz the search ends
+       at 46.7 to 51.5 MHz over the corners.
+     - high
+     - The search level sits half a mean trim step above the target, at 51.7 MHz, and the budget
+       counts the trim term as one step below it.
+     - search_cutoff at five corners; RTL bench parts whose cutoffs straddle the level at adjacent
+       codes
+   * - Reference settling sets the search time. Behind the comparator's 144 um2 mirrors about 18
+       code changes at 121 to 181 ns take 2.2 to 3.3 us against 2 us, and above_lo needs ilo below
+       ihi, which leaves no room for a 20 uA level.
+     - high
+     - The level DAC sources into the freeze's comparison node through its own cascodes and
+       switches, with no mirror gate in the path, and the window's low reference is a fixed 10 uA
+       again. The sequence counts cycles.
+     - search_time at five corners; the DAC settling run at slow_cold (crossings, recorded in the
+       design notes)
+   * - Two budget terms were understated. i0 and i1 were each truncated and the level rounded
+       again, so the threshold erred by -1.5 to +0.5 codes. The Q term was taken at a fixed
+       omega0, while the row is on the -3 dB frequency.
+     - medium
+     - The level DAC has a half code (0.125 uA). Measurements use whole codes and trials the half
+       code on top, so each measurement rounds. The design notes' budget gives both instants with
+       the Q term at a fixed -3 dB frequency and the clock's duty cycle for a falling edge.
+     - the design notes' search budget with bench figures; the search on mismatch samples
+   * - Decision noise was in no budget and no bench. A freeze fast enough for the lag term has kT/C
+       noise of about 0.065 uA rms at 85 C, and three freezes move the threshold by 0.08 uA rms,
+       2.3% of cutoff at 3 sigma, which ngspice's transient does not show.
+     - medium
+     - A noise line in the budget, from .noise of the freeze in track mode integrated over its
+       bandwidth.
+     - freeze_noise at every corner (block_freeze)

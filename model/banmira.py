@@ -34,8 +34,12 @@ SWEEP_SPAN = 0.15
 CURVE_SPAN = 0.1
 STEP = 1.01
 
-# fixture sources of the trim and low reference pins
-PIN_SOURCES = ["vt2", "vt1", "vt0", "vr5", "vr4", "vr3", "vr2", "vr1", "vr0"]
+# fixture sources of the trim and level DAC pins
+PIN_SOURCES = ["vt2", "vt1", "vt0", "vl7", "vl6", "vl5", "vl4", "vl3", "vl2", "vl1", "vl0"]
+# holding level for the freeze's nets where a block runs without the freeze; no current flows there
+LEVEL_NODE_V = 0.6
+# bench sources that hold the test and search controls low
+IDLE_CONTROLS = ["vinj", "vten", "vinj2", "vfen", "vhold"]
 
 
 # netlist parsing
@@ -161,7 +165,7 @@ class Decks:
     def __init__(self, header, netlist):
         self.header, self.netlist = header, netlist
         self.ports = netlist_ports(netlist)
-        for cell in ("bias_gen", "in_buf", "core", "out_mirror"):
+        for cell in ("bias_gen", "in_buf", "core", "out_mirror", "freeze"):
             if cell not in self.ports:
                 raise measure.SimulationError(f"the netlist holds no subcircuit {cell}")
         self.fixture, self.fixture_params = bench_elements(ROOT / "benches" / "fixture.inc")
@@ -187,12 +191,13 @@ class Decks:
 
     def neighbours(self):
         """The core among its real neighbours, with the DAC at iin and the next stage at iout."""
-        return (self.supplies("vinj", "vten") + self.pins()
+        return (self.supplies(*IDLE_CONTROLS) + self.pins()
                 + pick(self.fixture, ["rdac", "cdac", "vpin", "vpout", "rload", "cload", "vload",
-                                           "cdlo", "cdhi"])
+                                           "cdlo", "cdhi", "cdlev"])
                 + [self.instance("Xbias", "bias_gen"), self.instance("Xin", "in_buf"),
                    self.instance("Xcore", "core", copy_drain="core_drain"),
-                   "Vcd copy_drain core_drain 0", self.instance("Xout", "out_mirror")])
+                   "Vcd copy_drain core_drain 0", self.instance("Xout", "out_mirror"),
+                   self.instance("Xfreeze", "freeze")])
 
     def core_ports(self, probes):
         lines = self.neighbours() + ["Ia 0 nodea dc 0 ac 1", "Ib 0 g2 dc 0 ac 0"]
@@ -211,17 +216,18 @@ class Decks:
         return self.deck("core transfer curves, one port swept and the other held", lines, control)
 
     def in_buf(self, node_a):
-        lines = (self.supplies("vinj", "isrc") + self.pins() + pick(self.fixture, ["rdac", "cdac", "vpin"])
+        lines = (self.supplies("vinj", "vinj2", "isrc") + self.pins() + pick(self.fixture, ["rdac", "cdac", "vpin"])
                  + [self.instance("Xbias", "bias_gen"), self.instance("Xin", "in_buf"),
-                    f"Vhold nodea 0 dc {node_a:.9g}"])
+                    f"Vhold nodea 0 dc {node_a:.9g}", f"Vilevel ilevel 0 dc {LEVEL_NODE_V:g}"])
         control = ["ac dec 40 100k 2g", "wrdata in_buf.txt i(vhold) v(iin) i(vpin)"]
         return self.deck("in_buf into node A held at its level", lines, control)
 
     def out_mirror(self, sunk):
-        lines = (self.supplies("vten") + self.pins()
+        lines = (self.supplies("vten", "vfen") + self.pins()
                  + pick(self.fixture, ["vpout", "rload", "cload", "vload", "cdlo", "cdhi"])
                  + [self.instance("Xbias", "bias_gen"), self.instance("Xout", "out_mirror"),
-                    f"Icd copy_drain 0 dc {sunk:.9g} ac 1"])
+                    f"Icd copy_drain 0 dc {sunk:.9g} ac 1", f"Vfz fz_in 0 dc {LEVEL_NODE_V:g}",
+                    f"Vilevel ilevel 0 dc {LEVEL_NODE_V:g}", "Vistep2 istep2 0 dc 0.25"])
         control = ["op", "print i(vpout)", "ac dec 40 100k 2g", "wrdata out_mirror.txt i(vpout)"]
         return self.deck("out_mirror fed at copy_drain", lines, control)
 
@@ -253,18 +259,18 @@ class Decks:
             return [f"V{net}_{tag} {tag}_{net} 0 dc {levels[f'v({net})']:.9g}" for net in nets]
 
         lines = pick(self.sources, ["vdd"]) + self.fixture_params
-        lines += (hold("i", "vbn", "vbp", "vbpc", "istep", "nodea")
-                  + pick(self.sources, ["vinj", "isrc"], "i")
+        lines += (hold("i", "vbn", "vbp", "vbpc", "istep", "istep2", "nodea")
+                  + pick(self.sources, ["vinj", "vinj2", "isrc"], "i")
                   + pick(self.fixture, ["rdac", "cdac", "vpin"], "i")
                   + [self.instance("Xin_i", "in_buf", "i"), "Hsense_i sense_i 0 Vnodea_i 1", "Rsense_i sense_i 0 1meg"])
         lines += (hold("c", "vbp", "vbpc", "vbnc", *SELECTS) + [f"Vdrain_c c_drain 0 dc {levels['v(copy_drain)']:.9g}"]
                   + ["Ia_c 0 c_nodea dc 0 ac 1", self.instance("Xcore_c", "core", "c", copy_drain="drain"),
                      "Hsense_c sense_c 0 Vdrain_c 1", "Rsense_c sense_c 0 1meg"])
-        lines += (hold("o", "vbp", "vbpc", "vbnc", "ilo", "ihi") + pick(self.sources, ["vten"], "o")
+        lines += (hold("o", "vbp", "vbpc", "vbnc", "ilo", "ihi", "fz_in") + pick(self.sources, ["vten", "vfen"], "o")
                   + pick(self.fixture, ["vpout", "rload", "cload", "vload", "cdlo", "cdhi"], "o")
                   + [f"Icd_o o_copy_drain 0 dc {sunk:.9g} ac 1", self.instance("Xout_o", "out_mirror", "o"),
                      "Hsense_o sense_o 0 Vpout_o 1", "Rsense_o sense_o 0 1meg"])
-        lines += (hold("b", "istep", "ilo", "ihi") + pick(self.sources, ["iref", "rref", "cref"], "b")
+        lines += (hold("b", "istep", "istep2", "ilo", "ihi", "ilevel") + pick(self.sources, ["iref", "rref", "cref"], "b")
                   + pick(self.fixture, PIN_SOURCES, "b") + [self.instance("Xbias_b", "bias_gen", "b")]
                   + [f"Bsense_b sense_b 0 v = {weights['vbp']:.9g}*v(b_vbp) + {weights['vbn']:.9g}*v(b_vbn)"])
         point = f"lin 1 {NOISE_HZ:g} {NOISE_HZ:g}"
@@ -587,7 +593,8 @@ def bias_weights(fit, terms):
 
 SELECTS = ["cap_on2", "cap_on1", "cap_on0"]
 LEVELS = ["v(nodea)", "v(g2)", "v(copy_drain)", "i(vcd)", "i(vpout)", "v(vbn)", "v(vbp)", "v(vbpc)",
-          "v(vbnc)", "v(istep)", "v(ilo)", "v(ihi)", *(f"v({net})" for net in SELECTS)]
+          "v(vbnc)", "v(istep)", "v(istep2)", "v(ilo)", "v(ihi)", "v(fz_in)", "v(ilevel)",
+          *(f"v({net})" for net in SELECTS)]
 
 
 def environment():

@@ -44,12 +44,25 @@ class CutoffTest(unittest.TestCase):
 
 class SearchRunTest(unittest.TestCase):
     def test_known_edges(self):
-        # search crosses 0.6 V at 40.05 ns and search_done at 652.025 ns; trim reads 110
+        # search crosses 0.6 V at 40.05 ns, search_done at 652.025 ns and test_pass at 800.025 ns;
+        # trim reads 110
         found = search.read_search(case("search_tran.dat"), 1.2)
         self.assertEqual(found["code"], 6)
         self.assertEqual(found["in_range"], 1)
         self.assertEqual(found["verdict_pass"], 1)
-        self.assertAlmostEqual(found["search_ns"], 611.975, delta=0.001)
+        self.assertAlmostEqual(found["search_ns"], 759.975, delta=0.001)
+
+    def test_check_run_is_timed_from_check(self):
+        # the same run with its trigger column named check, and test_fail rising instead of test_pass
+        found = search.read_search(case("search_check_tran.dat"), 1.2, "check")
+        self.assertEqual(found["code"], 6)
+        self.assertEqual(found["in_range"], 0)
+        self.assertEqual(found["verdict_pass"], 0)
+        self.assertAlmostEqual(found["search_ns"], 759.975, delta=0.001)
+
+    def test_check_table_read_as_search_raises(self):
+        with self.assertRaises(measure.SimulationError):
+            search.read_search(case("search_check_tran.dat"), 1.2)
 
     def test_runs_that_cannot_be_read_raise(self):
         for name in ("search_missing.dat", "search_empty.txt", "search_tran_garbled.dat", "search_ac.txt",
@@ -69,7 +82,7 @@ class DeckTest(unittest.TestCase):
 
     def test_ports_in_another_order_are_taken_by_name(self):
         found = search.expect_ports(case("search_top.spice"), "banmira", search.TOP_PORTS)
-        self.assertEqual(found[-6:], ["ref0", "ref1", "ref2", "ref3", "ref4", "ref5"])
+        self.assertEqual(found[-8:], [f"level{bit}" for bit in range(8)])
 
     def test_missing_port_raises(self):
         with self.assertRaises(measure.SimulationError):
