@@ -1,42 +1,47 @@
 `timescale 1ns/1ps
 
 // This is the production self-test sequencer of the Banmira filter. A rising
-// start applies the 16 uA test step on inject twice and judges the window
-// comparator at the end of the baseline, once the first step has settled and
-// shortly after the second. A rising search first sets the trim by successive
-// approximation on a rising and a falling step, checks the code found against
-// the window's limits, and then runs the test at that code or fails at once.
-// Each verdict holds until reset, trim follows the pins until a search runs, and
-// ref_code sets the low comparator's reference DAC to 10 uA outside the trials.
+// start applies the 16 uA test step and judges the window comparator at the end
+// of the baseline, on the settled step, with a second step on top for the high
+// comparator, and shortly after a later step. A rising search or check first
+// measures the baseline and the settled step through the freeze by successive
+// approximation on the DAC, derives the search and limit levels from them, sets
+// the trim by three trials on held levels (search only) and checks the code
+// against both limits, then runs the test at that code or fails at once.
 module banmira_seq #(
     parameter int EARLY_CHECK_CYCLES = 3,
     parameter bit EARLY_READS_HIGH = 1'b1,
-    parameter int SETTLE_CYCLES = 8,
-    parameter int REF_SETTLE_CYCLES = 40,
-    parameter int SEARCH_SAMPLE_HALF = 3,
-    // Low comparator reference codes, 0.25 uA a step
-    parameter int REF_TEST_CODE = 40,
-    parameter int REF_SEARCH_CODE = 39,
-    parameter int REF_FAST_CODE = 44,
-    parameter int REF_SLOW_CODE = 28,
-    parameter int REF_STEP_CODE = 64
+    parameter int HIGH_CHECK_CYCLES = 4,
+    parameter int ENTRY_CYCLES = 12,
+    parameter int STEP_SETTLE_CYCLES = 8,
+    parameter int TRIAL_SETTLE_CYCLES = 8,
+    parameter int SAMPLE_CYCLES = 1,
+    parameter int COMPARE_CYCLES = 3,
+    // Fractions of the step, in 1/256
+    parameter int R_SEARCH = 149,
+    parameter int R_FAST = 159,
+    parameter int R_SLOW = 126
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
     input  logic       search,
+    input  logic       check,
     input  logic [2:0] trim_pins,
     input  logic       above_lo,
     input  logic       above_hi,
+    input  logic       above_level,
     output logic       inject,
+    output logic       inject2,
     output logic       test_en,
+    output logic       freeze_en,
+    output logic       hold,
     output logic       test_pass,
     output logic       test_fail,
     output logic [2:0] trim,
-    output logic [2:0] ref_sel,
+    output logic [7:0] level,
     output logic       search_done,
-    output logic       in_range,
-    output logic [5:0] ref_code
+    output logic       in_range
 );
 
     // Test edges, counted from the one that raises test_en
@@ -45,39 +50,50 @@ module banmira_seq #(
     localparam int GAP_CYCLES = 8;
 
     localparam int FIRST_STEP_EDGE = BASELINE_CYCLES;
-    localparam int GAP_EDGE = FIRST_STEP_EDGE + STEP_CYCLES;
-    localparam int SECOND_STEP_EDGE = GAP_EDGE + GAP_CYCLES;
+    localparam int SETTLED_EDGE = FIRST_STEP_EDGE + STEP_CYCLES;
+    localparam int HIGH_EDGE = SETTLED_EDGE + HIGH_CHECK_CYCLES;
+    localparam int SECOND_STEP_EDGE = HIGH_EDGE + GAP_CYCLES;
     localparam int EARLY_CHECK_EDGE = SECOND_STEP_EDGE + EARLY_CHECK_CYCLES;
 
-    // Trial edges, counted from the one that sets the trial up
-    // An odd sample count lands on a falling edge, whose capture flop adds
-    // half a cycle ahead of the two-flop synchroniser.
-    localparam bit SAMPLE_ON_FALL = SEARCH_SAMPLE_HALF % 2 == 1;
-    localparam int SAMPLE_READY_CYCLES = SEARCH_SAMPLE_HALF / 2 + 2 + int'(SAMPLE_ON_FALL);
-    localparam int LONGEST_SETTLE = REF_SETTLE_CYCLES > SETTLE_CYCLES ? REF_SETTLE_CYCLES : SETTLE_CYCLES;
-    localparam int LONGEST_DECISION = LONGEST_SETTLE + SAMPLE_READY_CYCLES;
+    // A comparator reading acts two edges after the synchroniser's first flop takes it.
+    localparam int DECIDE_CYCLES = COMPARE_CYCLES + 2;
+    localparam int STEP_EDGE = TRIAL_SETTLE_CYCLES;
+    localparam int SAMPLE_EDGE = STEP_EDGE + SAMPLE_CYCLES;
+    localparam int TRIAL_CYCLES = SAMPLE_EDGE + DECIDE_CYCLES;
 
-    localparam int LAST_EDGE = LONGEST_DECISION > EARLY_CHECK_EDGE + 3 ? LONGEST_DECISION : EARLY_CHECK_EDGE + 3;
+    // Level arithmetic: a range check, eight multiply steps and the rounding
+    localparam int RANGE_EDGE = 1;
+    localparam int ROUND_EDGE = RANGE_EDGE + 9;
+    localparam int LEVELS_CYCLES = ROUND_EDGE + 1;
+
+    localparam int LONGEST_A = ENTRY_CYCLES > STEP_SETTLE_CYCLES ? ENTRY_CYCLES : STEP_SETTLE_CYCLES;
+    localparam int LONGEST_B = TRIAL_CYCLES > LEVELS_CYCLES ? TRIAL_CYCLES : LEVELS_CYCLES;
+    localparam int LONGEST_C = EARLY_CHECK_EDGE + 3 > DECIDE_CYCLES ? EARLY_CHECK_EDGE + 3 : DECIDE_CYCLES;
+    localparam int LONGEST_AB = LONGEST_A > LONGEST_B ? LONGEST_A : LONGEST_B;
+    localparam int LAST_EDGE = LONGEST_AB > LONGEST_C ? LONGEST_AB : LONGEST_C;
     localparam int COUNT_BITS = $clog2(LAST_EDGE + 1);
 
-    // Trials in order: rising search, falling search, then the window check
-    // against the fast limit and the slow limit, each rising then falling
-    localparam int TRIAL_FALL_SEARCH = 3;
-    localparam int TRIAL_FAST_RISE = 6;
-    localparam int TRIAL_FAST_FALL = 7;
-    localparam int TRIAL_SLOW_RISE = 8;
-    localparam int TRIAL_SLOW_FALL = 9;
+    // Trials: three search bits, then the fast and the slow limit
+    localparam logic [2:0] TRIAL_FAST = 3'd3;
+    localparam logic [2:0] TRIAL_SLOW = 3'd4;
 
-    // Low comparator references, ref_sel[1:0]
-    localparam logic [1:0] REFERENCE_TEST = 2'd0;
-    localparam logic [1:0] REFERENCE_SEARCH = 2'd1;
-    localparam logic [1:0] REFERENCE_FAST = 2'd2;
-    localparam logic [1:0] REFERENCE_SLOW = 2'd3;
+    localparam logic [6:0] FIRST_PROBE = 7'b1000000;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
+        IDLE,
+        ENTRY,
+        MEASURE,
+        STEP_SETTLE,
+        LEVELS,
+        TRIAL,
+        TEST
+    } phase_t;
+
+    typedef enum logic [2:0] {
         CHECK_NONE,
         CHECK_BASELINE,
         CHECK_SETTLED,
+        CHECK_HIGH,
         CHECK_EARLY
     } check_t;
 
@@ -85,162 +101,175 @@ module banmira_seq #(
     logic       start_last;
     logic [1:0] search_sync;
     logic       search_last;
+    logic [1:0] check_sync;
+    logic       check_last;
     logic [1:0] above_lo_sync;
     logic [1:0] above_hi_sync;
-    logic       above_lo_fall;
-    logic [1:0] above_lo_fall_sync;
+    logic [1:0] above_level_sync;
 
-    logic       start_rise;
-    logic       search_rise;
-    logic       window_low;
-    logic       window_inside;
-    logic       early_ok;
-    logic       search_reading;
+    logic start_rise;
+    logic search_rise;
+    logic check_rise;
+    logic idle;
+    logic window_low;
+    logic window_inside;
+    logic window_high;
+    logic early_ok;
+    logic reads_above;
 
-    logic                  running;
+    phase_t                phase;
     logic [COUNT_BITS-1:0] cycle;
-    logic [COUNT_BITS-1:0] step_edge;
-    logic [COUNT_BITS-1:0] decision_edge;
     check_t                check_sampled;
     check_t                check_ready;
     logic                  baseline_ok;
     logic                  settled_ok;
+    logic                  high_ok;
 
     logic       searched;
-    logic       searching;
-    logic [3:0] trial;
-    logic [2:0] trim_code;
-    logic [2:0] rise_code;
-    logic       first_reading;
-    logic       too_fast;
+    logic       measuring_step;
+    logic [6:0] reading;
+    logic [6:0] probe;
+    logic [6:0] baseline_code;
+    logic [6:0] step_code;
+    logic [6:0] kept;
+    logic [6:0] difference;
+    logic       out_of_range;
 
-    logic       trial_falling;
-    logic       trial_fast;
-    logic [1:0] trial_bit;
+    logic [14:0] product_search;
+    logic [14:0] product_fast;
+    logic [14:0] product_slow;
+    logic [6:0]  level_search;
+    logic [6:0]  level_fast;
+    logic [6:0]  level_slow;
+    logic [2:0]  multiply_bit;
+
+    logic [2:0] trial;
+    logic [2:0] trim_code;
     logic [2:0] decided_code;
-    logic [3:0] code_sum;
-    logic [3:0] next_trial;
-    logic       next_falling;
-    logic [1:0] next_reference;
-    logic [5:0] next_ref_code;
+    logic [1:0] trial_bit;
+    logic       trial_fast;
+    logic       too_fast;
+    logic [2:0] next_trial;
 
     // Synchronisers
+    // start, search and check reset high, so a pin held high through reset does
+    // not read as a rise when reset ends.
     always_ff @(posedge clk or negedge rst_n) begin
-        // The start and search synchronisers reset high, so a pin held high
-        // through reset does not read as a rise when reset ends.
         if (!rst_n) begin
             start_sync <= '1;
             start_last <= 1'b1;
             search_sync <= '1;
             search_last <= 1'b1;
+            check_sync <= '1;
+            check_last <= 1'b1;
             above_lo_sync <= '0;
             above_hi_sync <= '0;
-            above_lo_fall_sync <= '0;
+            above_level_sync <= '0;
         end else begin
             start_sync <= {start_sync[0], start};
             start_last <= start_sync[1];
             search_sync <= {search_sync[0], search};
             search_last <= search_sync[1];
+            check_sync <= {check_sync[0], check};
+            check_last <= check_sync[1];
             above_lo_sync <= {above_lo_sync[0], above_lo};
             above_hi_sync <= {above_hi_sync[0], above_hi};
-            above_lo_fall_sync <= {above_lo_fall_sync[0], above_lo_fall};
+            above_level_sync <= {above_level_sync[0], above_level};
         end
-    end
-
-    // Search sample on the falling edge
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            above_lo_fall <= 1'b0;
-        else
-            above_lo_fall <= above_lo;
     end
 
     assign start_rise = start_sync[1] && !start_last;
     assign search_rise = search_sync[1] && !search_last;
+    assign check_rise = check_sync[1] && !check_last;
+    assign idle = phase == IDLE && !test_pass && !test_fail;
+
     assign window_low = !above_lo_sync[1];
     assign window_inside = above_lo_sync[1] && !above_hi_sync[1];
+    assign window_high = above_lo_sync[1] && above_hi_sync[1];
     assign early_ok = EARLY_READS_HIGH ? window_inside : !window_low;
-    assign search_reading = SAMPLE_ON_FALL ? above_lo_fall_sync[1] : above_lo_sync[1];
+    assign reads_above = above_level_sync[1];
 
     assign trim = searched ? trim_code : trim_pins;
 
-    // Trial decision
-    // A rising trial is fast when the comparator already reads high, a falling
-    // one when it already reads low.
-    function automatic logic is_falling(input logic [3:0] index);
-        return (index >= 4'(TRIAL_FALL_SEARCH) && index < 4'(TRIAL_FAST_RISE))
-            || index == 4'(TRIAL_FAST_FALL) || index == 4'(TRIAL_SLOW_FALL);
+    // Successive approximation
+    // A bit stays where the held current reads above the code.
+    assign kept = reads_above ? reading : reading & ~probe;
+
+    assign difference = step_code - baseline_code;
+    assign out_of_range = baseline_code == 7'd0 || baseline_code == 7'd127
+        || step_code == 7'd0 || step_code == 7'd127 || step_code <= baseline_code;
+
+    // Levels
+    // Each product r x (i1 - i0) is built MSB first, one bit of r a cycle, and the
+    // level rounds it: L = i0 + (r x (i1 - i0) + 128) / 256.
+    function automatic logic [14:0] multiply_step(input logic [14:0] product, input int fraction,
+                                                  input logic [2:0] index, input logic [6:0] value);
+        logic [7:0] bits;
+        bits = 8'(fraction);
+        return {product[13:0], 1'b0} + (bits[index] ? 15'(value) : 15'd0);
     endfunction
 
-    function automatic logic [1:0] reference_of(input logic [3:0] index);
-        if (index < 4'(TRIAL_FAST_RISE)) return REFERENCE_SEARCH;
-        if (index < 4'(TRIAL_SLOW_RISE)) return REFERENCE_FAST;
-        return REFERENCE_SLOW;
+    function automatic logic [6:0] rounded_level(input logic [14:0] product, input logic [6:0] base);
+        logic [15:0] sum;
+        sum = {1'b0, product} + 16'd128;
+        return base + 7'(sum[15:8]);
     endfunction
 
-    // Reference DAC code, 0.25 uA a step
-    // A falling trial compares against the step less the rising level.
-    function automatic logic [5:0] code_of(input logic falling, input logic [1:0] reference);
-        logic [5:0] level;
-        case (reference)
-            REFERENCE_SEARCH: level = 6'(REF_SEARCH_CODE);
-            REFERENCE_FAST: level = 6'(REF_FAST_CODE);
-            REFERENCE_SLOW: level = 6'(REF_SLOW_CODE);
-            default: level = 6'(REF_TEST_CODE);
-        endcase
-        return falling ? 6'(REF_STEP_CODE - int'(level)) : level;
-    endfunction
-
-    // Settling of each trial
-    // A trial that changes the reference code waits REF_SETTLE_CYCLES, because the
-    // comparator's reference mirror takes up to 180 ns at slow_cold to follow the DAC.
-    function automatic int settle_of(input logic [3:0] index);
-        if ((index > 4'd0 && index < 4'(TRIAL_FALL_SEARCH))
-                || (index > 4'(TRIAL_FALL_SEARCH) && index < 4'(TRIAL_FAST_RISE)))
-            return SETTLE_CYCLES;
-        return REF_SETTLE_CYCLES;
-    endfunction
-
-    assign step_edge = COUNT_BITS'(settle_of(trial));
-    assign decision_edge = COUNT_BITS'(settle_of(trial) + SAMPLE_READY_CYCLES);
-
-    assign trial_falling = is_falling(trial);
-    assign trial_fast = trial_falling ? !search_reading : search_reading;
-    assign trial_bit = trial < 4'(TRIAL_FALL_SEARCH) ? 2'(2 - trial) : 2'(5 - trial);
+    // Trials
+    // A fast trial reads above its level and clears its bit, because a higher
+    // code is a faster filter.
+    assign trial_fast = reads_above;
+    assign trial_bit = 2'(2 - int'(trial));
 
     always_comb begin
         decided_code = trim_code;
         if (trial_fast) decided_code[trial_bit] = 1'b0;
+        if (trial_bit != 2'd0) decided_code[trial_bit - 2'd1] = 1'b1;
     end
 
-    assign code_sum = {1'b0, rise_code} + {1'b0, decided_code} + 4'd1;
-    assign next_trial = trial + 4'd1;
-    assign next_falling = is_falling(next_trial);
-    assign next_reference = reference_of(next_trial);
-    assign next_ref_code = code_of(next_falling, next_reference);
+    assign next_trial = trial + 3'd1;
 
-    // Sequence, search and checks
+    function automatic logic [7:0] trial_level(input logic [2:0] index, input logic [6:0] search_value,
+                                               input logic [6:0] fast_value, input logic [6:0] slow_value);
+        if (index == TRIAL_FAST) return {fast_value, 1'b1};
+        if (index == TRIAL_SLOW) return {slow_value, 1'b1};
+        return {search_value, 1'b1};
+    endfunction
+
+    // Sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            running <= 1'b0;
+            phase <= IDLE;
             cycle <= '0;
             inject <= 1'b0;
+            inject2 <= 1'b0;
             test_en <= 1'b0;
+            freeze_en <= 1'b0;
+            hold <= 1'b0;
+            level <= '0;
             check_sampled <= CHECK_NONE;
             check_ready <= CHECK_NONE;
             baseline_ok <= 1'b0;
             settled_ok <= 1'b0;
+            high_ok <= 1'b0;
             test_pass <= 1'b0;
             test_fail <= 1'b0;
             searched <= 1'b0;
-            searching <= 1'b0;
+            measuring_step <= 1'b0;
+            reading <= '0;
+            probe <= '0;
+            baseline_code <= '0;
+            step_code <= '0;
+            product_search <= '0;
+            product_fast <= '0;
+            product_slow <= '0;
+            level_search <= '0;
+            level_fast <= '0;
+            level_slow <= '0;
+            multiply_bit <= '0;
             trial <= '0;
             trim_code <= '0;
-            rise_code <= '0;
-            first_reading <= 1'b0;
             too_fast <= 1'b0;
-            ref_sel <= '0;
-            ref_code <= 6'(REF_TEST_CODE);
             search_done <= 1'b0;
             in_range <= 1'b0;
         end else begin
@@ -248,91 +277,164 @@ module banmira_seq #(
             check_ready <= check_sampled;
 
             // We load 1 here, so at every later edge the count equals that
-            // edge's number counted from the one that started the test or the trial.
-            if (!searched && !running && !test_pass && !test_fail && search_rise) begin
-                searched <= 1'b1;
-                searching <= 1'b1;
-                test_en <= 1'b1;
-                trial <= '0;
-                trim_code <= 3'b100;
-                ref_sel <= {1'b0, REFERENCE_SEARCH};
-                ref_code <= code_of(1'b0, REFERENCE_SEARCH);
-                cycle <= COUNT_BITS'(1);
-            end else if (!running && !searching && !test_pass && !test_fail && start_rise) begin
-                running <= 1'b1;
-                test_en <= 1'b1;
-                cycle <= COUNT_BITS'(1);
-            end else if (searching) begin
-                cycle <= cycle + COUNT_BITS'(1);
-                if (cycle == step_edge)
-                    inject <= !trial_falling;
+            // edge's number counted from the one that began the phase.
+            cycle <= cycle + COUNT_BITS'(1);
 
-                if (cycle == decision_edge) begin
-                    cycle <= COUNT_BITS'(1);
-                    trial <= next_trial;
-                    inject <= next_falling;
-                    ref_sel <= {next_falling, next_reference};
-                    ref_code <= next_ref_code;
-
-                    if (trial < 4'(TRIAL_FAST_RISE)) begin
-                        trim_code <= decided_code;
-                        if (trial_bit != 2'd0)
-                            trim_code[trial_bit - 2'd1] <= 1'b1;
+            case (phase)
+                IDLE: begin
+                    if (idle && !searched && search_rise) begin
+                        searched <= 1'b1;
+                        trim_code <= 3'b100;
+                        trial <= '0;
+                        freeze_en <= 1'b1;
+                        measuring_step <= 1'b0;
+                        phase <= ENTRY;
+                        cycle <= COUNT_BITS'(1);
+                    end else if (idle && check_rise) begin
+                        trial <= TRIAL_FAST;
+                        freeze_en <= 1'b1;
+                        measuring_step <= 1'b0;
+                        phase <= ENTRY;
+                        cycle <= COUNT_BITS'(1);
+                    end else if (idle && start_rise) begin
+                        test_en <= 1'b1;
+                        phase <= TEST;
+                        cycle <= COUNT_BITS'(1);
                     end
+                end
 
-                    case (trial)
-                        4'(TRIAL_FALL_SEARCH - 1): begin
-                            rise_code <= decided_code;
-                            trim_code <= 3'b100;
+                ENTRY, STEP_SETTLE: begin
+                    if (cycle == COUNT_BITS'(phase == ENTRY ? ENTRY_CYCLES : STEP_SETTLE_CYCLES)) begin
+                        hold <= 1'b1;
+                        reading <= FIRST_PROBE;
+                        probe <= FIRST_PROBE;
+                        level <= {FIRST_PROBE, 1'b0};
+                        phase <= MEASURE;
+                        cycle <= COUNT_BITS'(1);
+                    end
+                end
+
+                MEASURE: begin
+                    if (cycle == COUNT_BITS'(DECIDE_CYCLES)) begin
+                        cycle <= COUNT_BITS'(1);
+                        if (probe[0]) begin
+                            hold <= 1'b0;
+                            level <= '0;
+                            if (measuring_step) begin
+                                step_code <= kept;
+                                inject <= 1'b0;
+                                phase <= LEVELS;
+                            end else begin
+                                baseline_code <= kept;
+                                inject <= 1'b1;
+                                measuring_step <= 1'b1;
+                                phase <= STEP_SETTLE;
+                            end
+                        end else begin
+                            reading <= kept | (probe >> 1);
+                            probe <= probe >> 1;
+                            level <= {kept | (probe >> 1), 1'b0};
                         end
-                        4'(TRIAL_FAST_RISE - 1): trim_code <= code_sum[3:1];
-                        4'(TRIAL_FAST_RISE), 4'(TRIAL_SLOW_RISE): first_reading <= trial_fast;
-                        4'(TRIAL_FAST_FALL): too_fast <= first_reading && trial_fast;
-                        4'(TRIAL_SLOW_FALL): begin
-                            // Too slow when both slow-limit trials read slow
-                            searching <= 1'b0;
+                    end
+                end
+
+                LEVELS: begin
+                    if (cycle == COUNT_BITS'(RANGE_EDGE)) begin
+                        if (out_of_range) begin
+                            phase <= IDLE;
+                            freeze_en <= 1'b0;
                             search_done <= 1'b1;
-                            inject <= 1'b0;
-                            ref_sel <= {1'b0, REFERENCE_TEST};
-                            ref_code <= 6'(REF_TEST_CODE);
-                            if (too_fast || (!first_reading && !trial_fast)) begin
-                                in_range <= 1'b0;
-                                test_en <= 1'b0;
+                            test_fail <= 1'b1;
+                        end
+                        product_search <= '0;
+                        product_fast <= '0;
+                        product_slow <= '0;
+                        multiply_bit <= 3'd7;
+                    end else if (cycle < COUNT_BITS'(ROUND_EDGE)) begin
+                        product_search <= multiply_step(product_search, R_SEARCH, multiply_bit, difference);
+                        product_fast <= multiply_step(product_fast, R_FAST, multiply_bit, difference);
+                        product_slow <= multiply_step(product_slow, R_SLOW, multiply_bit, difference);
+                        multiply_bit <= multiply_bit - 3'd1;
+                    end else if (cycle == COUNT_BITS'(ROUND_EDGE)) begin
+                        level_search <= rounded_level(product_search, baseline_code);
+                        level_fast <= rounded_level(product_fast, baseline_code);
+                        level_slow <= rounded_level(product_slow, baseline_code);
+                    end else begin
+                        level <= trial_level(trial, level_search, level_fast, level_slow);
+                        phase <= TRIAL;
+                        cycle <= COUNT_BITS'(1);
+                    end
+                end
+
+                TRIAL: begin
+                    if (cycle == COUNT_BITS'(STEP_EDGE))
+                        inject <= 1'b1;
+                    if (cycle == COUNT_BITS'(SAMPLE_EDGE))
+                        hold <= 1'b1;
+
+                    if (cycle == COUNT_BITS'(TRIAL_CYCLES)) begin
+                        cycle <= COUNT_BITS'(1);
+                        hold <= 1'b0;
+                        inject <= 1'b0;
+                        trial <= next_trial;
+                        level <= trial_level(next_trial, level_search, level_fast, level_slow);
+
+                        if (trial < TRIAL_FAST)
+                            trim_code <= decided_code;
+                        if (trial == TRIAL_FAST)
+                            too_fast <= trial_fast;
+
+                        // Too slow when the slow limit's trial reads slow
+                        if (trial == TRIAL_SLOW) begin
+                            level <= '0;
+                            freeze_en <= 1'b0;
+                            search_done <= 1'b1;
+                            if (too_fast || !trial_fast) begin
+                                phase <= IDLE;
                                 test_fail <= 1'b1;
                             end else begin
                                 in_range <= 1'b1;
-                                running <= 1'b1;
+                                test_en <= 1'b1;
+                                phase <= TEST;
                             end
                         end
+                    end
+                end
+
+                TEST: begin
+                    case (cycle)
+                        COUNT_BITS'(FIRST_STEP_EDGE): begin
+                            inject <= 1'b1;
+                            check_sampled <= CHECK_BASELINE;
+                        end
+                        COUNT_BITS'(SETTLED_EDGE): begin
+                            inject2 <= 1'b1;
+                            check_sampled <= CHECK_SETTLED;
+                        end
+                        COUNT_BITS'(HIGH_EDGE): begin
+                            inject <= 1'b0;
+                            inject2 <= 1'b0;
+                            check_sampled <= CHECK_HIGH;
+                        end
+                        COUNT_BITS'(SECOND_STEP_EDGE): inject <= 1'b1;
+                        COUNT_BITS'(EARLY_CHECK_EDGE): check_sampled <= CHECK_EARLY;
                         default: ;
                     endcase
                 end
-            end else if (running) begin
-                cycle <= cycle + COUNT_BITS'(1);
-                case (cycle)
-                    COUNT_BITS'(FIRST_STEP_EDGE): begin
-                        inject <= 1'b1;
-                        check_sampled <= CHECK_BASELINE;
-                    end
-                    COUNT_BITS'(GAP_EDGE): begin
-                        inject <= 1'b0;
-                        check_sampled <= CHECK_SETTLED;
-                    end
-                    COUNT_BITS'(SECOND_STEP_EDGE): inject <= 1'b1;
-                    COUNT_BITS'(EARLY_CHECK_EDGE): check_sampled <= CHECK_EARLY;
-                    default: ;
-                endcase
-            end
+
+                default: phase <= IDLE;
+            endcase
 
             case (check_ready)
                 CHECK_BASELINE: baseline_ok <= window_low;
                 CHECK_SETTLED: settled_ok <= window_inside;
+                CHECK_HIGH: high_ok <= window_high;
                 CHECK_EARLY: begin
-                    running <= 1'b0;
+                    phase <= IDLE;
                     inject <= 1'b0;
                     test_en <= 1'b0;
-                    test_pass <= baseline_ok && settled_ok && early_ok;
-                    test_fail <= !(baseline_ok && settled_ok && early_ok);
+                    test_pass <= baseline_ok && settled_ok && high_ok && early_ok;
+                    test_fail <= !(baseline_ok && settled_ok && high_ok && early_ok);
                 end
                 default: ;
             endcase
