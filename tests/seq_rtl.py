@@ -8,7 +8,7 @@ import sys
 
 RTL = "rtl/banmira_seq.sv"
 BENCHES = (
-    ("seq_tb", "tests/seq_tb.sv", "seq_tb finished", ("failures",)),
+    ("seq_tb", "tests/seq_tb.sv", "seq_tb finished", ("scenarios", "failures")),
     ("seq_reset_tb", "tests/seq_reset_tb.sv", "seq_reset_tb finished", ("reset_unknowns", "reset_failures")),
 )
 
@@ -41,8 +41,11 @@ def parse_log(text, end_line, keys, source="log"):
 
 
 def figures(counts):
-    """failures and reset_unknowns from the counts of both benches."""
+    """Scenarios, failures and reset_unknowns from the counts of both benches."""
+    if counts["scenarios"] == 0:
+        raise BenchError("the RTL bench ran no scenario")
     return {
+        "scenarios": counts["scenarios"],
         "failures": counts["failures"] + counts["reset_failures"],
         "reset_unknowns": counts["reset_unknowns"],
     }
@@ -81,7 +84,12 @@ def main():
     except BenchError as error:
         print(f"seq_rtl: {error}", file=sys.stderr)
         return 1
-    result = figures(counts)
+    try:
+        result = figures(counts)
+    except BenchError as error:
+        print(f"seq_rtl: {error}", file=sys.stderr)
+        return 1
+    print(f"scenarios = {result['scenarios']}")
     print(f"failures = {result['failures']}")
     print(f"reset_unknowns = {result['reset_unknowns']}")
     return 0

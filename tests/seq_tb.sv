@@ -680,29 +680,43 @@ module seq_tb;
         end
     endtask
 
+    function automatic string phase_name(input int phase);
+        case (phase)
+            PHASE_ENTRY: return "entry";
+            PHASE_BASELINE: return "baseline measurement";
+            PHASE_STEP_SETTLE: return "step settling";
+            PHASE_STEP: return "step measurement";
+            PHASE_LEVELS: return "level arithmetic";
+            PHASE_SEARCH: return "search trials";
+            PHASE_WINDOW: return "window check";
+            PHASE_TEST: return "test";
+            default: return "idle state";
+        endcase
+    endfunction
+
     // Output checks
     always @(negedge clk) begin
         if (checking) begin
             if (inject !== expect_inject)
-                miss(MISS_INJECT, $sformatf("inject is %b, expected %b in phase %0d at edge %0d", inject, expect_inject, ref_phase, ref_count));
+                miss(MISS_INJECT, $sformatf("inject is %b, expected %b in the %s at edge %0d", inject, expect_inject, phase_name(ref_phase), ref_count));
             if (inject2 !== expect_inject2)
-                miss(MISS_INJECT2, $sformatf("inject2 is %b, expected %b in phase %0d at edge %0d", inject2, expect_inject2, ref_phase, ref_count));
+                miss(MISS_INJECT2, $sformatf("inject2 is %b, expected %b in the %s at edge %0d", inject2, expect_inject2, phase_name(ref_phase), ref_count));
             if (test_en !== expect_test_en)
-                miss(MISS_TEST_EN, $sformatf("test_en is %b, expected %b in phase %0d at edge %0d", test_en, expect_test_en, ref_phase, ref_count));
+                miss(MISS_TEST_EN, $sformatf("test_en is %b, expected %b in the %s at edge %0d", test_en, expect_test_en, phase_name(ref_phase), ref_count));
             if (freeze_en !== expect_freeze_en)
-                miss(MISS_FREEZE_EN, $sformatf("freeze_en is %b, expected %b in phase %0d at edge %0d", freeze_en, expect_freeze_en, ref_phase, ref_count));
+                miss(MISS_FREEZE_EN, $sformatf("freeze_en is %b, expected %b in the %s at edge %0d", freeze_en, expect_freeze_en, phase_name(ref_phase), ref_count));
             if (hold !== expect_hold)
-                miss(MISS_HOLD, $sformatf("hold is %b, expected %b in phase %0d at edge %0d", hold, expect_hold, ref_phase, ref_count));
+                miss(MISS_HOLD, $sformatf("hold is %b, expected %b in the %s at edge %0d", hold, expect_hold, phase_name(ref_phase), ref_count));
             if (test_pass !== expect_pass)
-                miss(MISS_PASS, $sformatf("test_pass is %b, expected %b in phase %0d at edge %0d", test_pass, expect_pass, ref_phase, ref_count));
+                miss(MISS_PASS, $sformatf("test_pass is %b, expected %b in the %s at edge %0d", test_pass, expect_pass, phase_name(ref_phase), ref_count));
             if (test_fail !== expect_fail)
-                miss(MISS_FAIL, $sformatf("test_fail is %b, expected %b in phase %0d at edge %0d", test_fail, expect_fail, ref_phase, ref_count));
+                miss(MISS_FAIL, $sformatf("test_fail is %b, expected %b in the %s at edge %0d", test_fail, expect_fail, phase_name(ref_phase), ref_count));
             if (ref_verdict && !((test_pass === 1'b1 && test_fail === 1'b0) || (test_pass === 1'b0 && test_fail === 1'b1)))
                 miss(MISS_ONE_HIGH, $sformatf("test_pass %b and test_fail %b after the verdict", test_pass, test_fail));
             if (trim !== expect_trim)
-                miss(MISS_TRIM, $sformatf("trim is %b, expected %b in phase %0d at edge %0d", trim, expect_trim, ref_phase, ref_count));
+                miss(MISS_TRIM, $sformatf("trim is %b, expected %b in the %s at edge %0d", trim, expect_trim, phase_name(ref_phase), ref_count));
             if (level !== expect_level)
-                miss(MISS_LEVEL, $sformatf("level is %0d, expected %0d in phase %0d at edge %0d", level, expect_level, ref_phase, ref_count));
+                miss(MISS_LEVEL, $sformatf("level is %0d, expected %0d in the %s at edge %0d", level, expect_level, phase_name(ref_phase), ref_count));
             if (search_done !== expect_search_done)
                 miss(MISS_SEARCH_DONE, $sformatf("search_done is %b, expected %b", search_done, expect_search_done));
             if (in_range !== expect_in_range)
@@ -810,7 +824,7 @@ module seq_tb;
             waited++;
         end
         if (ref_phase != phase || ref_count != edge_number)
-            miss(-1, $sformatf("the sequence never reached edge %0d of phase %0d", edge_number, phase));
+            miss(-1, $sformatf("the sequence never reached edge %0d of the %s", edge_number, phase_name(phase)));
     endtask
 
     // Verdict of one scenario, and the line that reports it
@@ -1263,7 +1277,7 @@ module seq_tb;
 
         scenario = "end";
         checking = 1'b0;
-        $display("scenarios run: %0d", scenarios);
+        $display("scenarios = %0d", scenarios);
         $display("failures = %0d", failures);
         $display("seq_tb finished");
         $finish;
