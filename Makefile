@@ -48,8 +48,8 @@ smoke: seq
 	sed 's#$$ROOT/build/seq.vvp#../seq.vvp#' benches/seq_cosim.inc > build/smoke/seq_cosim.inc
 	sed 's#../../benches/seq_cosim.inc#seq_cosim.inc#' tests/cases/seq_smoke.sp > build/smoke/seq_smoke.sp
 	cd build/smoke && timeout 60 ngspice -b seq_smoke.sp > seq_smoke.log 2>&1
-	@awk '/^(pass_good|fail_high|fail_slow|trim_from_pins|ref_code_test) = / { seen++; if ($$3 + 0 != 1) bad++; print } \
-	  END { if (seen != 5 || bad) { print "smoke: expected pass_good, fail_high, fail_slow, trim_from_pins and ref_code_test = 1"; exit 1 } }' build/smoke/seq_smoke.log
+	@awk '/^(pass_good|fail_high|fail_slow|trim_from_pins|level_moves) = / { seen++; if ($$3 + 0 != 1) bad++; print } \
+	  END { if (seen != 5 || bad) { print "smoke: expected pass_good, fail_high, fail_slow, trim_from_pins and level_moves = 1"; exit 1 } }' build/smoke/seq_smoke.log
 
 # sequencer RTL bench and reset test, as signoff's seq_rtl bench runs them
 seq-rtl:
