@@ -135,13 +135,10 @@ module banmira_seq #(
     logic [6:0] difference;
     logic       out_of_range;
 
-    logic [14:0] product_search;
-    logic [14:0] product_fast;
-    logic [14:0] product_slow;
-    logic [6:0]  level_search;
-    logic [6:0]  level_fast;
-    logic [6:0]  level_slow;
-    logic [2:0]  multiply_bit;
+    logic [7:0] level_search;
+    logic [7:0] level_fast;
+    logic [7:0] level_slow;
+    logic [2:0] multiply_bit;
 
     logic [2:0] trial;
     logic [2:0] trim_code;
@@ -200,19 +197,16 @@ module banmira_seq #(
         || step_code == 7'd0 || step_code == 7'd127 || step_code <= baseline_code;
 
     // Levels
-    // Each product r x (i1 - i0) is built MSB first, one bit of r a cycle, and the
-    // level rounds it: L = i0 + (r x (i1 - i0) + 128) / 256.
-    function automatic logic [14:0] multiply_step(input logic [14:0] product, input int fraction,
-                                                  input logic [2:0] index, input logic [6:0] value);
+    // Each level L = i0 + (r x (i1 - i0) + 128) / 256 is built LSB first, one bit
+    // of r a cycle. The register starts at 128, which rounds the product, and
+    // halves after each add, so it never needs more than eight bits.
+    function automatic logic [7:0] multiply_step(input logic [7:0] partial, input int fraction,
+                                                 input logic [2:0] index, input logic [6:0] value);
         logic [7:0] bits;
+        logic [8:0] sum;
         bits = 8'(fraction);
-        return {product[13:0], 1'b0} + (bits[index] ? 15'(value) : 15'd0);
-    endfunction
-
-    function automatic logic [6:0] rounded_level(input logic [14:0] product, input logic [6:0] base);
-        logic [15:0] sum;
-        sum = {1'b0, product} + 16'd128;
-        return base + 7'(sum[15:8]);
+        sum = {1'b0, partial} + (bits[index] ? {2'b00, value} : 9'd0);
+        return sum[8:1];
     endfunction
 
     // Trials
@@ -229,11 +223,12 @@ module banmira_seq #(
 
     assign next_trial = trial + 3'd1;
 
-    function automatic logic [7:0] trial_level(input logic [2:0] index, input logic [6:0] search_value,
-                                               input logic [6:0] fast_value, input logic [6:0] slow_value);
-        if (index == TRIAL_FAST) return {fast_value, 1'b1};
-        if (index == TRIAL_SLOW) return {slow_value, 1'b1};
-        return {search_value, 1'b1};
+    // A level below i1 fits seven bits, and the trial adds the half code.
+    function automatic logic [7:0] trial_level(input logic [2:0] index, input logic [7:0] search_value,
+                                               input logic [7:0] fast_value, input logic [7:0] slow_value);
+        if (index == TRIAL_FAST) return {fast_value[6:0], 1'b1};
+        if (index == TRIAL_SLOW) return {slow_value[6:0], 1'b1};
+        return {search_value[6:0], 1'b1};
     endfunction
 
     // Sequence
@@ -260,9 +255,6 @@ module banmira_seq #(
             probe <= '0;
             baseline_code <= '0;
             step_code <= '0;
-            product_search <= '0;
-            product_fast <= '0;
-            product_slow <= '0;
             level_search <= '0;
             level_fast <= '0;
             level_slow <= '0;
@@ -346,19 +338,19 @@ module banmira_seq #(
                             search_done <= 1'b1;
                             test_fail <= 1'b1;
                         end
-                        product_search <= '0;
-                        product_fast <= '0;
-                        product_slow <= '0;
-                        multiply_bit <= 3'd7;
+                        level_search <= 8'd128;
+                        level_fast <= 8'd128;
+                        level_slow <= 8'd128;
+                        multiply_bit <= 3'd0;
                     end else if (cycle < COUNT_BITS'(ROUND_EDGE)) begin
-                        product_search <= multiply_step(product_search, R_SEARCH, multiply_bit, difference);
-                        product_fast <= multiply_step(product_fast, R_FAST, multiply_bit, difference);
-                        product_slow <= multiply_step(product_slow, R_SLOW, multiply_bit, difference);
-                        multiply_bit <= multiply_bit - 3'd1;
+                        level_search <= multiply_step(level_search, R_SEARCH, multiply_bit, difference);
+                        level_fast <= multiply_step(level_fast, R_FAST, multiply_bit, difference);
+                        level_slow <= multiply_step(level_slow, R_SLOW, multiply_bit, difference);
+                        multiply_bit <= multiply_bit + 3'd1;
                     end else if (cycle == COUNT_BITS'(ROUND_EDGE)) begin
-                        level_search <= rounded_level(product_search, baseline_code);
-                        level_fast <= rounded_level(product_fast, baseline_code);
-                        level_slow <= rounded_level(product_slow, baseline_code);
+                        level_search <= level_search + {1'b0, baseline_code};
+                        level_fast <= level_fast + {1'b0, baseline_code};
+                        level_slow <= level_slow + {1'b0, baseline_code};
                     end else begin
                         level <= trial_level(trial, level_search, level_fast, level_slow);
                         phase <= TRIAL;

@@ -1059,6 +1059,10 @@ module seq_tb;
         run_search_part("codes 3 and 4, -0.7 dB, -3 uA", straddle_factor(3), -0.7, -3.0, 3, 1'b1);
         run_search_part("codes 3 and 4, +0.7 dB, -3 uA", straddle_factor(3), 0.7, -3.0, 3, 1'b1);
         run_search_part("codes 3 and 4, +0.7 dB, +3 uA", straddle_factor(3), 0.7, 3.0, 3, 1'b1);
+        // Steps of 59 to 68 codes, so each level's fraction rounds both ways
+        for (int span = 59; span <= 68; span++)
+            run_search_part($sformatf("codes 3 and 4, a step of %0d codes", span), straddle_factor(3),
+                20.0 * $log10(((16 + span + 0.5) * 2.0 * DAC_STEP_UA - PEDESTAL_UA) / STEP_UA), 0.0, 3, 1'b1);
         run_search_part("codes 5 and 6, -3 uA, +0.7 dB", straddle_factor(5), 0.7, -3.0, 5, 1'b1);
         run_search_part("codes 1 and 2, +3 uA, -0.7 dB", straddle_factor(1), -0.7, 3.0, 1, 1'b1);
 
