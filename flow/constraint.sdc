@@ -18,11 +18,10 @@ set_input_delay {*}$outside -min 0.0 [get_ports rst_n]
 set_output_delay {*}$outside -max $port_budget [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# start, search and the window flags are asynchronous and enter through two-flop
-# synchronisers, so only their wire to the first flop is bounded and no hold is checked.
-# above_lo also enters the search's falling-edge capture flop, whose half-cycle path
-# into its resynchroniser stays timed.
-set asynchronous_inputs [get_ports {start search above_lo above_hi}]
+# start, search, check and the comparator flags are asynchronous and enter through
+# two-flop synchronisers, so only their wire to the first flop is bounded and no hold
+# is checked.
+set asynchronous_inputs [get_ports {start search check above_lo above_hi above_level}]
 set_input_delay -clock clk 0.0 $asynchronous_inputs
 set_max_delay -ignore_clock_latency -from $asynchronous_inputs $port_budget
 set_false_path -hold -from $asynchronous_inputs
