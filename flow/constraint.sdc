@@ -30,3 +30,8 @@ set_false_path -hold -from $asynchronous_inputs
 # path through the trim multiplexer to the trim outputs is not timed.
 set_input_delay -clock clk 0.0 [get_ports {trim_pins[*]}]
 set_false_path -from [get_ports {trim_pins[*]}]
+
+# inject, inject2 and hold reach the analog side, where no flop captures them, and the
+# freeze instant is the difference of the inject and hold launches. Hold padding would
+# only lengthen them, and unequally where the repair treats them apart, so none is checked.
+set_false_path -hold -to [get_ports {inject inject2 hold}]

@@ -140,6 +140,10 @@ module banmira_seq #(
     logic [7:0] level_slow;
     logic [2:0] multiply_bit;
 
+    logic       inject_next;
+    logic       inject2_next;
+    logic       hold_next;
+
     logic [2:0] trial;
     logic [2:0] trim_code;
     logic [2:0] decided_code;
@@ -231,6 +235,37 @@ module banmira_seq #(
         return {search_value[6:0], 1'b1};
     endfunction
 
+    // Step and freeze outputs
+    // inject, inject2 and hold follow from the phase and the count alone, so each
+    // flop drives its pin and nothing else. The freeze instant is the difference of
+    // the inject and hold launches, which must stay alike.
+    always_comb begin
+        inject_next = 1'b0;
+        inject2_next = 1'b0;
+        hold_next = 1'b0;
+        case (phase)
+            ENTRY: hold_next = cycle == COUNT_BITS'(ENTRY_CYCLES);
+            STEP_SETTLE: begin
+                inject_next = 1'b1;
+                hold_next = cycle == COUNT_BITS'(STEP_SETTLE_CYCLES);
+            end
+            MEASURE: begin
+                inject_next = measuring_step ^ (cycle == COUNT_BITS'(DECIDE_CYCLES) && probe[0]);
+                hold_next = !(cycle == COUNT_BITS'(DECIDE_CYCLES) && probe[0]);
+            end
+            TRIAL: begin
+                inject_next = cycle >= COUNT_BITS'(STEP_EDGE) && cycle < COUNT_BITS'(TRIAL_CYCLES);
+                hold_next = cycle >= COUNT_BITS'(SAMPLE_EDGE) && cycle < COUNT_BITS'(TRIAL_CYCLES);
+            end
+            TEST: begin
+                inject_next = (cycle >= COUNT_BITS'(FIRST_STEP_EDGE) && cycle < COUNT_BITS'(HIGH_EDGE))
+                    || (cycle >= COUNT_BITS'(SECOND_STEP_EDGE) && check_ready != CHECK_EARLY);
+                inject2_next = cycle >= COUNT_BITS'(SETTLED_EDGE) && cycle < COUNT_BITS'(HIGH_EDGE);
+            end
+            default: ;
+        endcase
+    end
+
     // Sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -265,6 +300,9 @@ module banmira_seq #(
             search_done <= 1'b0;
             in_range <= 1'b0;
         end else begin
+            inject <= inject_next;
+            inject2 <= inject2_next;
+            hold <= hold_next;
             check_sampled <= CHECK_NONE;
             check_ready <= check_sampled;
 
@@ -297,7 +335,6 @@ module banmira_seq #(
 
                 ENTRY, STEP_SETTLE: begin
                     if (cycle == COUNT_BITS'(phase == ENTRY ? ENTRY_CYCLES : STEP_SETTLE_CYCLES)) begin
-                        hold <= 1'b1;
                         reading <= FIRST_PROBE;
                         probe <= FIRST_PROBE;
                         level <= {FIRST_PROBE, 1'b0};
@@ -310,15 +347,12 @@ module banmira_seq #(
                     if (cycle == COUNT_BITS'(DECIDE_CYCLES)) begin
                         cycle <= COUNT_BITS'(1);
                         if (probe[0]) begin
-                            hold <= 1'b0;
                             level <= '0;
                             if (measuring_step) begin
                                 step_code <= kept;
-                                inject <= 1'b0;
                                 phase <= LEVELS;
                             end else begin
                                 baseline_code <= kept;
-                                inject <= 1'b1;
                                 measuring_step <= 1'b1;
                                 phase <= STEP_SETTLE;
                             end
@@ -359,15 +393,8 @@ module banmira_seq #(
                 end
 
                 TRIAL: begin
-                    if (cycle == COUNT_BITS'(STEP_EDGE))
-                        inject <= 1'b1;
-                    if (cycle == COUNT_BITS'(SAMPLE_EDGE))
-                        hold <= 1'b1;
-
                     if (cycle == COUNT_BITS'(TRIAL_CYCLES)) begin
                         cycle <= COUNT_BITS'(1);
-                        hold <= 1'b0;
-                        inject <= 1'b0;
                         trial <= next_trial;
                         level <= trial_level(next_trial, level_search, level_fast, level_slow);
 
@@ -395,20 +422,9 @@ module banmira_seq #(
 
                 TEST: begin
                     case (cycle)
-                        COUNT_BITS'(FIRST_STEP_EDGE): begin
-                            inject <= 1'b1;
-                            check_sampled <= CHECK_BASELINE;
-                        end
-                        COUNT_BITS'(SETTLED_EDGE): begin
-                            inject2 <= 1'b1;
-                            check_sampled <= CHECK_SETTLED;
-                        end
-                        COUNT_BITS'(HIGH_EDGE): begin
-                            inject <= 1'b0;
-                            inject2 <= 1'b0;
-                            check_sampled <= CHECK_HIGH;
-                        end
-                        COUNT_BITS'(SECOND_STEP_EDGE): inject <= 1'b1;
+                        COUNT_BITS'(FIRST_STEP_EDGE): check_sampled <= CHECK_BASELINE;
+                        COUNT_BITS'(SETTLED_EDGE): check_sampled <= CHECK_SETTLED;
+                        COUNT_BITS'(HIGH_EDGE): check_sampled <= CHECK_HIGH;
                         COUNT_BITS'(EARLY_CHECK_EDGE): check_sampled <= CHECK_EARLY;
                         default: ;
                     endcase
@@ -423,7 +439,6 @@ module banmira_seq #(
                 CHECK_HIGH: high_ok <= window_high;
                 CHECK_EARLY: begin
                     phase <= IDLE;
-                    inject <= 1'b0;
                     test_en <= 1'b0;
                     test_pass <= baseline_ok && settled_ok && high_ok && early_ok;
                     test_fail <= !(baseline_ok && settled_ok && high_ok && early_ok);
