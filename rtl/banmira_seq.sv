@@ -1,13 +1,12 @@
 `timescale 1ns/1ps
 
 // This is the production self-test sequencer of the Banmira filter. A rising
-// start applies the 16 uA test step and judges the window comparator at the end
-// of the baseline, on the settled step, with a second step on top for the high
-// comparator, and shortly after a later step. A rising search or check first
-// measures the baseline and the settled step through the freeze by successive
-// approximation on the DAC, derives the search and limit levels from them, sets
-// the trim by three trials on held levels (search only) and checks the code
-// against both limits, then runs the test at that code or fails at once.
+// start steps the test current and judges the window comparator on the baseline,
+// the settled step, a second step on top for the high comparator and shortly
+// after a later step. A rising search or check first measures the baseline and
+// the settled step through the freeze, derives the search and limit levels from
+// them, sets the trim by three trials on held levels (search only) and checks the
+// code against both limits, then runs the test at that code or fails at once.
 module banmira_seq #(
     parameter int EARLY_CHECK_CYCLES = 3,
     parameter bit EARLY_READS_HIGH = 1'b1,
@@ -140,6 +139,7 @@ module banmira_seq #(
     logic [7:0] level_slow;
     logic [2:0] multiply_bit;
 
+    logic       last_bit;
     logic       inject_next;
     logic       inject2_next;
     logic       hold_next;
@@ -195,6 +195,7 @@ module banmira_seq #(
     // Successive approximation
     // A bit stays where the held current reads above the code.
     assign kept = reads_above ? reading : reading & ~probe;
+    assign last_bit = cycle == COUNT_BITS'(DECIDE_CYCLES) && probe[0];
 
     assign difference = step_code - baseline_code;
     assign out_of_range = baseline_code == 7'd0 || baseline_code == 7'd127
@@ -250,8 +251,8 @@ module banmira_seq #(
                 hold_next = cycle == COUNT_BITS'(STEP_SETTLE_CYCLES);
             end
             MEASURE: begin
-                inject_next = measuring_step ^ (cycle == COUNT_BITS'(DECIDE_CYCLES) && probe[0]);
-                hold_next = !(cycle == COUNT_BITS'(DECIDE_CYCLES) && probe[0]);
+                inject_next = measuring_step ^ last_bit;
+                hold_next = !last_bit;
             end
             TRIAL: begin
                 inject_next = cycle >= COUNT_BITS'(STEP_EDGE) && cycle < COUNT_BITS'(TRIAL_CYCLES);
