@@ -18,11 +18,10 @@ set_input_delay {*}$outside -min 0.0 [get_ports rst_n]
 set_output_delay {*}$outside -max $port_budget [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# start, search and the window flags are asynchronous and enter through two-flop
-# synchronisers, so only their wire to the first flop is bounded and no hold is checked.
-# above_lo also enters the search's falling-edge capture flop, whose half-cycle path
-# into its resynchroniser stays timed.
-set asynchronous_inputs [get_ports {start search above_lo above_hi}]
+# start, search, check and the comparator flags are asynchronous and enter through
+# two-flop synchronisers, so only their wire to the first flop is bounded and no hold
+# is checked.
+set asynchronous_inputs [get_ports {start search check above_lo above_hi above_level}]
 set_input_delay -clock clk 0.0 $asynchronous_inputs
 set_max_delay -ignore_clock_latency -from $asynchronous_inputs $port_budget
 set_false_path -hold -from $asynchronous_inputs
@@ -31,3 +30,8 @@ set_false_path -hold -from $asynchronous_inputs
 # path through the trim multiplexer to the trim outputs is not timed.
 set_input_delay -clock clk 0.0 [get_ports {trim_pins[*]}]
 set_false_path -from [get_ports {trim_pins[*]}]
+
+# inject, inject2 and hold reach the analog side, where no flop captures them, and the
+# freeze instant is the difference of the inject and hold launches. Hold padding would
+# only lengthen them, and unequally where the repair treats them apart, so none is checked.
+set_false_path -hold -to [get_ports {inject inject2 hold}]
