@@ -1,6 +1,6 @@
-* bias_gen: reference mirror, cascode bias, trim selects, test current array, reference DAC
+* bias_gen: reference mirror, cascode bias, trim selects, test current array, level DAC
 
-.subckt bias_gen vdd vss iref trim2 trim1 trim0 ref5 ref4 ref3 ref2 ref1 ref0 vbn vbp vbpc vbnc istep ilo ihi cap_on2 cap_on1 cap_on0
+.subckt bias_gen vdd vss iref trim2 trim1 trim0 level7 level6 level5 level4 level3 level2 level1 level0 vbn vbp vbpc vbnc istep istep2 ilo ihi ilevel cap_on2 cap_on1 cap_on0
 
 * reference diode, 1 uA a finger, L = 10u for output resistance and matching
 Xn_ref iref iref vss vss sg13_lv_nmos w=16u l=10u ng=10 as=3.52p ad=3.04p ps=23.6u pd=19.8u
@@ -56,83 +56,117 @@ Xp_test_casc vbt vbtc vbt_mid vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p p
 Xn_vbtc vbtc iref vss vss sg13_lv_nmos w=3.19u l=10u ng=2 as=1.0846p ad=0.6061p ps=7.74u pd=3.95u
 Xp_vbtc vbtc vbtc vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* test array outputs, 2 uA units: 8 istep, 11 ihi
+* test array outputs, 2 uA units: 8 istep, 8 istep2, 5 ilo, 11 ihi
 * Units are 64 um^2 each to hold ihi within 0.35 uA at 3 sigma, cascodes short for headroom.
 Xp_istep istep_mid vbt vdd vdd sg13_lv_pmos w=64u l=8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 Xp_istep_casc istep vbtc istep_mid vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+Xp_istep2 istep2_mid vbt vdd vdd sg13_lv_pmos w=64u l=8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+Xp_istep2_casc istep2 vbtc istep2_mid vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+Xp_ilo ilo_mid vbt vdd vdd sg13_lv_pmos w=40u l=8u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+Xp_ilo_casc ilo vbtc ilo_mid vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 Xp_ihi ihi_mid vbt vdd vdd sg13_lv_pmos w=88u l=8u ng=22 as=17.92p ad=16.72p ps=104.96u pd=96.36u
 Xp_ihi_casc ihi vbtc ihi_mid vdd sg13_lv_pmos w=44u l=1u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u
 
-* low reference DAC on ilo, 0.25 uA a code, code 40 is the test's 10 uA
-* Every weight runs at the array's density, and code 40 (bits 5 and 3) holds the area of the
-* five units it replaces. A bit that is low still runs, into vss, so vbt and vbtc see the same
-* load at every code. Cascodes at the array's density keep each unit's drain where the
-* istep and ihi units have theirs.
-* bit 5, 8 uA, four 8u/8u units
-Xp_ref5 ref5_mid vbt vdd vdd sg13_lv_pmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-Xp_ref5_casc ref5_sw vbtc ref5_mid vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-* Switches carry 2 uA per um or less, so the one that is on drops a few mV
-* and stays in triode under the cascode.
-Xp_ref5_on ilo ref5_bar ref5_sw vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-Xp_ref5_off vss ref5_buf ref5_sw vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* level DAC cascode bias, 2 uA
+* The level units need about 60 mV more cascode headroom than vbtc leaves, because ilevel runs up to
+* vdd - 0.4 V. A wider diode puts vblc 62 to 76 mV above vbtc.
+Xn_vblc vblc iref vss vss sg13_lv_nmos w=3.19u l=10u ng=2 as=1.0846p ad=0.6061p ps=7.74u pd=3.95u
+Xp_vblc vblc vblc vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* A code step kicks vblc through the cascodes' gate-drain capacitance, and the 2 uA diode alone
+* takes tens of ns to pull it back. The MIM to vdd holds the kick to about a millivolt.
+Xc_vblc vblc vdd cap_cmim w=26u l=26u
 
-* bit 4, 4 uA
-Xp_ref4 ref4_mid vbt vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-Xp_ref4_casc ref4_sw vbtc ref4_mid vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-Xp_ref4_on ilo ref4_bar ref4_sw vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xp_ref4_off vss ref4_buf ref4_sw vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* level DAC on ilevel, 0.125 uA a code
+* Every bit runs at every code, into ilevel when its pin is high and into vss when it is low, so
+* vbt and vblc see the same load at every code. The cascodes are four times as wide as the array's
+* for their current and half as long, so they stay saturated up to ilevel = vdd - 0.4 V with the unit's
+* drain within a few mV of the istep and ihi units', and the cascode source settles in a fraction of
+* a ns. The dump switch is a quarter of the ilevel switch's width, which puts the switch node at about
+* the same voltage in both positions with ilevel at 0.5 V, so a code step moves little charge.
 
-* bit 3, 2 uA
-Xp_ref3 ref3_mid vbt vdd vdd sg13_lv_pmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-Xp_ref3_casc ref3_sw vbtc ref3_mid vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xp_ref3_on ilo ref3_bar ref3_sw vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xp_ref3_off vss ref3_buf ref3_sw vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bit 7, 16 uA, eight array units
+Xp_lev7 lev7_mid vbt vdd vdd sg13_lv_pmos w=64u l=8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+Xp_lev7_casc lev7_sw vblc lev7_mid vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+Xp_lev7_on ilevel level7_bar lev7_sw vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+Xp_lev7_off vss level7_buf lev7_sw vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* bit 2, 1 uA
-Xp_ref2 ref2_mid vbt vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xp_ref2_casc ref2_sw vbtc ref2_mid vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xp_ref2_on ilo ref2_bar ref2_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref2_off vss ref2_buf ref2_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* bit 6, 8 uA
+Xp_lev6 lev6_mid vbt vdd vdd sg13_lv_pmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+Xp_lev6_casc lev6_sw vblc lev6_mid vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+Xp_lev6_on ilevel level6_bar lev6_sw vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xp_lev6_off vss level6_buf lev6_sw vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* bit 1, 0.5 uA
-* Bits 1 and 0 keep the 4u finger and grow in length. Fingers of 2u and 1u at 8u ran 5%
-* and 12% high (narrow-width effect), which cost 0.23 LSB of DNL.
-Xp_ref1 ref1_mid vbt vdd vdd sg13_lv_pmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xp_ref1_casc ref1_sw vbtc ref1_mid vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xp_ref1_on ilo ref1_bar ref1_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref1_off vss ref1_buf ref1_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* bit 5, 4 uA
+Xp_lev5 lev5_mid vbt vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+Xp_lev5_casc lev5_sw vblc lev5_mid vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+Xp_lev5_on ilevel level5_bar lev5_sw vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xp_lev5_off vss level5_buf lev5_sw vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* bit 0, 0.25 uA
-Xp_ref0 ref0_mid vbt vdd vdd sg13_lv_pmos w=4u l=32u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xp_ref0_casc ref0_sw vbtc ref0_mid vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref0_on ilo ref0_bar ref0_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref0_off vss ref0_buf ref0_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* bit 4, 2 uA, the array's unit
+Xp_lev4 lev4_mid vbt vdd vdd sg13_lv_pmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xp_lev4_casc lev4_sw vblc lev4_mid vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Xp_lev4_on ilevel level4_bar lev4_sw vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xp_lev4_off vss level4_buf lev4_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* pin inverters, ref_bar turns a bit's ilo switch on, ref_buf its dump switch
-Xn_ref5_inv ref5_bar ref5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref5_inv ref5_bar ref5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xn_ref5_buf ref5_buf ref5_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref5_buf ref5_buf ref5_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xn_ref4_inv ref4_bar ref4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref4_inv ref4_bar ref4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xn_ref4_buf ref4_buf ref4_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref4_buf ref4_buf ref4_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xn_ref3_inv ref3_bar ref3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref3_inv ref3_bar ref3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xn_ref3_buf ref3_buf ref3_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref3_buf ref3_buf ref3_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xn_ref2_inv ref2_bar ref2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref2_inv ref2_bar ref2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xn_ref2_buf ref2_buf ref2_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref2_buf ref2_buf ref2_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xn_ref1_inv ref1_bar ref1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref1_inv ref1_bar ref1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xn_ref1_buf ref1_buf ref1_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref1_buf ref1_buf ref1_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xn_ref0_inv ref0_bar ref0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref0_inv ref0_bar ref0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xn_ref0_buf ref0_buf ref0_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp_ref0_buf ref0_buf ref0_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bit 3, 1 uA, one finger of the unit
+Xp_lev3 lev3_mid vbt vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xp_lev3_casc lev3_sw vblc lev3_mid vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xp_lev3_on ilevel level3_bar lev3_sw vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xp_lev3_off vss level3_buf lev3_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bit 2, 0.5 uA
+* Bits 2 to 0 keep the unit's 4u finger and grow in length, because 2u and 1u fingers run
+* 5% and 12% high at 8u (narrow-width effect).
+Xp_lev2 lev2_mid vbt vdd vdd sg13_lv_pmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xp_lev2_casc lev2_sw vblc lev2_mid vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xp_lev2_on ilevel level2_bar lev2_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_lev2_off vss level2_buf lev2_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bit 1, 0.25 uA
+Xp_lev1 lev1_mid vbt vdd vdd sg13_lv_pmos w=4u l=32u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xp_lev1_casc lev1_sw vblc lev1_mid vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xp_lev1_on ilevel level1_bar lev1_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_lev1_off vss level1_buf lev1_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bit 0, 0.125 uA
+Xp_lev0 lev0_mid vbt vdd vdd sg13_lv_pmos w=4u l=64u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xp_lev0_casc lev0_sw vblc lev0_mid vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_lev0_on ilevel level0_bar lev0_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_lev0_off vss level0_buf lev0_sw vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* pin buffers, level_bar turns a bit's ilevel switch on, level_buf its dump switch
+Xn_level7_inv level7_bar level7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level7_inv level7_bar level7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level7_buf level7_buf level7_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level7_buf level7_buf level7_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level6_inv level6_bar level6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level6_inv level6_bar level6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level6_buf level6_buf level6_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level6_buf level6_buf level6_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level5_inv level5_bar level5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level5_inv level5_bar level5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level5_buf level5_buf level5_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level5_buf level5_buf level5_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level4_inv level4_bar level4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level4_inv level4_bar level4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level4_buf level4_buf level4_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level4_buf level4_buf level4_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level3_inv level3_bar level3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level3_inv level3_bar level3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level3_buf level3_buf level3_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level3_buf level3_buf level3_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level2_inv level2_bar level2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level2_inv level2_bar level2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level2_buf level2_buf level2_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level2_buf level2_buf level2_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level1_inv level1_bar level1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level1_inv level1_bar level1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level1_buf level1_buf level1_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level1_buf level1_buf level1_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level0_inv level0_bar level0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level0_inv level0_bar level0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_level0_buf level0_buf level0_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_level0_buf level0_buf level0_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 Xw1 iref vss cparasitic c=2f
@@ -143,5 +177,7 @@ Xw5 vbn vss cparasitic c=2f
 Xw6 vcg vss cparasitic c=2f
 Xw7 vbt vss cparasitic c=2f
 Xw8 vbtc vss cparasitic c=2f
+Xw9 vblc vss cparasitic c=2f
+Xw10 ilevel vss cparasitic c=2f
 
 .ends bias_gen
