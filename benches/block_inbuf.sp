@@ -1,4 +1,4 @@
-* in_buf block bench: input impedance, current gain, pole and test step into node A
+* in_buf block bench: input impedance, current gain, pole and test steps into node A
 .param vdd=1.2
 .include ../ip/bias_gen.spice
 .include ../ip/in_buf.spice
@@ -10,9 +10,10 @@ vdd vdd 0 {vdd}
 Iref 0 iref 10u
 Rref iref 0 1meg
 Cref iref 0 100f
-Xbias vdd 0 iref vdd 0 0 vdd 0 vdd 0 0 0 vbn vbp vbpc vbnc istep ilo ihi cap_on2 cap_on1 cap_on0 bias_gen
+Xbias vdd 0 iref vdd 0 0 0 0 0 0 0 0 0 0 vbn vbp vbpc vbnc istep istep2 ilo ihi ilevel cap_on2 cap_on1 cap_on0 bias_gen
 Vilo ilo 0 0.5
 Vihi ihi 0 0.5
+Vilevel ilevel 0 0.5
 
 * DAC model
 Iin 0 dac dc 0 ac 1
@@ -21,7 +22,8 @@ Cdac dac 0 100f
 Vprobe_in dac iin 0
 
 Vinject inject 0 0
-Xbuf vdd 0 iin nodea vbn vbp vbpc istep inject in_buf
+Vinject2 inject2 0 0
+Xbuf vdd 0 iin nodea vbn vbp vbpc istep inject istep2 inject2 in_buf
 
 * stand-in for integrator 1 at node A
 Vprobe_a nodea node_a_load 0
@@ -36,11 +38,22 @@ op
 let idle_a = i(vprobe_a)
 let supply = v(vdd)
 set idle_ua = "$&idle_a"
-alter vinject dc = $&supply
+set high = "$&supply"
+alter vinject dc = $high
 op
 let step_ua = (i(vprobe_a) - $idle_ua) * 1e6
 echo "step_ua = $&step_ua"
 alter vinject dc = 0
+alter vinject2 dc = $high
+op
+let step2_ua = (i(vprobe_a) - $idle_ua) * 1e6
+echo "step2_ua = $&step2_ua"
+alter vinject dc = $high
+op
+let both_steps_ua = (i(vprobe_a) - $idle_ua) * 1e6
+echo "both_steps_ua = $&both_steps_ua"
+alter vinject dc = 0
+alter vinject2 dc = 0
 
 ac dec 40 1k 10g
 let tf = i(vprobe_a) / i(vprobe_in)

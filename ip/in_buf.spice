@@ -1,6 +1,6 @@
 * in_buf: common-gate input buffer with bias sink, return source and step steering
 
-.subckt in_buf vdd vss iin nodea vbn vbp vbpc istep inject
+.subckt in_buf vdd vss iin nodea vbn vbp vbpc istep inject istep2 inject2
 
 * CG gate bias at I_U / 4, W/L sets node X near 0.25 V
 Xp_vcg vcg_mid vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -31,10 +31,20 @@ Xn_steer_dump istep inject_b dump vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad
 * while the step is parked.
 Xr_dump dump vss vss rppd w=0.5u l=29u
 
+* second step, a copy of the first with its own buffer, steering pair and dump
+Xn_inv3 inject2_b inject2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_inv3 inject2_b inject2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_inv4 inject2_buf inject2_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp_inv4 inject2_buf inject2_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_steer2_in istep2 inject2_buf iin vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn_steer2_dump istep2 inject2_b dump2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xr_dump2 dump2 vss vss rppd w=0.5u l=29u
+
 * wire loads
 Xw1 iin vss cparasitic c=2f
 Xw2 nodea vss cparasitic c=2f
 Xw3 vcg vss cparasitic c=2f
 Xw4 istep vss cparasitic c=2f
+Xw5 istep2 vss cparasitic c=2f
 
 .ends in_buf
