@@ -38,16 +38,19 @@ cload iout load 200f
 cdig_lo above_lo 0 5f
 cdig_hi above_hi 0 5f
 
-xdut vdd_dut 0 copy_drain iout vbp vbpc vbnc test_en ilo ihi above_lo above_hi out_mirror
+* freeze inputs, idle: freeze_en low and fz_in held at a mid-band level
+vfz_idle fz_idle 0 0.55
+
+xdut vdd_dut 0 copy_drain iout vbp vbpc vbnc test_en ilo ihi above_lo above_hi 0 fz_idle out_mirror
 
 * speed step: node B driven stiff, one copy steered to the comparator and one to its load
 vstep g2_step 0 0.43
 xfast_copy1 fast_drain g2_step 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
 xfast_copy2 fast_drain g2_step 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
-xfast vdd 0 fast_drain iout_fast vbp vbpc vbnc vdd ilo_fast ihi_fast fast_lo fast_hi out_mirror
+xfast vdd 0 fast_drain iout_fast vbp vbpc vbnc vdd ilo_fast ihi_fast fast_lo fast_hi 0 fz_idle out_mirror
 xref_copy1 ref_drain g2_step 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
 xref_copy2 ref_drain g2_step 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
-xref vdd 0 ref_drain iout_ref vbp vbpc vbnc 0 ilo_ref ihi_ref ref_lo ref_hi out_mirror
+xref vdd 0 ref_drain iout_ref vbp vbpc vbnc 0 ilo_ref ihi_ref ref_lo ref_hi 0 fz_idle out_mirror
 ilo_fast vdd ilo_fast 10u
 ihi_fast vdd ihi_fast 22u
 ilo_ref vdd ilo_ref 10u
@@ -80,7 +83,7 @@ csettle_vbnc settle_vbnc 0 1p
 vsettle_gate settle_gate 0 0.43
 xsettle_copy1 settle_drain settle_gate 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
 xsettle_copy2 settle_drain settle_gate 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
-xsettle vdd 0 settle_drain iout_settle settle_vbp settle_vbpc settle_vbnc vdd ilo_settle ihi_settle settle_lo settle_hi out_mirror
+xsettle vdd 0 settle_drain iout_settle settle_vbp settle_vbpc settle_vbnc vdd ilo_settle ihi_settle settle_lo settle_hi 0 fz_idle out_mirror
 isettle 0 settle_drain 0
 ilo_settle vdd ilo_settle 10u
 ihi_settle vdd ihi_settle 22u

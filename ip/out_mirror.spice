@@ -1,17 +1,21 @@
-* out_mirror: output cascodes and return, test steering, window comparator
-.subckt out_mirror vdd vss copy_drain iout vbp vbpc vbnc test_en ilo ihi above_lo above_hi
+* out_mirror: output cascodes and return, test and freeze steering, window comparator
+.subckt out_mirror vdd vss copy_drain iout vbp vbpc vbnc test_en ilo ihi above_lo above_hi freeze_en fz_in
 
 * output copy cascodes
 * The x2 copy itself sits in the core, in one array with integrator 2's diode.
 * Cascodes keep the unit's density, so vbnc holds copy_drain at the integrator drains' level.
 xmcn_out iout gate_n_out copy_drain vss sg13_lv_nmos w=19.2u l=0.5u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
 xmcn_test comp_in gate_n_test copy_drain vss sg13_lv_nmos w=19.2u l=0.5u ng=4 as=5.088p ad=3.648p ps=30.92u pd=20.72u
+* The freeze cascodes put their drains on the outer fingers, so the branch nodes
+* see the smaller inner diffusions.
+xmcn_fz fz_in gate_n_fz copy_drain vss sg13_lv_nmos w=19.2u l=0.5u ng=4 as=3.648p ad=5.088p ps=20.72u pd=30.92u
 
 * return, four PMOS bias units (2 I_U)
 * 1.25% over four units, to match the core's output copy, which runs 1.3% over two units.
 xmret return_drain vbp vdd vdd sg13_lv_pmos w=32.4u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmcp_out iout gate_p_out return_drain vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmcp_test comp_in gate_p_test return_drain vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmcp_fz fz_in gate_p_fz return_drain vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=6.08p ad=7.28p ps=35.04u pd=43.64u
 
 * test_en buffer
 xmbuf1n test_bar test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -19,20 +23,40 @@ xmbuf1p test_bar test_en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.
 xmbuf2n test_on test_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmbuf2p test_on test_bar vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
+* freeze_en buffer
+xmfbuf1n fz_bar freeze_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmfbuf1p fz_bar freeze_en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmfbuf2n fz_on fz_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmfbuf2p fz_on fz_bar vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* output select, high while neither enable is
+xmoff_n1 out_off test_bar off_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff_n2 off_mid fz_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff_p1 out_off test_bar vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmoff_p2 out_off fz_bar vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmon_n out_on out_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmon_p out_on out_off vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
 * cascode gate switches
-* The unselected cascode gate is tied to its rail, so the idle path is off in both modes.
-xmsw1n gate_n_out test_bar vbnc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsw1p gate_n_out test_on vbnc vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsw1d gate_n_out test_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Every unselected cascode gate is tied to its rail, so each idle path is off in every mode.
+xmsw1n gate_n_out out_on vbnc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsw1p gate_n_out out_off vbnc vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsw1d gate_n_out out_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsw2n gate_n_test test_on vbnc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsw2p gate_n_test test_bar vbnc vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsw2d gate_n_test test_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsw3n gate_p_out test_bar vbpc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsw3p gate_p_out test_on vbpc vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsw3u gate_p_out test_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsw3n gate_p_out out_on vbpc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsw3p gate_p_out out_off vbpc vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsw3u gate_p_out out_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsw4n gate_p_test test_on vbpc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsw4p gate_p_test test_bar vbpc vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsw4u gate_p_test test_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsw5n gate_n_fz fz_on vbnc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsw5p gate_n_fz fz_bar vbnc vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsw5d gate_n_fz fz_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsw6n gate_p_fz fz_on vbpc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsw6p gate_p_fz fz_bar vbpc vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsw6u gate_p_fz fz_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reference mirrors
 * Long mirror devices (144 um2 each) for about 0.2% matching. Every mirror device is
@@ -98,6 +122,7 @@ xmlb2p above_lo low1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps
 xw1 copy_drain vss cparasitic c=2f
 xw2 return_drain vss cparasitic c=2f
 xw3 comp_in vss cparasitic c=2f
+xw8 fz_in vss cparasitic c=2f
 xw4 high_gate vss cparasitic c=2f
 xw5 low_node vss cparasitic c=2f
 xw6 low_out vss cparasitic c=2f
