@@ -112,7 +112,7 @@ let dac_unit = @n.xdac_b.nsg13_lv_pmos[ids]
 set dac_unit = $&dac_unit
 
 * the bench source that gives 9 uA at fz_in, and fz_in's level from -6 to +30 uA
-dc itest_b -12u 36u 0.25u
+dc itest_b -40u 60u 0.25u
 meas dc src_9 find i-sweep when i(vfz_b)=9u
 meas dc fz_at_m6 find v(fz_b) when i(vfz_b)=-6u
 meas dc fz_at_30 find v(fz_b) when i(vfz_b)=30u
