@@ -17,9 +17,9 @@ module banmira_seq #(
     parameter int SAMPLE_CYCLES = 1,
     parameter int COMPARE_CYCLES = 3,
     // Fractions of the step, in 1/256
-    parameter int R_SEARCH = 149,
-    parameter int R_FAST = 159,
-    parameter int R_SLOW = 126
+    parameter int R_SEARCH = 92,
+    parameter int R_FAST = 100,
+    parameter int R_SLOW = 77
 ) (
     input  logic       clk,
     input  logic       rst_n,
