@@ -6,7 +6,7 @@ TYPICAL_BENCHES := ac step thd power startup noise testmode compliance trim mode
 CORNER ?= typical
 CROSSING_BENCHES := block_bias block_inbuf core_ac block_window ac
 
-.PHONY: all deps seq layout plot plots smoke seq-rtl flow unit typical bench crossings spectra signoff test clean
+.PHONY: all deps seq layout plot plots smoke seq-rtl flow unit typical bench crossings search-runs spectra signoff test clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -77,6 +77,17 @@ bench: deps seq layout
 crossings: seq layout
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --out build/crossings
 	$(SIGNOFF) sim crossings/crossings.toml stack --schematic --out build/crossings_stack
+
+# the search's launch, fractions, level DAC settling and window check by code, and the search on
+# 40 mismatch samples, outside CI (doc/design_notes.md)
+CHECK_BENCHES := check0 check1 check2 check3 check4 check5 check6 check7
+search-runs: deps seq layout
+	$(SIGNOFF) sim -j 4 crossings/search_runs.toml launch --out build/search_runs/launch
+	$(SIGNOFF) sim crossings/search_runs.toml fractions trim --corner typical --out build/search_runs/fractions
+	$(SIGNOFF) sim crossings/search_runs.toml level_dac --corner slow_cold --out build/search_runs/level_dac
+	$(SIGNOFF) sim -j 4 crossings/search_runs.toml $(CHECK_BENCHES) --corner typical --out build/search_runs/check_typical
+	$(SIGNOFF) sim -j 4 crossings/search_runs.toml $(CHECK_BENCHES) trim --corner slow_cold --out build/search_runs/check_slow_cold
+	$(SIGNOFF) sim -j 4 signoff/banmira.toml search mismatch --corner slow_cold --samples 40 --out build/search_runs/mismatch
 
 # model spectrum and mismatch histograms at 1.08 V (doc/model_*.png, build/spectra/figures.txt), outside CI
 spectra: deps layout
