@@ -43,7 +43,7 @@ let into_a = i(vmeas)*1e6
 meas tran before avg into_a from=15n to=22n
 meas tran after avg into_a from=50n to=60n
 let middle = (before + after)/2
-meas tran clock_edge when v(clk)=half rise=5
+meas tran clock_edge when v(clk)=half rise=1 td=20n
 meas tran q_edge when v(inject)=half rise=1
 meas tran step_mid when into_a=middle cross=1
 let clock_to_q_ns = (q_edge - clock_edge)*1e9
