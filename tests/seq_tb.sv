@@ -25,6 +25,11 @@ module seq_tb;
     localparam real FREEZE_INSTANT_NS = 0.2;
     localparam real FREEZE_LAG_NS = 0.15;
     localparam real PEDESTAL_UA = 4.06;
+    // The fractions are set on the transistor filter, whose step lags an ideal one. The
+    // bench delays what the freeze holds by the lag at which an ideal part at the search
+    // level reads R_SEARCH, so the levels mark about the same cutoffs as on transistors.
+    localparam real SEARCH_LEVEL_HZ = 51.7e6;
+    real filter_delay_ns = 0.0;
     localparam real DAC_STEP_UA = 0.125;
     localparam real LEVEL_COMPARE_NS = 0.5;
 
@@ -265,7 +270,7 @@ module seq_tb;
     always @(hold_seen) begin
         if (hold_seen === 1'b1) begin
             #(FREEZE_INSTANT_NS - FREEZE_LAG_NS);
-            held_ua = freeze_input($realtime);
+            held_ua = freeze_input($realtime - filter_delay_ns);
             holding = 1'b1;
         end else begin
             holding = 1'b0;
@@ -603,7 +608,7 @@ module seq_tb;
     // It takes the current at each hold from the step responses, neglects what
     // is left of earlier steps and gives the code, in_range and the cutoffs
     // that this part's levels mark.
-    localparam real HOLD_AFTER_EDGE_NS = LAUNCH_NS + FREEZE_INSTANT_NS - FREEZE_LAG_NS;
+    real hold_after_edge_ns;
 
     int  predicted_baseline;
     int  predicted_step;
@@ -625,7 +630,7 @@ module seq_tb;
 
     function automatic real trial_ua(input real cutoff);
         return offset_ua + gain * STEP_UA * step_response(sample_cycles * CLOCK_PERIOD
-            + HOLD_AFTER_EDGE_NS - LAUNCH_NS, cutoff);
+            + hold_after_edge_ns - LAUNCH_NS, cutoff);
     endfunction
 
     function automatic bit reads_fast(input real cutoff, input int level_code);
@@ -655,7 +660,7 @@ module seq_tb;
         code = searching ? 3'b100 : trim_pins;
         predicted_baseline = reading_of(offset_ua);
         predicted_step = reading_of(offset_ua + gain * STEP_UA * step_response(step_settle_cycles * CLOCK_PERIOD
-            + HOLD_AFTER_EDGE_NS - LAUNCH_NS, cutoff_at(code)));
+            + hold_after_edge_ns - LAUNCH_NS, cutoff_at(code)));
         predicted_out_of_range = predicted_baseline == 0 || predicted_baseline == 127 || predicted_step == 0
             || predicted_step == 127 || predicted_step <= predicted_baseline;
         predicted_in_range = 1'b0;
@@ -994,13 +999,29 @@ module seq_tb;
         real high;
         real middle;
         real time_ns;
-        time_ns = sample_cycles * CLOCK_PERIOD + HOLD_AFTER_EDGE_NS - LAUNCH_NS;
+        time_ns = sample_cycles * CLOCK_PERIOD + hold_after_edge_ns - LAUNCH_NS;
         low = 10e6;
         high = 150e6;
         repeat (60) begin
             middle = (low + high) / 2.0;
             if (step_response(time_ns, middle) > fraction / 256.0) high = middle;
             else low = middle;
+        end
+        return middle;
+    endfunction
+
+    // Lag at which an ideal part at the search level reads the search fraction when frozen
+    function automatic real lag_for_search_level(input int fraction);
+        real low;
+        real high;
+        real middle;
+        low = -1.0;
+        high = 4.0;
+        repeat (60) begin
+            middle = (low + high) / 2.0;
+            if (step_response(sample_cycles * CLOCK_PERIOD + FREEZE_INSTANT_NS - FREEZE_LAG_NS - middle,
+                    SEARCH_LEVEL_HZ) > fraction / 256.0) low = middle;
+            else high = middle;
         end
         return middle;
     endfunction
@@ -1017,6 +1038,9 @@ module seq_tb;
         fraction_search = dut.R_SEARCH;
         fraction_fast = dut.R_FAST;
         fraction_slow = dut.R_SLOW;
+        filter_delay_ns = lag_for_search_level(fraction_search);
+        hold_after_edge_ns = LAUNCH_NS + FREEZE_INSTANT_NS - FREEZE_LAG_NS - filter_delay_ns;
+        $display("levels: the freeze sees the filter %0.3f ns behind an ideal one", filter_delay_ns);
         search_mark_hz = ideal_mark(fraction_search);
         $display("levels: an ideal part reads the search level at %0.2f MHz, the fast limit at %0.2f MHz and the slow one at %0.2f MHz",
             search_mark_hz / 1e6, ideal_mark(fraction_fast) / 1e6, ideal_mark(fraction_slow) / 1e6);
