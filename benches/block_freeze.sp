@@ -39,8 +39,9 @@ vd hold_d 0 pwl(0 0 20n 0 20.05n {vdd})
 * A bench source at the copy drain sets the test current, as in block_window's loop run, and
 * the 0 V meters read the current that reaches fz_in. Each freeze's hold comes from a kit flop
 * clocked by the bench clock and loaded only by the hold input.
-* Until the level DAC exists, ilevel is a cascoded PMOS unit (for its noise) plus a PWL source
-* that sets the level, with 40 fF to vss for the DAC's output.
+* ilevel gets a cascoded PMOS unit (for the DAC's noise) plus a PWL source that sets the level,
+* with 130 fF to vss, so the node carries about the DAC's 137 fF at full code. Each level ramps
+* over 3.5 ns, the DAC's settling at fast_hot.
 vcore_gate core_gate 0 0.43
 
 xcopy_a1 drain_a core_gate 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
@@ -52,7 +53,7 @@ xflop_a hold_a clk hold_d reset_b vdd 0 sg13g2_dfrbpq_1
 xdac_a dac_a vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xdac_casc_a lev_a vbpc dac_a vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 ilev_a vdd lev_a dc 0
-clev_a lev_a 0 40f
+clev_a lev_a 0 130f
 xfz_a vdd 0 fz_a hold_a lev_a above_a vbn vbp vbpc vbnc freeze
 
 xcopy_b1 drain_b core_gate 0 0 sg13_lv_nmos w=9.6u l=3.2u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u
@@ -64,7 +65,7 @@ xflop_b hold_b clk hold_d reset_b vdd 0 sg13g2_dfrbpq_1
 xdac_b dac_b vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xdac_casc_b lev_b vbpc dac_b vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 ilev_b vdd lev_b dc 0 ac 0
-clev_b lev_b 0 40f
+clev_b lev_b 0 130f
 vmeter vdd vdd_b 0
 xfz_b vdd_b 0 fz_b hold_b lev_b above_b vbn vbp vbpc vbnc freeze
 
@@ -79,7 +80,7 @@ vhold_c hold_c 0 0
 xdac_c dac_c vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xdac_casc_c lev_c vbpc dac_c vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 ilev_c vdd lev_c dc 0 ac 0
-clev_c lev_c 0 40f
+clev_c lev_c 0 130f
 xfz_c vdd 0 fz_c hold_c lev_c above_c vbn vbp vbpc vbnc freeze
 ilo_c vdd ilo_c 10u
 ihi_c vdd ihi_c 22u
@@ -146,11 +147,11 @@ let copy_track = @n.xfz_b.xm_copy.nsg13_lv_nmos[ids]
 let i_flat = i(vfz_b)
 set copy_track = $&copy_track
 set i_flat = $&i_flat
-dc ilev_b -12.5u 20u 0.01u
+dc ilev_b -12.5u 20u 0.0025u
 let half = v(vdd)/2
 meas dc thr_src when v(above_b)=half
-meas dc node_thr find v(lev_b) when v(above_b)=half
-set node_thr = $&node_thr
+meas dc copy_thr find @n.xfz_b.xm_copy.nsg13_lv_nmos[ids] when v(above_b)=half
+set copy_thr = $&copy_thr
 let thr_track = thr_src + $dac_unit
 let pedestal_ua = (thr_track - $i_flat)*1e6
 let track_gain = $track_gain
@@ -158,13 +159,10 @@ print track_gain pedestal_ua
 set thr_src = $&thr_src
 set thr_track = $&thr_track
 
-* Noise in track mode at the flat level, the comparison node at its decision voltage.
-* The held node's noise times the copy's gm is what a reading freezes. The comparison
-* node's noise over its transimpedance adds the copy, the fixed source, the comparator
-* and the DAC stand-in, with the part of the frozen noise inside the comparator's band
-* counted a second time. The band starts at 1 MHz, because slower noise is common to
-* the three readings of one decision (about 1 us). Instance b, fed through the output
-* branch, shows what the branch's own noise adds to a reading.
+* Noise of one frozen reading: the held node in track mode at the flat level times the
+* copy's gm, over 1 MHz to 20 GHz (slower noise is common to the three readings of one
+* decision, about 1 us apart). Instance b, fed through the output branch, shows what the
+* branch's own noise would add.
 alter itest_c dc=$i_flat
 alter ilev_c dc=$thr_src
 alter ilev_b dc=$thr_src
@@ -175,31 +173,39 @@ let gm_c = @n.xfz_c.xm_copy.nsg13_lv_nmos[gm]
 let gm_b = @n.xfz_b.xm_copy.nsg13_lv_nmos[gm]
 set gm_c = $&gm_c
 set gm_b = $&gm_b
+let vdd_now = v(vdd)
+set vdd_now = $&vdd_now
 noise v(xfz_c.held) itest_c dec 20 1meg 20g
 let frozen = onoise_total*$gm_c
 set frozen = $&frozen
-noise v(lev_c) itest_c dec 20 1meg 20g
-let compare_v = onoise_total
-set compare_v = $&compare_v
 noise v(xfz_b.held) itest_b dec 20 1meg 20g
 let with_branch = onoise_total*$gm_b
 set with_branch = $&with_branch
 alter @itest_c[acmag] = 0
 alter @itest_b[acmag] = 0
+
+* The decision's own noise: the comparison node in hold, where the copy's gate no longer
+* follows the test path, over the node's transimpedance. It holds the fixed source, the DAC
+* stand-in, the copy's own channel and the comparator.
+alter vhold_c dc=$vdd_now
+op
+noise v(lev_c) ilev_c dec 20 1meg 20g
+let compare_v = onoise_total
+set compare_v = $&compare_v
 alter @ilev_c[acmag] = 1
 ac lin 1 1meg 1meg
 let zn_ohm = mag(v(lev_c))
 set zn_ohm = $&zn_ohm
 alter @ilev_c[acmag] = 0
-let noise_frozen_ua = $frozen*1e6
-let noise_compare_ua = $compare_v/zn_ohm*1e6
-let noise_ua = sqrt(noise_frozen_ua^2 + noise_compare_ua^2)
+alter vhold_c dc=0
+let noise_ua = $frozen*1e6
+let decision_noise_ua = $compare_v/zn_ohm*1e6
 let noise_branch_ua = sqrt(abs($with_branch^2 - $frozen^2))*1e6
-print noise_ua noise_frozen_ua noise_compare_ua noise_branch_ua zn_ohm
+print noise_ua decision_noise_ua noise_branch_ua zn_ohm
 
 * First run: both levels at the track-mode threshold (a's 1 uA lower, near its ramp's
-* held value), so each comparison node settles near its decision voltage after S. The
-* threshold in hold then follows from how far the node sits from that voltage.
+* held value), so each comparison node sits near its decision voltage while the held copy
+* current is read after S.
 let src_ramp = $src_9 - 8u
 let src_ramp_end = $src_9 + 8u
 set src_ramp = $&src_ramp
@@ -214,8 +220,6 @@ let half = v(vdd)/2
 meas tran t_edge when v(clk)=half rise=5
 meas tran held_a avg @n.xfz_a.xm_copy.nsg13_lv_nmos[ids] from=37n to=41n
 meas tran held_b avg @n.xfz_b.xm_copy.nsg13_lv_nmos[ids] from=37n to=41n
-meas tran node_a avg v(lev_a) from=37n to=41n
-meas tran node_b avg v(lev_b) from=37n to=41n
 meas tran supply_track avg i(vmeter) from=10n to=20n
 let supply_ua = supply_track*1e6
 print supply_ua
@@ -230,8 +234,10 @@ print instant_ns
 * Second run: decisions and droop. Each level launches 0.22 ns after a clock edge and is
 * read three cycles later, a quarter code (0.03 uA) below or above each threshold and
 * reached from the far ends of the range (benches/freeze.py holds the schedule).
-let thr_a = $lev_a0 - (node_a - $node_thr)/$zn_ohm
-let thr_b = $thr_src - (node_b - $node_thr)/$zn_ohm
+* The threshold in hold is the track-mode one moved by the change of the copy's current,
+* because every other current at the comparison node depends only on its voltage.
+let thr_a = $thr_src + held_a - $copy_thr
+let thr_b = $thr_src + held_b - $copy_thr
 let below_a = thr_a - 0.03u
 let above_a = thr_a + 0.03u
 let below_b = thr_b - 0.03u
@@ -245,8 +251,8 @@ set below_b = $&below_b
 set above_b = $&above_b
 set top = $&top
 set bottom = $&bottom
-alter @ilev_a[pwl] = [ 0 $top 20.22n $top 20.24n $below_a 37.72n $below_a 37.74n $top 52.72n $top 52.74n $below_a 67.72n $below_a 67.74n $bottom 82.72n $bottom 82.74n $above_a 97.72n $above_a 97.74n $top 112.72n $top 112.74n $above_a 127.72n $above_a 127.74n $bottom 142.72n $bottom 142.74n $below_a 157.72n $below_a 157.74n $above_a 172.72n $above_a 172.74n $below_a 187.72n $below_a 187.74n $bottom 202.72n $bottom 202.74n $above_a 217.72n $above_a 217.74n $below_a ]
-alter @ilev_b[pwl] = [ 0 $top 20.22n $top 20.24n $below_b 37.72n $below_b 37.74n $top 52.72n $top 52.74n $below_b 67.72n $below_b 67.74n $bottom 82.72n $bottom 82.74n $above_b 97.72n $above_b 97.74n $top 112.72n $top 112.74n $above_b 127.72n $above_b 127.74n $bottom 142.72n $bottom 142.74n $below_b 157.72n $below_b 157.74n $above_b 172.72n $above_b 172.74n $below_b 187.72n $below_b 187.74n $bottom 202.72n $bottom 202.74n $above_b 217.72n $above_b 217.74n $below_b ]
+alter @ilev_a[pwl] = [ 0 $top 20.22n $top 23.72n $below_a 37.72n $below_a 41.22n $top 52.72n $top 56.22n $below_a 67.72n $below_a 71.22n $bottom 82.72n $bottom 86.22n $above_a 97.72n $above_a 101.22n $top 112.72n $top 116.22n $above_a 127.72n $above_a 131.22n $bottom 142.72n $bottom 146.22n $below_a 157.72n $below_a 161.22n $above_a 172.72n $above_a 176.22n $below_a 187.72n $below_a 191.22n $bottom 202.72n $bottom 206.22n $above_a 217.72n $above_a 221.22n $below_a ]
+alter @ilev_b[pwl] = [ 0 $top 20.22n $top 23.72n $below_b 37.72n $below_b 41.22n $top 52.72n $top 56.22n $below_b 67.72n $below_b 71.22n $bottom 82.72n $bottom 86.22n $above_b 97.72n $above_b 101.22n $top 112.72n $top 116.22n $above_b 127.72n $above_b 131.22n $bottom 142.72n $bottom 146.22n $below_b 157.72n $below_b 161.22n $above_b 172.72n $above_b 176.22n $below_b 187.72n $below_b 191.22n $bottom 202.72n $bottom 206.22n $above_b 217.72n $above_b 221.22n $below_b ]
 tran 5p 240n
 set wr_singlescale
 set wr_vecnames
