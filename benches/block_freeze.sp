@@ -232,7 +232,7 @@ let instant_ns = (t_equiv - t_edge)*1e9
 print instant_ns
 
 * Second run: decisions and droop. Each level launches 0.22 ns after a clock edge and is
-* read three cycles later, a quarter code (0.03 uA) below or above each threshold and
+* read four cycles later, a quarter code (0.03 uA) below or above each threshold and
 * reached from the far ends of the range (benches/freeze.py holds the schedule).
 * The threshold in hold is the track-mode one moved by the change of the copy's current,
 * because every other current at the comparison node depends only on its voltage.
@@ -251,9 +251,9 @@ set below_b = $&below_b
 set above_b = $&above_b
 set top = $&top
 set bottom = $&bottom
-alter @ilev_a[pwl] = [ 0 $top 20.22n $top 23.72n $below_a 37.72n $below_a 41.22n $top 52.72n $top 56.22n $below_a 67.72n $below_a 71.22n $bottom 82.72n $bottom 86.22n $above_a 97.72n $above_a 101.22n $top 112.72n $top 116.22n $above_a 127.72n $above_a 131.22n $bottom 142.72n $bottom 146.22n $below_a 157.72n $below_a 161.22n $above_a 172.72n $above_a 176.22n $below_a 187.72n $below_a 191.22n $bottom 202.72n $bottom 206.22n $above_a 217.72n $above_a 221.22n $below_a ]
-alter @ilev_b[pwl] = [ 0 $top 20.22n $top 23.72n $below_b 37.72n $below_b 41.22n $top 52.72n $top 56.22n $below_b 67.72n $below_b 71.22n $bottom 82.72n $bottom 86.22n $above_b 97.72n $above_b 101.22n $top 112.72n $top 116.22n $above_b 127.72n $above_b 131.22n $bottom 142.72n $bottom 146.22n $below_b 157.72n $below_b 161.22n $above_b 172.72n $above_b 176.22n $below_b 187.72n $below_b 191.22n $bottom 202.72n $bottom 206.22n $above_b 217.72n $above_b 221.22n $below_b ]
-tran 5p 240n
+alter @ilev_a[pwl] = [ 0 $top 20.22n $top 23.72n $below_a 42.72n $below_a 46.22n $top 62.72n $top 66.22n $below_a 82.72n $below_a 86.22n $bottom 102.72n $bottom 106.22n $above_a 122.72n $above_a 126.22n $top 142.72n $top 146.22n $above_a 162.72n $above_a 166.22n $bottom 182.72n $bottom 186.22n $below_a 202.72n $below_a 206.22n $above_a 222.72n $above_a 226.22n $below_a 242.72n $below_a 246.22n $bottom 262.72n $bottom 266.22n $above_a 282.72n $above_a 286.22n $below_a ]
+alter @ilev_b[pwl] = [ 0 $top 20.22n $top 23.72n $below_b 42.72n $below_b 46.22n $top 62.72n $top 66.22n $below_b 82.72n $below_b 86.22n $bottom 102.72n $bottom 106.22n $above_b 122.72n $above_b 126.22n $top 142.72n $top 146.22n $above_b 162.72n $above_b 166.22n $bottom 182.72n $bottom 186.22n $below_b 202.72n $below_b 206.22n $above_b 222.72n $above_b 226.22n $below_b 242.72n $below_b 246.22n $bottom 262.72n $bottom 266.22n $above_b 282.72n $above_b 286.22n $below_b ]
+tran 5p 310n
 set wr_singlescale
 set wr_vecnames
 wrdata decisions.dat v(above_a) v(above_b) v(vdd)

@@ -4,10 +4,12 @@ import os
 import sys
 
 # Level schedule of the deck's second run: the hold edge S, then a level launched 0.22 ns
-# after every third clock edge and read at the next one. 1 means below the threshold.
+# after every fourth clock edge and read at the next one. 1 means below the threshold.
+CLOCK = 5e-9
+COMPARE_CYCLES = 4
 HOLD_EDGE = 22.5e-9
-FIRST_READ = 37.5e-9
-READ_STEP = 15e-9
+READ_STEP = COMPARE_CYCLES * CLOCK
+FIRST_READ = HOLD_EDGE + READ_STEP
 LAUNCH_DELAY = 0.22e-9
 EXPECTED = (1, 0, 1, 1, 0, 0, 0, 1, 1, 0, 1, 1, 0, 1)
 

@@ -19,7 +19,7 @@ def ideal_waves(settle_ns=(), wrong_at=None):
     listed), with the output inverted in the window of read index wrong_at."""
     rows = freeze.schedule()
     settles = list(settle_ns) + [2.0] * (len(rows) - len(settle_ns))
-    times = [index * STEP for index in range(int(240e-9 / STEP) + 1)]
+    times = [index * STEP for index in range(int(310e-9 / STEP) + 1)]
     levels = []
     for when in times:
         level = 0.0
@@ -46,8 +46,9 @@ class KnownAnswers(unittest.TestCase):
         rows = freeze.schedule()
         self.assertEqual(len(rows), 14)
         self.assertAlmostEqual(rows[0][0], 22.5e-9)
-        self.assertAlmostEqual(rows[1][0], 37.72e-9)
-        self.assertAlmostEqual(rows[-1][1], 232.5e-9)
+        self.assertAlmostEqual(rows[0][1], 42.5e-9)
+        self.assertAlmostEqual(rows[1][0], 42.72e-9)
+        self.assertAlmostEqual(rows[-1][1], 302.5e-9)
 
     def test_slowest_settle(self):
         times, levels = ideal_waves(settle_ns=(2.0, 6.0, 3.0))
