@@ -51,19 +51,19 @@ xm_fix_casc ilevel vbpc fix_x vdd sg13_lv_pmos w=5.4u l=0.5u ng=2 as=1.836p ad=1
 * The TIA inverter and the gain inverters share one length and one P/N ratio, so every stage
 * sits at the same trip point when the node balances and none has to come back from a rail.
 * The PMOS clamp has its well on its source, which keeps its threshold from the body effect.
-xm_tn tia ilevel vss vss sg13_lv_nmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm_tp tia ilevel vdd vdd sg13_lv_pmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm_tn tia ilevel vss vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_tp tia ilevel vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xr_f tia ilevel vss rppd w=0.5u l=120u
 xm_up vdd tia ilevel vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_down vss tia ilevel ilevel sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * gain and output
-xm_gn gain tia vss vss sg13_lv_nmos w=0.6u l=0.25u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_gp gain tia vdd vdd sg13_lv_pmos w=1.2u l=0.25u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xm_g2n gain2 gain vss vss sg13_lv_nmos w=0.6u l=0.25u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_g2p gain2 gain vdd vdd sg13_lv_pmos w=1.2u l=0.25u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xm_g3n gain3 gain2 vss vss sg13_lv_nmos w=0.6u l=0.25u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_g3p gain3 gain2 vdd vdd sg13_lv_pmos w=1.2u l=0.25u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xm_gn gain tia vss vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_gp gain tia vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_g2n gain2 gain vss vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_g2p gain2 gain vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_g3n gain3 gain2 vss vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_g3p gain3 gain2 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_on above_level gain3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_op above_level gain3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
