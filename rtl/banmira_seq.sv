@@ -15,11 +15,11 @@ module banmira_seq #(
     parameter int STEP_SETTLE_CYCLES = 8,
     parameter int TRIAL_SETTLE_CYCLES = 8,
     parameter int SAMPLE_CYCLES = 1,
-    parameter int COMPARE_CYCLES = 3,
+    parameter int COMPARE_CYCLES = 4,
     // Fractions of the step, in 1/256
-    parameter int R_SEARCH = 92,
-    parameter int R_FAST = 100,
-    parameter int R_SLOW = 77
+    parameter int R_SEARCH = 81,
+    parameter int R_FAST = 88,
+    parameter int R_SLOW = 67
 ) (
     input  logic       clk,
     input  logic       rst_n,
