@@ -1,4 +1,4 @@
-* Fraction of the test step that the freeze holds at S - E = 5 ns, at every trim code
+* Fraction of the test step that the freeze holds at S - E = 10 ns, at every trim code
 .include ../benches/fixture.inc
 .param vdd=1.2
 
@@ -8,14 +8,14 @@ Rref iref 0 1meg
 Cref iref 0 100f
 
 * The sequencer's order: baseline frozen at 100 ns, the step at 200 ns frozen 8 cycles later,
-* then a trial step at 340 ns frozen one cycle later. Each edge crosses mid-supply 0.22 ns
+* then a trial step at 340 ns frozen two cycles later. Each edge crosses mid-supply 0.22 ns
 * after its clock edge, as the co-simulation launches the sequencer's outputs.
 Vten test_en 0 0
 Vinj2 inject2 0 0
 Vfen freeze_en 0 {vdd}
 Vinj inject 0 pwl(0 0 200.195n 0 200.245n {vdd} 280.195n {vdd} 280.245n 0 340.195n 0 340.245n {vdd})
 Vhold hold 0 pwl(0 0 100.195n 0 100.245n {vdd} 150.195n {vdd} 150.245n 0
-+ 240.195n 0 240.245n {vdd} 280.195n {vdd} 280.245n 0 345.195n 0 345.245n {vdd})
++ 240.195n 0 240.245n {vdd} 280.195n {vdd} 280.245n 0 350.195n 0 350.245n {vdd})
 Isrc 0 dac dc 0
 
 .save @n.xdut.xfreeze.xm_copy.nsg13_lv_nmos[ids]

@@ -14,12 +14,12 @@ module banmira_seq #(
     parameter int ENTRY_CYCLES = 12,
     parameter int STEP_SETTLE_CYCLES = 8,
     parameter int TRIAL_SETTLE_CYCLES = 8,
-    parameter int SAMPLE_CYCLES = 1,
+    parameter int SAMPLE_CYCLES = 2,
     parameter int COMPARE_CYCLES = 4,
     // Fractions of the step, in 1/256
-    parameter int R_SEARCH = 81,
-    parameter int R_FAST = 88,
-    parameter int R_SLOW = 67
+    parameter int R_SEARCH = 233,
+    parameter int R_FAST = 241,
+    parameter int R_SLOW = 213
 ) (
     input  logic       clk,
     input  logic       rst_n,
