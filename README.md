@@ -7,16 +7,17 @@ integrators sit in a loop closed by a cascoded PMOS current inverter, and curren
 by KCL at shared nodes. A production self-test injects an on-chip 16 uA current step and judges the
 output current with a window current comparator (10 and 22 uA), so the tester needs no precision
 current meter. A small SystemVerilog sequencer runs the test, and it can also set the 3-bit cutoff
-trim by a search on the filter's own step response.
+trim by a search on the filter's own step response, which it decides on test currents that a
+switched-current memory (the freeze) holds at a clock edge.
 
 ```
- iref ─► bias_gen ─► vbn vbp vbpc vbnc (I_U = 25 uA)           istep ilo ihi
+ iref ─► bias_gen ─► vbn vbp vbpc vbnc (I_U = 25 uA)        istep istep2 ilo ihi, level DAC on ilevel
            ▲ trim[2:0] ─► cap_on[2:0] (MIM segments on A and B)
  iin ─► in_buf ──► (A) ─► integrator 1 ─► (B) ─► integrator 2 ─► g2 ─► out_mirror ─┬─► iout   (normal)
-         ▲ inject     ▲                               │ x1 copy                      └─► window  (test_en)
-         │            └──────── fb_inverter ◄─────────┘                                  │ above_lo, above_hi
-         └──────────────── sequencer (SystemVerilog) ◄── clk, rst_n, start, search ◄────┘
-                              └─► trim[2:0] (pins, or the code that the search finds)
+         ▲ inject     ▲                               │ x1 copy                    ├─► window  (test_en) ─► above_lo, above_hi
+         │            └──────── fb_inverter ◄─────────┘                            └─► freeze  (freeze_en, hold) ─► above_level
+         └──────────────── sequencer (SystemVerilog) ◄── clk, rst_n, start, search, check, comparator outputs
+                              └─► trim[2:0] (pins, or the code that the search finds), level[7:0], inject2
 ```
 
 A current into `iin` gives a current out of `iout` (0 dB). Node A joins the input buffer's
@@ -31,8 +32,8 @@ every trim code. The trim switches capacitance instead: each integrating node ca
 cap_cmim segments beside its main MIM, each switched to vss by an NMOS, in one ratio on both nodes so
 that the trim moves ω0 and leaves Q. A higher code connects less capacitance, and each code moves the
 cutoff by 5 to 8.4%. Integrator 2's x2 output copy sits in the drawn core, in one common-centroid array with
-the diode and the feedback copy, and out_mirror steers its current to `iout` or, in test mode, into
-the window comparator.
+the diode and the feedback copy, and out_mirror steers its current to `iout`, in test mode into
+the window comparator, or during a search into the freeze.
 
 ## Results
 
