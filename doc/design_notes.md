@@ -579,6 +579,9 @@ and the sizing's x was raised from 0.0665 to 0.070, which is 0.068 of the extrac
 point, which the kit's deck refuses. Every MIM side is now a multiple of 10 nm.
 
 ## Cutoff search
+This section and the next keep the first search, which timed the window comparator. The
+search on held levels (below) replaced it.
+
 The sequencer sets the trim itself when `search` rises. It runs three successive-approximation
 trials on rising 16 uA steps and three on falling ones, MSB first, takes the mean of the two codes,
 checks the code found against the window's limits, and then runs the production test at that
@@ -922,6 +925,380 @@ before the 40-cycle settling (build/fault_310.46, typical) that part read in ran
 only the test failed it. A rising trial then reads slow and a falling trial fast, because the output
 never reaches either reference, and the window check needs both edges to agree. The fault check
 therefore uses the doubled side, which leaves a working filter at a cutoff the trim cannot reach.
+
+## Search on held levels
+The first search (Cutoff search, above) timed the test current's crossing of a DAC level with the
+window comparator, so the comparator's delay sat inside every trial. The search now decides on
+currents that a new block, the freeze, holds at a clock edge. Each trial launches the 16 uA step at
+edge E and freezes the test current at the next rising edge S = E + 5 ns, and the held current is
+then compared with a level at leisure. Before the trials the sequencer measures the baseline i0
+(inject low) and the settled step i1 (inject high for 8 cycles) through the same freeze by
+successive approximation, and every level is a fixed fraction of the step above the baseline:
+
+    L = round(i0 + r (i1 - i0))
+
+Offset and gain drop out, because the levels are measured on the part itself, and the comparator's
+delay drops out, because the current no longer moves while it decides. The window check at the code
+found uses the fractions for 45 and 55 MHz in the same way, so it marks those limits and not the
+guard-banded ones of the first search.
+
+### Level DAC and the low reference
+The DAC that the first search put on the window's low reference is now an 8-bit level DAC of its own
+(ilevel, 0.125 uA a code, 0 to 31.875 uA). It sources into the freeze's comparison node through its
+own cascodes and switches and through no mirror gate. The window's low reference is five fixed
+units again (10 uA), so the test window and its rows are as they were before the DAC. Every bit runs
+at every code, into ilevel when its pin is high and into vss when it is low, so vbt and vbtc see
+the same load at every code.
+
+| Bit | Weight (uA) | Unit W/L (um) | Cascode W/L (um) | Switch to ilevel, to vss (um) |
+|---|---|---|---|---|
+| 7 | 16 | 64/8 (eight array units) | 64/0.5 | 16, 4 |
+| 6 | 8 | 32/8 | 32/0.5 | 8, 2 |
+| 5 | 4 | 16/8 | 16/0.5 | 4, 1 |
+| 4 | 2 | 8/8 (one array unit) | 8/0.5 | 2, 0.5 |
+| 3 | 1 | 4/8 | 4/0.5 | 1, 0.5 |
+| 2 | 0.5 | 4/16 | 2/0.5 | 0.5, 0.5 |
+| 1 | 0.25 | 4/32 | 1/0.5 | 0.5, 0.5 |
+| 0 | 0.125 | 4/64 | 0.5/0.5 | 0.5, 0.5 |
+
+Bits 2 to 0 keep the array's 4 um finger and grow in length, because narrower fingers ran high
+(narrow-width effect). The cascodes are four times the array's W/L on a line of their own (vblc,
+62 to 76 mV above vbtc, with a 1 pF MIM to vdd), so that they stay saturated up to vdd - 0.4 V.
+
+The sequencer measures in whole codes of 0.25 uA (DAC code 2D) and compares trials against 2L + 1,
+so the half code (0.125 uA) sits on top of every trial level. A measurement by successive
+approximation ends at floor(x) for a reading x in codes, and a trial then reads high where
+x > L + 0.5. In the frame moved by half a code the measurements round and the trials compare
+plainly, which is what the plan's "half a code added" asks for.
+
+From `signoff sim signoff/banmira.toml block_bias --corner C` (schematic), with ilevel at 0.5 V:
+
+| Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| DNL over codes 0 to 255 (LSB), row at most 0.5 | 0.046 | 0.041 | 0.054 | 0.057 | 0.043 |
+| INL, endpoint fit (LSB) | 0.043 | 0.038 | 0.051 | 0.053 | 0.039 |
+| full scale, code 255 (uA) | 31.84 | 30.63 | 30.84 | 31.87 | 33.00 |
+| full scale against istep, both in their units | 0.9989 | 0.9984 | 0.9993 | 0.9993 | 0.9984 |
+| worst code at vdd - 0.4 V against 0.5 V (LSB) | 0.109 | 0.054 | 0.120 | 0.119 | 0.154 |
+| settling to a quarter code, 0 to 255 and 127 to 128 (ns) | 2.35, 1.21 | 1.49, 0.90 | 2.11, 1.05 | 3.51, 1.66 | 2.54, 1.27 |
+| ilevel capacitance at code 0 and 255 (fF) | 20, 71 | 21, 36 | 22, 67 | 21, 137 | 19, 79 |
+| ilo, row 9.8 to 10.2 uA at typical | 9.998 | 9.623 | 9.679 | 10.003 | 10.367 |
+
+A code step settles within one clock cycle at every corner, at slow_cold in 1.5 ns. bias_gen draws
+0.256 mW at typical now, against 0.204 mW before, for the second step (16 uA), the DAC (31.9 uA)
+and vblc (2 uA), less the 5.75 uA that the old DAC dumped. The added 1,600 um2 of gate on vbt
+raises vbt by 29 uV through gate tunnelling, which moves istep by -3.9 nA and ihi by -5 nA.
+
+Design failures of the level DAC:
+- The first cascodes sat on vbtc at the array's density. At ilevel = vdd - 0.4 V a 32 uA code
+  lost up to 42 nA (0.34 LSB) at slow_hot, because the unit needs 0.24 V and the cascode 0.17 V
+  there. The cascodes are now four times as wide on vblc.
+- With 16u/1u cascodes a full-scale step settled in 8.4 ns at typical, from the cascode's gate
+  capacitance on its source node against its gm, and the step kicked vblc by 9 mV for tens of ns.
+  The cascodes are now 8u/0.5u a unit (the same W/L), with the 1 pF MIM on vblc.
+- A dump switch as wide as the ilevel switch sat 56 mV lower while off, because drain-induced
+  barrier lowering acts on 0.5 V across it, so each bit that turned on first charged its switch
+  node (2.94 ns at typical for 0 to 255). The dump switch is now a quarter as wide (2.35 ns).
+- A full-scale step takes 3.51 ns at fast_hot. A 2 pF MIM on vblc gave 3.12 ns and a sixth-width
+  dump switch 3.29 ns but 1.95 ns at slow_cold, and neither was kept, because the step settles
+  inside the 5 ns cycle and the sequencer waits three.
+
+### The second step and the high comparator
+The test moved above_lo both ways on every good part, but above_hi never rose, so a stuck-low
+above_hi passed. bias_gen now has a second 16 uA source of eight more array units (istep2), and
+in_buf steers it into node X or a dump of its own with inject2, through the same buffer and
+switches as the first step. The test raises inject2 at the settled check (E0 + 8) and requires
+above_hi and above_lo high four cycles later, where the current is about 32 uA. A part at
+-0.7 dB and -3 uA then reads about 26.5 uA and one at +0.7 dB and +3 uA about 37.7 uA, well clear
+of 22 uA. Both steps fall there, and the gap and the second step follow as before, four cycles
+later. From block_inbuf (`signoff sim` of that bench at each corner through a configuration that
+lists it, schematic), each step reaches node A at 14.93 (slow_hot) to 16.29 uA (fast_cold) and
+both together at 28.24 to 32.54 uA. At slow_hot with both steps on, the bench's stand-in diode at
+node A lifts the node to 0.79 V and in_buf's return cascode loses 2.2 uA. That is the stand-in's
+limit, and in the filter the test reads above 22 uA there (testmode at every corner).
+
+The planted fault `tests/faults/above_hi_stuck_low.patch` puts the source of above_hi's output PMOS
+on vss, so the inverter only pulls low. block_window, the shortest bench that sees above_hi, reads
+it low at 23 uA and fails window_above_high. The fault first voided the whole block_window run,
+because the decision-time measure waited for a rise of above_hi that never came. That measure now
+forces the output high at 34 ns, so a comparator that never decides reads about 9 ns and the
+window figures of the run still stand.
+
+### Sequencer
+A search runs in this order, counted in edges from the one that raises freeze_en (A), which comes
+two edges after the synchroniser's first flop takes the rising search pin:
+
+| Step | Edges |
+|---|---|
+| first hold, the baseline frozen | A + 12 |
+| baseline, seven bits at five edges a bit | A + 17 to A + 47; inject rises at A + 47 |
+| settled step, frozen after 8 cycles, seven bits | hold at A + 55, last bit at A + 90 |
+| range check, out-of-range parts fail here | A + 91 |
+| level arithmetic, eight multiply steps and the rounding | A + 92 to A + 100 |
+| three search trials, 14 edges each | A + 101, 115 and 129 |
+| window check, fast limit and slow limit | A + 143 and A + 157 |
+| search_done, and in range the test starts | A + 171 |
+| test verdict | A + 204 |
+
+A check runs the same steps without the three search trials, at the pins' code, and gives its
+verdict at A + 162. The whole search with the test takes about 207 cycles (1.035 us) from the rise of
+search, against the 2 us row. A trial sets its trim code and level at its first edge, waits 8
+cycles, raises inject at E = edge 8 and hold at S = edge 10, and reads above_level four cycles after
+S, through the two-flop synchroniser. inject, inject2 and hold come from flops that depend on the
+phase and the count alone, so each drives its pin and nothing else.
+
+Design failures of the sequencer:
+- The first level arithmetic built three 15-bit products MSB first and rounded each level in a
+  register of its own, 160 flops and 1396 cells. Each level is now built LSB first, one bit of r a
+  cycle, in an 8-bit register that starts at 128 and halves after each add. That rounds for free,
+  and the sequencer has 118 flops and 1182 cells at the same cycle count.
+- Every part of the RTL bench first had a step of exactly 64 codes, so every r (i1 - i0) / 256
+  rounded down anyway, and a level that truncated passed with no failure. Parts with steps of 59 to
+  68 codes now catch truncation in each of the three levels (18, 157 and 118 failures).
+- Written as ordinary registers, the hold flop also fed two gates inside the logic, and the flow's
+  hold repair put a delay cell on inject but not on hold, so their launches differed by a whole
+  delay cell. inject, inject2 and hold now follow from the phase and the count alone, and the SDC
+  checks no hold time on those three outputs, which nothing downstream captures. In the routed
+  design each is an sg13g2_dfrbpq_1 driving only its port buffer, and inject reaches its pin 26 ps
+  after hold at the slow corner and 13 ps after it at the fast one.
+- The bench's stand-in freeze stored its held code in one always block and compared it in another,
+  both on hold's rising edge, so the first bit used the previous held code, the baseline read 64
+  instead of 31 and the search failed its range check. The comparison is now also sensitive to the
+  held code.
+- A 4 uA pedestal with whole-uA offsets put the bench's baseline exactly on a code boundary, decided
+  by floating-point rounding. The bench's pedestal is 4.06 uA.
+
+### The freeze
+The freeze (`ip/freeze.spice`) is a switched-current memory. out_mirror steers the output branch
+into fz_in while freeze_en is high, as test_en steers it into the window comparator, so the freeze
+takes the net test current i. A wide PMOS common-gate device (16u/0.13u, its gate from a replica
+off a vdd divider) passes J + i into an NMOS memory diode (4u/0.5u behind a vbnc cascode), where J
+is one cascoded vbp unit (12.5 uA). The common gate keeps fz_in near 0.55 vdd, inside the output
+branch's band, for test currents of -6 to +30 uA. An 8 um NMOS switch joins the diode's gate to the
+held node, which carries a 108 fF MIM and a half-charge dummy, and a copy of the diode with the
+same cascode sinks J + i from the comparison node. At the comparison node two thirds of a vbp unit
+(J - P, so the pedestal P is 3.8 to 4.1 uA) and the level DAC source current against the copy. A
+shunt-feedback inverter (62 kohm rppd, with clamps) holds that node near its trip point and three
+inverters of the same length and P/N ratio, so at the same trip point, amplify the decision to
+above_level. The hold input's first inverter is in_buf's inject inverter, so the flops that launch
+inject and hold see the same load.
+
+A current source or resistor for J was the first choice question. An rppd from vdd makes about a
+fifth of the noise of a PMOS unit, but its current follows supply and resistor corner (half as much
+again at fast_cold as at fast_hot), and the lag and the pedestal spread with it, so J and the fixed
+source both come from vbp units now. The hold capacitor sets the frozen noise, gm times the square
+root of kT/C, so a larger gm at the same capacitor raises the current noise instead of lowering
+it, and the lag C/gm can only be cut by a smaller capacitor at the cost of noise. We hold the noise
+row and accept the lag that it leaves.
+
+From `signoff sim signoff/banmira.toml block_freeze --corner C` (schematic, build/bf5 on this tree):
+
+| Figure | Row | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| instant from the hold flop's clock edge (ns) | -0.707 to -0.507 | -0.607 | -0.658 | -0.787 | -0.868 | -0.457 |
+| frozen noise, one reading (uA rms) | at most 0.065 | 0.057 | 0.054 | 0.052 | 0.051 | 0.062 |
+| comparison node's own noise (uA rms), no row | | 0.107 | 0.043 | 0.038 | 0.130 | 0.224 |
+| droop over 200 ns of hold (uA) | at most 0.06 | 0.0015 | 0.0005 | 0.0007 | 0.0042 | 0.0197 |
+| slowest decision at a quarter code (ns) | at most 19.5 | 8.2 | 15.9 | 15.4 | 9.5 | 8.1 |
+| wrong reads four cycles after a level | 0 | 0 | 0 | 3 | 0 | 0 |
+| pedestal P (uA) | | 3.87 | 3.79 | 3.83 | 4.14 | 3.89 |
+| supply current (uA) | | 145 | 56 | 77 | 151 | 293 |
+
+The instant is measured with the kit's own sg13g2_dfrbpq_1 as the hold flop, clocked by the bench
+clock, on a test current that ramps at 2 uA/ns, less the freeze's own error on a flat current at
+the same level (charge injection and the like, which cancel in the search). The flop alone takes
+0.184 ns at typical and 0.131 to 0.284 ns over the corners. The frozen noise is the held copy's
+current noise from `.noise` of the freeze in track mode with a noiseless test current, integrated
+from 1 MHz to 20 GHz. Noise slower than about 1 us is common to the three readings of one decision.
+The comparison node's own noise (fixed source, DAC and comparator) is printed apart and gets no
+row, because the comparator averages it over its decision time. The three reads that fail at
+slow_hot all belong to the bench's second instance, whose held current sits 2.2 uA above the
+first's, and are still wrong 4 ns after the read, which points to that instance's threshold in the
+bench rather than to the comparator's speed. It was not found. The decisions need four cycles
+(COMPARE_CYCLES = 4); at three, slow_cold read six wrong.
+
+The launch that the instant must track is inject's flop, in_buf's buffer, its steering switch and
+the common-gate device into node A. `crossings/launch.sp` (the kit's flop, in_buf with node A held
+at 0.45 V) gives the time from the clock edge to half the step at node A, at the five corners
+(`signoff sim -j 3 crossings/search_runs.toml launch`, schematic):
+
+| Corner | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| flop clock-to-Q into in_buf (ns) | 0.167 | 0.262 | 0.257 | 0.164 | 0.116 |
+| launch, clock edge to half the step at node A (ns) | 0.373 | 0.423 | 0.576 | 0.442 | 0.261 |
+| freeze instant (ns) | -0.607 | -0.658 | -0.787 | -0.868 | -0.457 |
+| instant less launch, against typical (ns) | 0 | -0.10 | -0.38 | -0.33 | +0.26 |
+
+The flop's own spread cancels between the two, but the freeze's lag and in_buf's path do not, and
+the difference spreads by -0.38 to +0.26 ns. That is the largest term of the search budget below,
+and the instant row and the search's window check at the hot corners stand on the pending list.
+
+Design failures of the freeze:
+- A folded flipped-voltage-follower input held fz_in independent of the current, but it rang with a
+  Q near 2, and damping it needed about 10 uA in the follower, whose noise counts in full. The
+  input is now a common gate into the memory diode, which gives two real poles.
+- At 1.08 V the NMOS hold switch had 50 to 100 mV of gate drive over a memory gate at 0.45 to 0.55
+  V at slow_cold, and the held node lagged 0.8 ns. A wider switch with a dummy and a wider diode
+  took most of it back. A 12 um switch added lag at every other corner through its capacitance on
+  the track node, so the switch is 8 um.
+- At slow_cold the replica's sink sits at 0.04 to 0.2 V and leaves saturation. Tying the PMOS
+  bodies to their sources helped, and about 80 mV of fz_in spread over the corners remains. At
+  slow_cold fz_in reaches 0.637 V at +30 uA, 7 mV above vdd - 0.45 V.
+- The copy ratio drifted by 10% over the range, about 1.9% of cutoff, until the diode got the same
+  cascode as the copy. At fast_hot that cascode leaves saturation at low current (ratio 1.12 at
+  -6 uA).
+- The plan's 0.065 uA at 0.15 ns counts one kT/C. At 0.3 ns of lag the switch gave 0.094 uA, the
+  diode 0.078, the common gate 0.075 and the hold inverter 0.030 (0.15 uA in all), and the frozen
+  part came to about 0.06 uA only at about 0.7 ns of lag. Tries at a smaller hold capacitor
+  (0.084 uA estimated at typical), a 2u/0.5u diode (lag unchanged near 0.8 ns) and two J units with
+  a 2 um diode (0.094 uA at fast_cold, and a starved switch at slow_cold) are the three recorded
+  attempts on the instant row.
+- The first comparator's gain stages were 1 um long at about 1 uA and took about 17 ns to leave a
+  rail on a 2 mV input, so after a far level the output kept its previous state. The stages now
+  share the TIA's 0.25 um length and trip point. A smaller comparator (1.5/0.6 um) drew 114 uA
+  instead of 145 uA at typical but read five wrong at slow_hot, and 2 um gain stages flipped wrongly
+  for a moment after a far level.
+- The dummy's gate sits at vdd through the hold, and its gate current charged the held node by
+  44 nA in 200 ns at fast_cold. A MIM alone removed the droop but spread the hold pedestal over
+  7 uA across corners, because the switch's charge follows vdd - Vt and the MIM's follows vdd. A
+  2 um dummy with a small MIM from its gate leaves 20 nA of droop and a pedestal within -2.5 to
+  +2.0 uA.
+- With a constant J, the first rppd fixed source left the pedestal at 0.97 uA at fast_cold, so the
+  fixed source is a vbp unit's share too.
+- The first bench took the hold threshold by extrapolating the comparison node's offset through its
+  1 MHz impedance, which was off by more than a quarter code, so part of the first cut's ten wrong
+  reads were the bench's. It now reads the threshold from the held copy current.
+- ngspice's per-device noise lists came out with names and values shifted, so the bench feeds one
+  freeze from a noiseless source and compares it with one fed through the output branch.
+
+### Fractions set on the typical transistor filter
+The fractions come from `crossings/fractions.sp`, which runs the whole filter at typical in the
+sequencer's order: the baseline frozen, the step frozen 8 cycles after inject rises, and a trial
+step frozen S - E later, each edge 0.22 ns after its clock edge as the co-simulation launches it.
+It reads the held copy current of the freeze and prints r = (held at S - held at baseline) /
+(held settled - held at baseline) at every trim code, beside the trim bench's cutoffs from the same
+run (`signoff sim crossings/search_runs.toml fractions trim --corner typical`). Each fraction is
+interpolated in the logarithm of the cutoff between the two codes around its target and rounded to
+1/256.
+
+| S - E | r at 45, 51.7 and 55 MHz | R_SLOW, R_SEARCH, R_FAST | dr / d ln f |
+|---|---|---|---|
+| 5 ns (first freeze) | 0.301, 0.361, 0.390 | 77, 92, 100 | 0.47 |
+| 5 ns | 0.262, 0.317, 0.344 | 67, 81, 88 | 0.44 |
+| 10 ns (kept) | 0.831, 0.909, 0.940 | 213, 233, 241 | 0.51 |
+
+The transistor filter trails an ideal one by about 1.7 to 1.9 ns at the freeze: the launch through
+in_buf, the mirrors' excess phase and the freeze's own lag. At S - E = 5 ns the held step is then
+at only 0.32 of its value, where each 0.1 ns of timing is about 3.4% of cutoff, twice the plan's
+figure at 5 ns. At 10 ns the step is at 0.91, the ideal filter's 0.88 at 7.5 ns, and each 0.1 ns is
+about 1.2% of cutoff. The plan's 7.5 ns needs hold from a falling clock edge, and the kit has no
+falling-edge flop, so hold would come from an inverted clock and no longer match inject's flop. So
+the sequencer freezes two cycles after the step (SAMPLE_CYCLES = 2), from flops of the same kind and
+load. The RTL bench follows the fractions: it delays the held current by the lag at which an ideal
+part at 51.7 MHz reads R_SEARCH (1.727 ns), and then an ideal part reads the fast limit at 55.00 MHz
+and the slow one at 45.21 MHz.
+
+### Search on transistors
+The search bench runs as before (Search on transistors, above), now with the freeze and the level
+DAC on transistors and a run of 1.4 us. From `signoff sim -j 5 signoff/banmira.toml search
+--samples 0` (extracted core, three tries, each with the fractions set for it):
+
+| Try | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| 5 ns, first freeze, typical only | code 5, 55.3 MHz, in range | | | | |
+| 5 ns | code 4, 51.9, in | code 5, 50.5, in | code 7, 50.6, out | code 7, 49.7, out | code 0, 51.5, out |
+| 10 ns (kept) | code 3, 48.2, in | code 5, 50.5, in | code 7, 50.6, in | code 7, 49.7, out | code 0, 51.5, out |
+
+In the first try the comparator could not resolve a quarter code in three cycles, and a trial that
+had tracked a baseline far below its level kept reading slow, so code 4 and code 5 both read slow.
+The second freeze decides in four cycles. The searched cutoff then lies inside 45 to 55 MHz at every
+corner, and the search and the test take 1152.8 ns (in range) from the rise of search, against
+the 2 us row. The window check still reads good parts out of range at the hot and fast corners. The
+fractions deck at each corner shows why: at about 50 MHz r reads 0.887 at typical, 0.876 at
+slow_cold, 0.844 at slow_hot, 0.827 at fast_hot and 0.928 at fast_cold, so the hot corners read
+about 0.055 low. That moves the 45 MHz mark to about 50.7 MHz at fast_hot, above the 49.7 MHz that
+code 7 gives there, and at fast_cold the 55 MHz mark to about 53 MHz. The shift follows the freeze's
+instant less the launch (-0.33, -0.38 and +0.26 ns at fast_hot, slow_hot and fast_cold), with a
+share from Q (step overshoot 4.3% at the hot corners against 5.2% at typical and 5.9% at
+fast_cold). search_in_range stands on the pending list with these figures. The planted MIM fault,
+which search_in_range caught before, now aims at search_cutoff, because a fault must fail a row that
+passes without it.
+
+### The search on mismatch samples
+The search bench ran on the 40 fixed-seed samples of the mismatch run at slow_cold, outside CI,
+beside the mismatch bench on the same samples (`signoff sim -j 6 signoff/banmira.toml search
+mismatch --corner slow_cold --samples 40`, `make search-runs`, extracted core). Sample k has the same seed
+in both, so each row is one part. The table is sorted by offset.
+
+| Sample | offset (uA) | gain error (dB) | code found | cutoff at that code (MHz) | in range, verdict |
+|---|---|---|---|---|---|
+| 34 | -1.41 | -0.022 | 6 | 54.2 | yes, PASS |
+| 19 | -1.24 | -0.051 | 5 | 50.1 | yes, PASS |
+| 6 | -1.09 | -0.042 | 6 | 54.2 | yes, PASS |
+| 1 | -0.93 | -0.073 | 6 | 54.3 | yes, PASS |
+| 16 | -0.85 | -0.127 | 5 | 50.4 | yes, PASS |
+| 26 | -0.84 | -0.027 | 6 | 54.0 | yes, PASS |
+| 36 | -0.56 | -0.159 | 6 | 54.7 | yes, PASS |
+| 17 | -0.49 | -0.036 | 6 | 54.3 | yes, PASS |
+| 14 | -0.39 | -0.105 | 5 | 50.9 | yes, PASS |
+| 28 | -0.37 | -0.128 | 6 | 54.5 | yes, PASS |
+| 4 | -0.37 | -0.165 | 5 | 49.9 | yes, PASS |
+| 31 | -0.24 | -0.123 | 6 | 54.2 | yes, PASS |
+| 32 | -0.18 | -0.039 | 6 | 54.8 | yes, PASS |
+| 22 | -0.18 | -0.117 | 6 | 54.3 | yes, PASS |
+| 37 | -0.18 | -0.074 | 6 | 54.7 | yes, PASS |
+| 30 | -0.15 | -0.173 | 5 | 50.5 | yes, PASS |
+| 18 | -0.11 | -0.076 | 5 | 50.2 | yes, PASS |
+| 27 | -0.09 | -0.126 | 5 | 50.8 | yes, PASS |
+| 24 | -0.08 | -0.104 | 5 | 50.6 | yes, PASS |
+| 20 | -0.04 | -0.185 | 5 | 50.9 | yes, PASS |
+| 39 | -0.04 | -0.093 | 5 | 50.5 | yes, PASS |
+| 35 | -0.03 | -0.092 | 6 | 54.5 | yes, PASS |
+| 11 | +0.04 | -0.133 | 6 | 54.4 | yes, PASS |
+| 7 | +0.04 | -0.122 | 6 | 54.1 | yes, PASS |
+| 3 | +0.08 | +0.013 | 6 | 54.2 | yes, PASS |
+| 40 | +0.12 | -0.148 | 5 | 50.9 | yes, PASS |
+| 13 | +0.13 | -0.073 | 6 | 54.9 | yes, PASS |
+| 38 | +0.17 | -0.093 | 5 | 50.3 | yes, PASS |
+| 5 | +0.22 | -0.183 | 5 | 51.4 | yes, PASS |
+| 2 | +0.25 | -0.201 | 6 | 54.7 | yes, PASS |
+| 25 | +0.28 | -0.145 | 5 | 50.3 | yes, PASS |
+| 9 | +0.49 | -0.075 | 6 | 54.4 | yes, PASS |
+| 12 | +0.52 | -0.155 | 6 | 54.7 | yes, PASS |
+| 15 | +0.59 | -0.203 | 5 | 51.0 | yes, PASS |
+| 23 | +0.72 | -0.098 | 5 | 50.5 | yes, PASS |
+| 8 | +0.76 | -0.158 | 6 | 54.9 | yes, PASS |
+| 21 | +0.78 | -0.219 | 6 | 54.9 | yes, PASS |
+| 29 | +0.83 | -0.205 | 6 | 54.9 | yes, PASS |
+| 10 | +1.01 | -0.161 | 5 | 51.1 | yes, PASS |
+| 33 | +1.34 | -0.163 | 6 | 55.1 | yes, PASS |
+
+Every sample reads in range and passes. The code found is 5 in 17 samples and 6 in 23, and the
+cutoff at that code is 52.9 MHz on average with a sigma of 2.0 MHz (49.9 to 55.1 MHz). One sample
+(33, +1.34 uA) ends at 55.14 MHz, 0.3% above the window. The correlation of offset and searched
+cutoff is +0.07, so the offset no longer moves the search: the first search's offset fault is
+closed. What is left is the trim step. The nominal part at slow_cold sits at code 5 (50.5 MHz) just
+under the level that the search marks at slow_cold, so a sample's own cutoff decides between code 5
+and code 6 (54 to 55 MHz). The CI row on the first ten samples reads 49.9 to 54.9 MHz.
+
+### Search error budget on held levels
+The plan's budget at the instant kept (S - E = 10 ns, where the step of an ideal 51.7 MHz part is
+at 0.909 after the transistor filter's lag and dr / d ln f is 0.51), worked with the bench figures:
+
+| Term | Bench figure | Cutoff error |
+|---|---|---|
+| trim, the cutoff up to one step below the level | steps of 5.0 to 8.4% (trim bench, extracted core) | -5.0 to +3.4% |
+| level resolution, i0, i1 and the level each within half a code | 57 to 64 codes a step (search bench runs) | ±1.6% |
+| instant against the launch, both with the kit's flop | -0.38 to +0.26 ns about typical (block_freeze, launch deck) | -4.6 to +3.1%, a part of the row below |
+| r at one cutoff over the corners, all timing and Q effects together | 0.060 below to 0.021 above typical (fractions deck at each corner) | -11.8 to +4.1% |
+| frozen noise of three readings, 3 sigma | 0.062 uA at most (block_freeze) | ±3.9% |
+| offset, gain, the comparator's delay, the DAC's settling | measured on the part, held, settled within a cycle | out of the decision |
+| sum in quadrature about the mean, and worst case | | ±9.9%, -22.3 to +13.0% |
+
+The corner shift of r is the term that misses, and it is the instant term of the plan grown by the
+freeze's lag and in_buf's launch at the hot corners. The plan's budget allowed ±0.1 ns for the
+instant and ±0.03 ns for the lag's spread, and the freeze and the launch spread by -0.38 to +0.26
+ns together. Level resolution, noise, offset and gain are at or inside the plan's figures.
 
 ## Simulation time
 The mismatch and testmode benches run the sequencer in co-simulation over 900 ns and 1.2 us, and
