@@ -143,166 +143,143 @@ the core again with the capacitor trim and the DAC.
 
 ## Sequencer
 
-The sequencer (`rtl/banmira_seq.sv`) runs the production test on a rising start, and on a rising
-search it first sets the trim by a cutoff search, checks the code found against the window's limits
-and then runs the test at that code. Its ports beside clk, rst_n, start, above_lo, above_hi,
-inject, test_en, test_pass and test_fail are these.
+The sequencer (`rtl/banmira_seq.sv`) runs the production test on a rising start. On a rising
+search it first sets the trim by a cutoff search on held levels, checks the code found against the
+window's limits and then runs the test at that code. A rising check runs the window check and the
+test at the pins' code, so a tester can verify a code that it stored. Its ports beside clk, rst_n,
+start, above_lo, above_hi, inject, test_en, test_pass and test_fail are these.
 
 | Port | Direction | Function |
 |---|---|---|
-| search | in | a rising edge, synchronised like start, runs the search, the window check and the test |
+| search | in | a rising edge, synchronised like start, runs the search, the window check and the test, once after reset |
+| check | in | a rising edge runs the level measurements, the window check and the test at the pins' code |
 | trim_pins[2:0] | in | the trim pins, passed to trim until a search runs |
+| above_level | in | the freeze's comparator: high where the held test current plus the pedestal exceeds the level DAC |
+| inject2 | out | the second 16 uA step, on top of the settled first one, for the high comparator's check |
+| freeze_en | out | steers the output branch into the freeze during a search or a check |
+| hold | out | high while the freeze holds the test current, from a flop of the same kind and load as inject's |
+| level[7:0] | out | the level DAC's code, 0.125 uA a code: 2D for a measurement of code D, 2L + 1 for a trial at level L, 0 otherwise |
 | trim[2:0] | out | the filter's trim code, also on three pins for the tester: the pins' code until a search runs, then the code found, held until reset |
-| ref_sel[2:0] | out | the low comparator's reference: bit 2 is high in a falling trial, and bits 1:0 select the test's 10 uA (0), the search level (1), the fast limit (2) or the slow limit (3) |
 | search_done | out | high from the end of the window check until reset |
 | in_range | out | the window check's result, valid while search_done is high |
-| ref_code[5:0] | out | the code of the low comparator's reference DAC in steps of 0.25 uA (0 to 15.75 uA), the trial's level during a search trial and 40 (10 uA) at reset, in the test and at every other time |
 
 | Parameter | Default | Meaning |
 |---|---|---|
 | EARLY_CHECK_CYCLES | 3 | edges from E1 to the early sample (4 for the fourth order) |
 | EARLY_READS_HIGH | 1 | the early check reads inside the window (0: above_lo only) |
-| SETTLE_CYCLES | 8 | cycles that a trial holds inject before its step, where ref_code stays as in the trial before |
-| REF_SETTLE_CYCLES | 40 | the same for the first trial and every trial that changes ref_code, because the comparator's reference mirror takes up to 180 ns at slow_cold to follow the DAC |
-| SEARCH_SAMPLE_HALF | 3 | half-periods from the step's edge E to the search sample (7.5 ns) |
-| REF_TEST_CODE | 40 | ref_code outside the search trials, the test window's 10 uA |
-| REF_SEARCH_CODE | 45 | ref_code of a rising search trial |
-| REF_FAST_CODE | 47 | ref_code of a rising trial against the fast limit |
-| REF_SLOW_CODE | 39 | ref_code of a rising trial against the slow limit |
-| REF_STEP_CODE | 64 | the 16 uA step, from which a falling trial's level is subtracted |
+| HIGH_CHECK_CYCLES | 4 | cycles of the second step before the high check |
+| ENTRY_CYCLES | 12 | cycles from freeze_en to the first hold, for the ring of the steering switches |
+| STEP_SETTLE_CYCLES | 8 | cycles of inject before the settled step is frozen |
+| TRIAL_SETTLE_CYCLES | 8 | cycles from a trial's setup to its step edge E |
+| SAMPLE_CYCLES | 2 | S - E in cycles (10 ns), where the transistor filter's step is at 0.91 for 51.7 MHz |
+| COMPARE_CYCLES | 4 | cycles from a level's launch, or from S, to the synchroniser's first sample of above_level |
+| R_SEARCH | 233 | the search level's fraction of the step, in 1/256 (0.910, 51.7 MHz on the typical transistor filter) |
+| R_FAST | 241 | the same for the 55 MHz limit (0.941) |
+| R_SLOW | 213 | the same for the 45 MHz limit (0.832) |
 
-A search runs ten trials with test_en high. Each trial sets its code, ref_sel and ref_code at its
-first edge, holds inject low (rising trial) or high (falling trial) for SETTLE_CYCLES, or
-REF_SETTLE_CYCLES where ref_code changes (trials 1, 4 and 7 to 10), toggles inject at edge E and
-samples above_lo SEARCH_SAMPLE_HALF half-periods later. An odd count samples on the falling edge, in
-a flop that two rising-edge flops resynchronise, so the trial decides at E + 4 and lasts 12 or 44
-cycles. A trial reads fast when above_lo is already high after a rising step or already
-low after a falling one.
+The fractions come from the fractions deck (`crossings/fractions.sp`, `signoff sim crossings/search_runs.toml fractions trim --corner typical`, extracted core), which freezes the
+whole filter's step at S - E = 10 ns at every trim code at typical the way the sequencer does, and
+from the trim bench's cutoffs in the same run. Each fraction is interpolated in the logarithm of
+the cutoff between the two codes around its target and rounded to 1/256. They are set once, at
+typical, and used at every corner and sample.
 
-| Trials | Step | ref_sel | Decision |
-|---|---|---|---|
-| 1 to 3 | rising | 001 | bits 2, 1 and 0 of the rising code, from 100, each cleared when its trial reads fast |
-| 4 to 6 | falling | 101 | bits 2, 1 and 0 of the falling code, in the same way |
-| 7 and 8 | rising, falling | 010, 110 | at the code found, (rising + falling + 1) >> 1: too fast if both read fast |
-| 9 and 10 | rising, falling | 011, 111 | too slow if both read slow |
+### Search and check
+A search raises freeze_en, which steers the output branch into the freeze. After ENTRY_CYCLES it
+raises hold and measures the baseline i0 by successive approximation on the level DAC, seven bits
+MSB first in codes of 0.25 uA, keeping a bit where above_level reads high. Then inject rises, and
+STEP_SETTLE_CYCLES later the settled step i1 is frozen and measured the same way. A reading of 0 or
+127, or an i1 not above i0, fails the part at once (search_done high, in_range low, test_fail).
+Otherwise the sequencer computes the three levels L = round(i0 + R (i1 - i0) / 256), one bit of R a
+cycle.
 
-The last trial leaves inject low. search_done then rises, and in_range is high unless the part is
-too fast or too slow. In range, the test starts at that edge with test_en still high and latches
-its verdict as usual. Out of range, test_fail latches at once. The ten trials take 312 cycles
-(1.56 us), and with the test about 343 cycles (1.72 us) from the rise of search. A second search, and a start during a search, are
-ignored, as are both after a verdict until reset. Reset clears the other outputs, returns trim to
-the pins and sets ref_code to 40.
+The search then runs three trials on the trim code, MSB first from 100. A trial sets its code and
+the search level (DAC code 2L + 1) at its first edge, raises inject at E after TRIAL_SETTLE_CYCLES
+and hold at S = E + SAMPLE_CYCLES, and reads above_level COMPARE_CYCLES after S. A trial that reads
+high is fast and clears its bit, because a higher code connects less capacitance. The window check
+at the code found runs one trial at the 55 MHz level (high reads too fast) and one at the 45 MHz
+level (low reads too slow). search_done then rises with in_range, and in range the test runs at
+that code, while out of range test_fail latches at once. A check runs the same steps without the
+three search trials, at the pins' code.
 
-The sequencer has a self-checking testbench in Icarus (`tests/seq_tb.sv`). A behavioural filter
-gives the test current as the closed-form step response of a second-order low-pass with a chosen
-cutoff, DC gain and offset, evaluated on a 10 ps grid that skips the steps in which the current
-cannot reach a reference, and two comparators with a delay of 2.3 to 3.2 ns turn it into above_lo
-and above_hi. The low comparator compares against ref_code times 0.25 uA, as the DAC gives it, and
-the high one against 22 uA. inject reaches the filter 0.22 ns after its clock edge, the clock-to-Q
-that the co-simulation uses. The cutoff follows trim by a factor of 1.2^(1/3) a code from the part's
-cutoff at code 4, so code 0 is 22% lower and code 7 is 20% higher. A reference model of the test
-sequence and the search, written in the testbench, predicts every output at every clock edge, and
-each part also carries the verdict that the test must give it. Every output is compared at every
-falling clock edge, and an output that changes away from a rising edge, a reset or a change of the
-trim pins counts as a failure too.
+| Step, edges from the one that raises freeze_en (A) | Search | Check |
+|---|---|---|
+| first hold | A + 12 | A + 12 |
+| baseline, seven bits of six edges | A + 18 to A + 54, where inject rises | the same |
+| settled step frozen, seven bits | A + 62 to A + 104 | the same |
+| range check, level arithmetic | A + 105 to A + 114 | the same |
+| trials, 16 edges each | search at A + 115, 131, 147; fast limit A + 163; slow limit A + 179 | fast limit A + 115; slow limit A + 131 |
+| search_done and in_range, or test_fail out of range | A + 195 | A + 147 |
+| test verdict, in range | A + 228 | A + 180 |
 
-The reference codes take an effective delay of 2.01 ns from the step to above_lo at typical: the
-low comparator's delay on a 2 uA/ns ramp (1.33 ns, block_window, schematic, 1.10 to 1.99 ns over the
-corners) and 0.68 ns by which the transistor filter's step lags the ideal one (search bench,
-typical, extracted core). With the 0.22 ns launch of inject, the sample at 7.5 ns sees the current
-5.27 ns after the step. Each code is the current of an ideal second-order Butterworth step of 16 uA
-there at the marked cutoff, rounded to 0.25 uA, and a falling trial uses REF_STEP_CODE less the
-code. The window check's references sit outside 45 and 55 MHz, at 39 and 57.5 MHz at typical,
-because the comparator's delay spread moves what they mark by about ±10% over the corners, and a
-part inside the window must pass at the slowest corner (search bench, slow_hot). Searched parts in
-the bench see the same 2.01 ns, and the bench counts a failure when a default code is not the
-nearest step to its ideal level.
+A second search, a start or a check during a search or a check, and all of them after a verdict,
+are ignored until reset. Reset clears every output, returns trim to the pins and level to 0.
 
-| Reference | Cutoff at typical | Code, rising and falling | Rising trial (uA) | Falling trial (uA) |
-|---|---|---|---|---|
-| test window | | 40 | 10.00 | |
-| search | 51.5 MHz | 39 and 25 | 9.75 | 6.25 |
-| fast limit | 57.5 MHz | 44 and 20 | 11.00 | 5.00 |
-| slow limit | 39 MHz | 28 and 36 | 7.00 | 9.00 |
+### Test
+The test raises test_en (the output branch into the window comparator) and counts from that edge.
+The window must read low at edge 8, where inject rises (E0), and inside at E0 + 8, where inject2
+rises. At E0 + 8 + HIGH_CHECK_CYCLES both comparators must read high (about 32 uA), so a
+comparator output stuck at either level fails the test. Both steps fall there. After a gap of 8
+cycles the second step rises at E1, and the window must read inside at E1 + EARLY_CHECK_CYCLES
+(15 ns after the step). test_pass or test_fail latches two edges later and holds until reset.
 
-A closed-form prediction of both searches and the window check gives each searched part's code and
-in_range, and trim, search_done and in_range must match it after the verdict. The searched parts
-hold code 3 on the trim pins, which the search must override.
+### Testbenches and flow
+The self-checking testbench (`tests/seq_tb.sv`, Icarus) gives the test current as the closed-form
+step response of a second-order Butterworth low-pass with the part's cutoff, DC gain and offset.
+The cutoff follows the trim as the transistor filter does at typical (40.73 to 64.34 MHz from code
+0 to 7, times the part's own factor). inject and inject2 launch 16 uA each 0.22 ns after their
+clock edge. The freeze holds the current at hold's launch plus 0.05 ns, less the lag by which the
+transistor filter trails an ideal one, which the bench derives from R_SEARCH so that an ideal part
+at 51.7 MHz reads the search fraction (1.727 ns with the fractions above). It adds a pedestal of
+4.06 uA and compares with the level. The window comparators run with a delay of 1, 2 and 3 ns, and
+every verdict, code and in_range must be the same at each. A reference model written in the bench
+predicts every output, and each part carries the verdict that it must get.
 
 | Parts and cases | Expected |
 |---|---|
-| 37, 50 and 68 MHz, nominal, and each at -0.7 dB and -3 uA with a 3.2 ns comparator and at +0.7 dB and +3 uA with a 2.3 ns one | PASS |
-| settling at 8 uA (-8 uA offset), at 8.8 uA (-5.2 dB) and at 24 uA (+8 uA offset) | FAIL |
-| 30 MHz with +7 uA, settling at 23 uA but inside the window 15 ns after the step | FAIL, from the settled check alone |
-| 12 and 19 MHz, too slow for the early check | FAIL |
-| baseline at 11 uA (+11 uA offset, -4.4 dB) | FAIL, from the baseline check alone |
-| reset in the baseline, the first step, the gap, the second step, between the early sample and the verdict, and after a FAIL, then a new start | outputs clear at once, and the new run gives the part's verdict |
-| a second start after a PASS and after a FAIL, a start in the first step, a start held high | ignored |
-| trim pins at code 1 and no search | trim follows the pins, PASS |
+| 37, 50 and 68 MHz, nominal, at -0.7 dB and -3 uA, and at +0.7 dB and +3 uA | PASS |
+| settling at 8 uA, 8.8 uA, 24 uA; 30 MHz at +7 uA; 12 and 19 MHz; a baseline of 11 uA; above_hi stuck low | FAIL |
+| cutoffs that straddle the search level at each pair of adjacent codes | the lower code, PASS |
+| offsets of -3, +3 and +6 uA with gains of -0.7, 0 and +0.7 dB, at codes 3 and 4 | code 3, PASS |
+| -6 uA (below the measuring range), +14 uA (above it), no step | out of range, FAIL |
+| steps of 59 to 68 codes, so that each level rounds both ways | code 3, PASS |
+| 44 and 46 MHz at code 7, 54 and 56 MHz at code 0, 40 MHz at code 7, 62 MHz at code 0 | in range where the part lies inside the levels' marks, else FAIL |
+| the check input at 44, 46, 54 and 56 MHz and at -3 uA | in range inside the marks |
+| reset in the baseline, the step measurement, a trial, the window check and the test; a search started twice; a start or a check during a search | outputs clear at once, then a new run gives the part's verdict; the second request is ignored |
 
-| Searched part, cutoff at code 4 | No offset | +3 uA and -3 uA |
-|---|---|---|
-| 50 MHz | code 4 (50.0 MHz), PASS | code 4 (50.0 MHz), PASS |
-| 45 MHz | code 6 (50.8 MHz), PASS | code 4 (45.0 MHz), PASS |
-| 56 MHz | code 2 (49.6 MHz), PASS | code 4 (56.0 MHz), PASS |
-| 64 MHz | code 0 (50.2 MHz), PASS | code 2 (56.7 MHz), PASS |
-| 40.1 MHz | code 7 (48.1 MHz), PASS | code 5 (42.6 MHz), PASS |
-| 75 MHz, too fast at code 0 | code 0 (58.8 MHz), out of range, FAIL | code 1 (62.5 MHz), PASS |
-| 31 MHz, too slow at code 7 | code 7 (37.2 MHz), out of range, FAIL | code 7 (37.2 MHz), PASS |
-
-| Search cases | Expected |
-|---|---|
-| reset in a rising search trial, a falling search trial and the window check, each at 50 MHz, then a new search | outputs clear at once, trim returns to the pins and ref_code to 40, then code 4 and PASS |
-| a second search during a search, then a start and a search after its verdict | ignored |
-| a start during a search, a search after a test's verdict and during a test, a search held high through a reset | ignored |
-
-With these levels an offset of 3 uA moves the search threshold to 38.0 MHz on one edge and 67.6 MHz
-on the other. The mean of the two codes takes this back only while both stay inside the trim range,
-and the window check, which needs both edges to agree, then judges neither limit. So the 40.1 MHz
-part ends at 42.6 MHz, and the parts outside the trim range pass at ±3 uA. The prediction neglects
-what is left of earlier steps, and the bench's 10 ps grid places each crossing, which for these
-parts can move a decision by under 0.3% of cutoff. The tightest test-only part is the one at 37 MHz, -0.7
-dB and -3 uA, which reads 10.40 uA at the early sample through the slow comparator.
-
-The reset test (`tests/seq_reset_tb.sv`) drops rst_n before the first clock, in the first step, on a
-rising clock edge, as a 0.5 ns pulse and after the verdict. With a window that reads every trial
-fast, it drops rst_n in a falling search trial, in the window check and after the search's FAIL. It
-counts every unknown output bit, ref_code's six among them, from 0.1 ns after the first reset on,
-and every reset must return ref_code to 40. Its rst_n starts high, because a reset held low from
-time 0 leaves the outputs unknown in Icarus.
+With the fractions above, an ideal part reads the search level at 51.70 MHz, the fast limit at
+55.00 MHz and the slow limit at 45.21 MHz in the bench. The reset test (`tests/seq_reset_tb.sv`)
+drops rst_n in every phase and counts every unknown output bit, level's eight among them, from
+0.1 ns after the first reset on; every reset must return level to 0 and trim to the pins.
 
 The co-simulation subcircuit (`benches/seq_cosim.inc`) launches its outputs 0.195 ns after the clock
-with 50 ps edges, so inject crosses mid-supply 0.22 ns after the clock edge, the typical clock-to-Q
-of sg13g2_dfrbpq_1 (the inject flop of the routed sequencer) at 0.1 ns clock slew and 10 fF. The
-benches tie search low and trim_pins to the fixture's trim nets. They load every output with 5 fF,
-ref_code's six pins included, and the fixture still drives the filter's low reference itself, so
-ref_code does not change their results. With this launch, testmode at the typical corner passes with
-an early-check margin of 7.30 ns, against the 7.5 ns of the results table, which was run with a 10
-ps launch.
+with 50 ps edges, so inject and hold cross mid-supply 0.22 ns after the clock edge, the typical
+clock-to-Q of sg13g2_dfrbpq_1 at 0.1 ns clock slew and 10 fF. The benches that do not search tie
+search and check low, load every output with 5 fF and drive the filter's level pins from the
+fixture at code 0, which is the sequencer's level outside a search.
 
 The flow script (`flow/run.sh`) runs the stock OpenROAD flow on the sequencer with a 200 MHz clock,
-repairing against the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. It then times
+repairing against the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and then times
 the routed design in OpenSTA with one corner loaded at a time, the flow's extracted parasitics and a
-5% derate. start, search, above_lo and above_hi each enter a two-flop synchroniser, so the SDC bounds
-their path to the first flop at 1 ns and checks no hold on it. The search's falling-edge flop on
-above_lo has the same bound, and its half-cycle path to the resynchroniser is timed. The trim pins
-are static, so their path to the trim outputs is not timed. rst_n and the outputs get 1 ns against
-the mean clock arrival.
+5% derate. start, search, check, above_lo, above_hi and above_level each enter a two-flop
+synchroniser, so the SDC bounds their path to the first flop at 1 ns and checks no hold on it. The
+trim pins are static, so their path to the trim outputs is not timed. inject, inject2 and hold each
+come from a flop that drives only its port buffer, and the SDC checks no hold time on them, because
+nothing downstream captures them. In the routed design inject reaches its pin 26 ps after hold at
+the slow corner and 13 ps after it at the fast one.
 
 | Figure | Limit | Value |
 |---|---|---|
-| RTL bench failures, 57 scenarios | 0 | 0 |
-| unknown outputs after reset | 0 | 0 |
-| worst setup slack, slow and fast (ns) | at least 0 | 0.679 |
-| worst hold slack, slow and fast (ns) | at least 0 | 0.092 |
-| detailed router violations | 0 | 0 |
-| cells | | 398 |
-| die (um) | | 169.0 by 169.0 |
+| RTL bench failures, 220 scenarios | 0 | @FAILS@ |
+| unknown outputs after reset | 0 | @UNKNOWNS@ |
+| worst setup slack, slow and fast (ns) | at least 0 | @SETUP@ |
+| worst hold slack, slow and fast (ns) | at least 0 | @HOLD@ |
+| detailed router violations | 0 | @ROUTE@ |
+| cells | | 1182 |
+| die (um) | | 257.2 by 257.2 |
 
-These figures come from the whole sign-off run above (seq_rtl and flow benches). The RTL benches
-take about 3 s and the flow about a minute. The planted logic faults make the settled check read
-only above_lo, so the 30 MHz part at +7 uA passes and the bench counts
-three failures, and take the search's trials LSB first, for which the bench counts 61 failures.
+These figures come from the whole sign-off run above (seq_rtl and flow benches). The planted logic
+faults take the search's trials LSB first (the bench counts 264 failures) and make the settled
+check read only above_lo (9 failures, the 30 MHz part at +7 uA passes).
 
 ## Model
 

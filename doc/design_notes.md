@@ -1031,18 +1031,18 @@ two edges after the synchroniser's first flop takes the rising search pin:
 | Step | Edges |
 |---|---|
 | first hold, the baseline frozen | A + 12 |
-| baseline, seven bits at five edges a bit | A + 17 to A + 47; inject rises at A + 47 |
-| settled step, frozen after 8 cycles, seven bits | hold at A + 55, last bit at A + 90 |
-| range check, out-of-range parts fail here | A + 91 |
-| level arithmetic, eight multiply steps and the rounding | A + 92 to A + 100 |
-| three search trials, 14 edges each | A + 101, 115 and 129 |
-| window check, fast limit and slow limit | A + 143 and A + 157 |
-| search_done, and in range the test starts | A + 171 |
-| test verdict | A + 204 |
+| baseline, seven bits at six edges a bit | A + 18 to A + 54; inject rises at A + 54 |
+| settled step, frozen after 8 cycles, seven bits | hold at A + 62, last bit at A + 104 |
+| range check, out-of-range parts fail here | A + 105 |
+| level arithmetic, eight multiply steps and the rounding | A + 106 to A + 114 |
+| three search trials, 16 edges each | A + 115, 131 and 147 |
+| window check, fast limit and slow limit | A + 163 and A + 179 |
+| search_done, and in range the test starts | A + 195 |
+| test verdict | A + 228 |
 
 A check runs the same steps without the three search trials, at the pins' code, and gives its
-verdict at A + 162. The whole search with the test takes about 207 cycles (1.035 us) from the rise of
-search, against the 2 us row. A trial sets its trim code and level at its first edge, waits 8
+verdict at A + 180. The whole search with the test takes 1152.8 ns from the rise of search (search
+bench, every in-range corner), against the 2 us row. A trial sets its trim code and level at its first edge, waits 8
 cycles, raises inject at E = edge 8 and hold at S = edge 10, and reads above_level four cycles after
 S, through the two-flop synchroniser. inject, inject2 and hold come from flops that depend on the
 phase and the count alone, so each drives its pin and nothing else.
