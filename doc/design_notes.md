@@ -1281,6 +1281,36 @@ closed. What is left is the trim step. The nominal part at slow_cold sits at cod
 under the level that the search marks at slow_cold, so a sample's own cutoff decides between code 5
 and code 6 (54 to 55 MHz). The CI row on the first ten samples reads 49.9 to 54.9 MHz.
 
+### What the window check marks
+The check input runs the level measurements and the window check at the pins' code. The search-runs
+configuration runs it at every code (`signoff sim -j 6 crossings/search_runs.toml check0 .. check7
+--corner C`, extracted core), and the cutoffs come from the trim bench's runs of the same tree:
+
+| Code | typical cutoff (MHz) | typical verdict | slow_cold cutoff (MHz) | slow_cold verdict |
+|---|---|---|---|---|
+| 0 | 40.79 | out | 36.89 | out |
+| 1 | 42.91 | out | 38.85 | out |
+| 2 | 45.52 | out | 41.27 | out |
+| 3 | 48.21 | in, PASS | 43.80 | out |
+| 4 | 51.91 | in, PASS | 47.27 | in, PASS |
+| 5 | 55.36 | out | 50.54 | in, PASS |
+| 6 | 59.81 | out | 54.79 | in, PASS |
+| 7 | 64.47 | out | 59.26 | out |
+
+Every verdict agrees with 45 to 55 MHz except within 3% of a limit: at typical code 2 (45.52 MHz,
+1.2% above 45) reads out, and code 5 (55.36 MHz) reads out as it should. At slow_cold every code
+agrees, code 6 at 54.79 MHz passing 0.4% under 55 MHz.
+
+### Level settling at the comparison node
+`crossings/level_dac.sp` steps the level code with the freeze holding about 16 uA of test current
+and measures the DAC's current into the comparison node. At slow_cold (`signoff sim
+crossings/search_runs.toml level_dac --corner slow_cold`, schematic) it settles to a quarter code in
+5.3 ns (127 to 128), 10.9 ns (0 to 255), 4.1 ns (255 to 0) and 5.8 ns (0 to 128). Into a node held at
+0.5 V the same steps take 0.9 to 1.5 ns (block_bias). The comparison node swings as the comparator
+flips, and the DAC's switch and cascode nodes follow it, so a code change does not settle within
+one cycle there. The sequencer reads four cycles after each level, where block_freeze's decisions
+are right at slow_cold, and the item stands on the pending list.
+
 ### Search error budget on held levels
 The plan's budget at the instant kept (S - E = 10 ns, where the step of an ideal 51.7 MHz part is
 at 0.909 after the transistor filter's lag and dr / d ln f is 0.51), worked with the bench figures:
