@@ -12,7 +12,9 @@ The filter tests itself. In test mode a small sequencer steps an on-chip 16 uA c
 input and a window comparator judges the output current against 10 and 22 uA, so a tester needs
 only a clock, a start pin and two result pins. The cutoff has a 3-bit trim that switches MIM
 segments on both integrating nodes, about 5 to 8% a code, and the sequencer can set it by a search
-on the filter's own step response.
+on the filter's own step response. The search compares test currents that a switched-current memory
+(the freeze) holds at a clock edge with the levels of an 8-bit current DAC, so neither the
+comparator's delay nor the filter's offset and gain enter its decision.
 
 ## Ports
 
@@ -25,8 +27,12 @@ on the filter's own step response.
 | iout | out | signal current out of the pin | DC at the load's level, see the compliance table |
 | inject | in | CMOS, from the sequencer | steers the 16 uA step into the input |
 | test_en | in | CMOS, from the sequencer | steers the output branch into the window comparator |
-| ref5 to ref0 | in | CMOS, from the sequencer | the low comparator's reference, a DAC of 0.25 uA a step; 40 (101000) gives the test's 10 uA |
-| above_lo, above_hi | out | CMOS, to the sequencer | the output current is above the low reference (10 uA in the test), above 22 uA |
+| inject2 | in | CMOS, from the sequencer | steers a second 16 uA step into the input, on top of the first, for the high comparator's check |
+| freeze_en | in | CMOS, from the sequencer | steers the output branch into the freeze |
+| hold | in | CMOS, from the sequencer | high: the freeze holds the test current; low: it tracks |
+| level7 to level0 | in | CMOS, from the sequencer | the level DAC, 0.125 uA a code into the freeze's comparison node |
+| above_lo, above_hi | out | CMOS, to the sequencer | the output current is above 10 uA, above 22 uA |
+| above_level | out | CMOS, to the sequencer | the held test current plus a pedestal of about 4 uA is above the level DAC's current |
 
 The sequencer (`rtl/banmira_seq.sv`) is a separate digital block:
 
@@ -35,14 +41,14 @@ The sequencer (`rtl/banmira_seq.sv`) is a separate digital block:
 | clk | in | bench clock, 200 MHz |
 | rst_n | in | asynchronous reset, active low, clears every output |
 | start | in | a rising edge runs the test once, synchronised by two flops |
-| search | in | a rising edge runs the cutoff search, its window check and then the test, synchronised by two flops |
+| search | in | a rising edge runs the cutoff search, its window check and then the test, once after reset, synchronised by two flops |
+| check | in | a rising edge runs the level measurements, the window check and the test at the pins' code, synchronised by two flops |
 | trim_pins[2:0] | in | the trim pins, passed to trim until a search runs |
-| above_lo, above_hi | in | from the filter, each synchronised by two flops |
-| inject, test_en | out | to the filter |
+| above_lo, above_hi, above_level | in | from the filter, each synchronised by two flops |
+| inject, inject2, test_en, freeze_en, hold | out | to the filter; inject and hold come from flops of one kind and load |
+| level[7:0] | out | the level DAC's code: 2D when measuring code D, 2L + 1 in a trial at level L, 0 otherwise |
 | trim[2:0] | out | the filter's trim, also on three pins for the tester: the pins' code until a search runs, then the code found, held until reset |
-| ref_sel[2:0] | out | the low comparator's reference in each search trial: bit 2 high in a falling trial, bits 1 and 0 test, search, fast limit or slow limit |
-| search_done, in_range | out | search_done rises when the search and its window check end; in_range is then high if the code found passed the window check |
-| ref_code[5:0] | out | the low comparator's reference in 0.25 uA steps: 40 (10 uA) in the test and at reset, the trial's level in a search trial |
+| search_done, in_range | out | search_done rises when the window check ends; in_range is then high if the code passed it |
 | test_pass, test_fail | out | both low until the verdict, then exactly one high until reset |
 
 ## Operating conditions
@@ -175,16 +181,18 @@ once at test from the pins or by the sequencer's search.
 The test needs only the bench clock, `rst_n`, `start` and the two result pins. A rising `start`
 raises `test_en`, which steers the output branch (the x2 copy and its return together) from `iout`
 into the window comparator, so the test judges exactly the current that the pin would carry. The
-on-chip 16 uA step comes from the same PMOS array as the 10 uA and 22 uA references, and is sourced
-into the input node, so a good filter gives a test current of +16 uA.
+on-chip 16 uA steps come from the same PMOS array as the 10 uA and 22 uA references, and are sourced
+into the input node, so a good filter gives a test current of +16 uA for one step and +32 uA for
+both.
 
-| Step | Edges (5 ns each) | inject | Check | Must read |
+| Step | Edges (5 ns each) | inject, inject2 | Check | Must read |
 |---|---|---|---|---|
-| baseline | 8 from the edge that raises test_en | low | last edge | below 10 uA |
-| first step | 8 from E0 | high | E0 + 8, settled | 10 to 22 uA |
-| gap | 8 | low | | |
-| second step | from E1 | high | E1 + 3, 15 ns after the step | 10 to 22 uA |
-| verdict | E1 + 5 | low | | test_pass or test_fail latches |
+| baseline | 8 from the edge that raises test_en | low, low | last edge | below 10 uA |
+| first step | 8 from E0 | high, low | E0 + 8, settled | 10 to 22 uA |
+| second step on top | 4 | high, high | E0 + 12 | above 22 uA, both comparators high |
+| gap | 8 | low, low | | |
+| early step | from E1 | high, low | E1 + 3, 15 ns after the step | 10 to 22 uA |
+| verdict | E1 + 5 | low, low | | test_pass or test_fail latches |
 
 The comparator outputs pass through a two-flop synchroniser, so a value captured at edge N is
 judged at edge N + 2. The verdict holds until `rst_n` falls, and a second `start` before reset is
@@ -192,57 +200,57 @@ ignored. Reset clears every output at once.
 
 The test screens a filter whose DC gain or offset puts the settled step outside 10 to 22 uA (for
 example a gain below about -4 dB, or an offset beyond about ±6 uA), a filter too slow to reach
-10 uA within 15 ns (a cutoff below about 19 MHz), a missing bias or step, and a comparator stuck at
-either level. The test alone does not screen a filter that is too fast: a cutoff above 68 MHz still reads
-inside the window at 15 ns, because the ideal step at 15 ns is within a few percent of its final
-value for any cutoff above about 30 MHz. It also does not measure the cutoff, the THD, the noise or
-the input impedance, and it reads the output with the test cascode in place of the pin's load, so
-an `iout` compliance fault is not seen.
+10 uA within 15 ns (a cutoff below about 19 MHz), a missing bias or step, and a comparator output
+stuck at either level: above_lo moves both ways in every test, and above_hi must rise on the second
+step. The test alone does not screen a filter that is too fast: a cutoff above 68 MHz still reads
+inside the window at 15 ns. It also does not measure the cutoff, the THD, the noise or the input
+impedance, and it reads the output with the test cascode in place of the pin's load, so an `iout`
+compliance fault is not seen. The cutoff window is the search's and the check's job.
 
-### Cutoff search
+### Cutoff search and check
 
-A rising `search` makes the sequencer set the trim itself before it runs the test. It runs three
-successive-approximation trials on rising 16 uA steps and three on falling ones, MSB first. Each
-trial holds the trial code for 8 cycles so the filter settles (40 cycles where the comparator's
-reference changes, because its mirror takes up to 180 ns to follow), launches the step at a rising clock
-edge, and samples above_lo on the falling edge 7.5 ns later, against the low comparator's
-reference that the sequencer sets on `ref_code`, a 6-bit current DAC in bias_gen (9.75 uA in a
-rising search trial, 6.25 uA in a falling one). A rising trial that reads high, or a falling trial
-that reads low, means the filter is fast at that code, and the bit is cleared. The code used is the
-mean of the two searches' codes, rounded up, because the filter's offset moves the two searches'
-thresholds in opposite directions. A rising and a falling trial at each limit of the window then
-check the code found. The part is out of range only where both trials at one limit agree, and then
-test_fail latches at once. In range, the test runs at the code found. The search, its check and the
-test take about 343 cycles (1.72 us) of the 200 MHz clock, and the code found drives the filter and
-the trim pins until reset.
+A rising `search` makes the sequencer set the trim itself before it runs the test, and a rising
+`check` judges the pins' code without a search. Both first steer the output branch into the freeze
+(`freeze_en`) and measure two levels by successive approximation on the level DAC (0.25 uA a code):
+the baseline i0, frozen with no step, and the settled step i1, frozen 8 cycles after `inject`
+rises. The freeze adds a pedestal of about 4 uA, so readings span about -4 to +27 uA of test
+current, and a reading at either end of that range fails the part. Each level then lies a fixed
+fraction of the step above the baseline, L = round(i0 + r (i1 - i0)), so the filter's offset and
+gain leave the decision. A trial launches the step at a clock edge, freezes the test current two
+cycles later and compares the held current with the level at leisure, so the comparator's delay
+leaves it too. The search runs three trials MSB first on the trim code and keeps a code where its
+trial reads slow. The window check at the code found runs one trial at the 55 MHz level and one at
+the 45 MHz level. search_done and in_range then rise, and in range the test runs at that code,
+while out of range test_fail latches at once. The fractions (0.910, 0.941 and 0.832) were set once
+on the typical transistor filter. The search, its check and the test take 1152.8 ns from the rise of
+search.
 
 | Search figure | Limit | typical | slow_cold | slow_hot | fast_hot | fast_cold | Source |
 |---|---|---|---|---|---|---|---|
-| code found, from code 3 on the pins | | 3 | 6 | 7 | 7 | 0 | search, extracted |
-| -3 dB frequency at the code found (MHz) | 45 to 55 | 48.1 | 54.6 | 50.4 | 49.6 | 51.5 | search, extracted |
-| in range after the window check | 1 | 1 | 1 | 1 | 1 | 1 | search, extracted |
-| search time to search_done (ns) | at most 2000 | 1573 | 1573 | 1573 | 1573 | 1573 | search, extracted |
+| code found, from code 3 on the pins | | @SC1@ |
+| -3 dB frequency at the code found (MHz) | 45 to 55 | @SC2@ |
+| in range after the window check | 1 | @SC3@ |
+| search and test, from search to the verdict (ns) | at most 2000 | @SC4@ |
 
-The references are set for the transistor filter at typical, where 2.01 ns pass from the step to
-above_lo. The comparator's part of that delay spreads from 1.10 to 1.99 ns over the corners
-(block_window, schematic), which moves what each reference marks by about ±10%. The window check
-therefore marks 39 and 57.5 MHz at typical, so that a part inside 45 to 55 MHz passes at the
-slowest corner, and it screens a cutoff that the trim cannot centre (a missing or doubled MIM, a
-lost bias leg) rather than the 45 and 55 MHz limits themselves. The offset of the filter limits the
-search too. At ±3 uA the two searches' thresholds sit near 38 and 68 MHz, so both codes saturate, a
-part keeps code 4, and a part outside the trim range reads in range (RTL bench, ideal filter). The
-design notes give the error budget, the samples of the mismatch run and the direction of a fix.
-On the 40 mismatch samples at slow_cold (search bench, run outside CI), every part reads in range and
-passes the test, and the searched cutoff lies between 51.3 and 59.1 MHz, above 55 MHz in 11 of them.
+The searched cutoff lies inside 45 to 55 MHz at every corner. The window check reads good parts out
+of range at fast_hot and fast_cold, because the freeze's instant and in_buf's launch spread by -0.38
+to +0.26 ns over the corners, which moves what the fractions mark by -11.8 to +4.1% (fractions deck at
+each corner). At fast_hot the 45 MHz level marks about 50.7 MHz, above the 49.7 MHz that the top
+code gives there. This is listed as open. At typical and slow_cold the check's verdict at every code
+agrees with 45 to 55 MHz except within 3% of a limit (check input at each code, run outside CI).
+
+On the 40 mismatch samples at slow_cold (search bench, run outside CI), every part reads in range
+and passes the test. The searched cutoff lies between 49.9 and 55.1 MHz (mean 52.9, sigma 2.0
+MHz), above 55 MHz in one sample by 0.3%, and its correlation with the part's offset is +0.07.
 
 The test passes at every corner and in every one of the 40 mismatch samples (extracted core, with
 the sequencer's RTL in co-simulation), and it fails a part held at +8 uA (24 uA after the step) and
-at -8 uA (8 uA after the step) at every corner. The early check keeps at least 4.6 ns between
+at -8 uA (8 uA after the step) at every corner. The early check keeps at least @EARLY@ ns between
 above_lo rising and the edge that samples it (testmode, slow_hot). The co-simulation launches inject
-0.22 ns after its clock edge, the typical clock-to-Q of the kit's sg13g2_dfrbpq_1. At fast_hot the +8 uA part
-settles at 22.1 uA (testmode waveforms, run by hand), only 0.1 uA above the high reference, so the
-high screen is tight there. This is
-listed as open.
+and hold 0.22 ns after their clock edge, the typical clock-to-Q of the kit's sg13g2_dfrbpq_1. At
+fast_hot the +8 uA part settled at 22.1 uA in the last measurement (testmode waveforms, run by
+hand), only 0.1 uA above the high reference, so the high screen is tight there. This is listed as
+open.
 
 The sequencer's own sign-off, from the same run:
 
