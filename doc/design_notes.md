@@ -1311,6 +1311,27 @@ flips, and the DAC's switch and cascode nodes follow it, so a code change does n
 one cycle there. The sequencer reads four cycles after each level, where block_freeze's decisions
 are right at slow_cold, and the item stands on the pending list.
 
+### Tries at the corner shift of the fractions
+The fractions deck at each corner, read at the same cutoff, shows the shift directly (r at 50 MHz is
+0.8906 at typical). These tries were run on copies of the tree and none was kept:
+
+| Try | What changed | slow_hot | fast_hot | slow_cold | fast_cold | Result |
+|---|---|---|---|---|---|---|
+| today | | -0.053 | -0.060 | -0.012 to -0.025 | +0.019 | |
+| less gm and less C | memory and copy 1.5u/0.5u, hold capacitor about 49 fF | | | | | frozen noise 0.067 uA at fast_cold, over its row |
+| a delayed hold edge with a larger hold capacitor | an rsil RC of 1 pF on the hold edge, hold capacitor 408 fF | -0.064 | -0.069 | | | worse, and typical r falls by 0.035 |
+| a delayed hold edge alone | rsil 30 um on the hold edge | -0.021 | | | | typical r rises by 0.041, so the fractions no longer fit |
+| a delayed hold edge and a delayed launch | hold rsil 156 um, an rppd RC of 81 um into a gate capacitor on in_buf's inject | +0.002 to +0.005 | -0.020 to -0.022 | -0.006 to -0.018 | -0.009 | r within about ±0.02 everywhere, but 8 wrong reads at slow_hot and 4 at fast_cold, and the freeze's instant moves by +2.5 ns at slow_hot |
+
+The delayed hold edge and launch show that the shift is timing. An rsil RC on the hold edge grows
+at the hot and wcs corners as the freeze's lag does, and an rppd RC on the launch hardly moves with
+temperature, so the pair brings r within about ±0.02 at the four corners tried. The stronger
+driver that the hold RC needs changed the switch's charge injection, and a level a quarter code
+above the threshold then read below it on both bench instances. The first thing to try there is
+the 0.5u/1u inverter on the switch again. That fix also moves the freeze's own instant far from its
+row by design, because it delays both edges, so the instant row would have to judge the instant
+less the launch.
+
 ### Search error budget on held levels
 The plan's budget at the instant kept (S - E = 10 ns, where the step of an ideal 51.7 MHz part is
 at 0.909 after the transistor filter's lag and dr / d ln f is 0.51), worked with the bench figures:
