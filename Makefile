@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/banmira.toml
 TYPICAL_BENCHES := ac step thd power startup noise testmode compliance trim model search seq_rtl
 CORNER ?= typical
-CROSSING_BENCHES := block_bias block_inbuf core_ac block_window ac
+CROSSING_BENCHES := block_bias block_inbuf core_ac block_window block_freeze ac
 
 .PHONY: all deps seq layout plot plots smoke seq-rtl flow unit typical bench crossings search-runs spectra signoff test clean
 

@@ -190,14 +190,18 @@ class Decks:
         return self.fixture_params + pick(self.fixture, PIN_SOURCES)
 
     def neighbours(self):
-        """The core among its real neighbours, with the DAC at iin and the next stage at iout."""
+        """The core among its real neighbours, with the DAC at iin and the next stage at iout.
+
+        The freeze is idle in normal mode, so its input and comparison nodes are held instead. Its
+        comparator made the operating point fall back to gmin stepping at fast_hot.
+        """
         return (self.supplies(*IDLE_CONTROLS) + self.pins()
                 + pick(self.fixture, ["rdac", "cdac", "vpin", "vpout", "rload", "cload", "vload",
                                            "cdlo", "cdhi", "cdlev"])
                 + [self.instance("Xbias", "bias_gen"), self.instance("Xin", "in_buf"),
                    self.instance("Xcore", "core", copy_drain="core_drain"),
                    "Vcd copy_drain core_drain 0", self.instance("Xout", "out_mirror"),
-                   self.instance("Xfreeze", "freeze")])
+                   f"Vfz fz_in 0 dc {LEVEL_NODE_V:g}", f"Vilevel ilevel 0 dc {LEVEL_NODE_V:g}"])
 
     def core_ports(self, probes):
         lines = self.neighbours() + ["Ia 0 nodea dc 0 ac 1", "Ib 0 g2 dc 0 ac 0"]

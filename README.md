@@ -367,24 +367,25 @@ The plots are drawn by `doc/plots.py` from runs of the ac, step and testmode ben
 | clk | in | 200 MHz bench clock | sequencer |
 | rst_n, start | in | CMOS | asynchronous reset; a rising start runs the test once |
 | search | in | CMOS | a rising search sets the trim by the cutoff search, checks it and runs the test |
+| check | in | CMOS | a rising check judges the pins' code against the window and runs the test |
 | trim[2:0] | out | CMOS | the trim code that drives the filter: the pins' code, or the code found, held until reset |
 | search_done, in_range | out | CMOS | the search has ended, and the code found passed its window check |
 | test_pass, test_fail | out | CMOS | both low until the result latches, exactly one high after, until reset |
 
-Between the sequencer and the filter, inject, test_en, trim[2:0] and the low comparator's
-reference code ref5 to ref0 (0.25 uA a step, 40 for the test's 10 uA) go one way, and above_lo and
-above_hi the other.
+Between the sequencer and the filter, inject, inject2, test_en, freeze_en, hold, trim[2:0] and the
+level DAC's code level7 to level0 (0.125 uA a code) go one way, and above_lo, above_hi and
+above_level the other.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| ip/ | hand-written SPICE: bias_gen, in_buf, integrator, fb_inverter, core, out_mirror and the top level banmira |
+| ip/ | hand-written SPICE: bias_gen, in_buf, integrator, fb_inverter, core, out_mirror, freeze and the top level banmira |
 | rtl/ | the test sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one a figure group, with a shared fixture and, for the co-simulation benches, a shared block of the sequencer with its search unused; block benches block_*.sp and core_ac.sp; compliance.py, the compliance bench's search; search.py, the command bench that runs the cutoff search on the whole filter |
+| benches/ | ngspice testbenches, one a figure group, with a shared fixture and, for the co-simulation benches, a shared block of the sequencer with its search unused; block benches block_*.sp and core_ac.sp; compliance.py, the compliance bench's search; freeze.py, the freeze bench's decision reader; search.py, the command bench that runs the cutoff search or the check on the whole filter |
 | layout/ | the core's layout script, its picture script and the rule script for LU.b and wide-line spacing |
 | signoff/ | the sign-off configurations (banmira, and core for the drawn core alone), the locked limits and the pending list |
-| crossings/ | the crossing corners, run by hand, the headroom deck with the script that writes it, the output stack and mode-shift decks, and the reference DAC's settling deck |
+| crossings/ | the crossing corners, run by hand, the headroom deck with the script that writes it, the output stack and mode-shift decks; the search runs (search_runs.toml): the launch, fractions and level DAC settling decks and the check at every code |
 | model/ | the behavioural model and its command bench (banmira.py), ngspice runs and measurements (measure.py), and the spectrum and histogram script (spectra.py) |
 | doc/ | datasheet, design review, design notes, crossing runs, the layout picture, and the datasheet plots with the script that makes the transistor ones (plots.py) |
 | flow/ | the sequencer's OpenROAD flow configuration, SDC, timing script and the script that reads its figures |
@@ -411,7 +412,9 @@ sequencer and the layout from source and run the whole sign-off of both configur
 
 `make seq-rtl` runs the sequencer's RTL bench and reset test, and `make flow` its OpenROAD flow.
 `.ci/run` installs what is missing and calls `make test`. One bench at one corner is
-`make bench BENCH=ac CORNER=slow_cold`, `make crossings` repeats the crossing runs, `make spectra`
+`make bench BENCH=ac CORNER=slow_cold`, `make crossings` repeats the crossing runs, `make search-runs`
+repeats the search's launch, fractions, level settling, the check at every code and the search on
+40 mismatch samples, `make spectra`
 redraws the model's plots, and `make plots` runs the ac and step benches at the five corners and
 testmode at typical into `build/plots` and redraws the transistor plots in `doc/` (none of these
 runs in CI).
