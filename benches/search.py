@@ -25,7 +25,7 @@ SEQ_PORTS = ["clk", "rst_n", "start", "above_lo", "above_hi", "inject", "test_en
 # The pins hold a code away from the nominal one, so a search that leaves the trim alone shows.
 PIN_CODE = 3
 TRIGGER_RISE_NS = 40
-STOP_NS = 1400
+STOP_NS = 1300
 VVP = "$ROOT/build/seq.vvp"
 
 TRIM_BITS = ["v(seq_trim2)", "v(seq_trim1)", "v(seq_trim0)"]

@@ -38,31 +38,33 @@ the window comparator, or during a search into the freeze.
 ## Results
 
 The core (both integrators, the feedback inverter, the node-B source and the x2 output copy) is
-simulated from its drawn layout, extracted with wiring capacitance. bias_gen, in_buf and out_mirror
-are schematics with estimated wire loads, which is why signoff reports each row "on the schematic".
-The trim is at code 4. Every figure comes from the whole sign-off run `signoff run
-signoff/banmira.toml` made by `.ci/run` on a clean clone of this tree on 2026-12-26 (its table is
-`build/signoff/banmira/spec/table.md`). That run ended SIGNOFF OPEN, because the comparator's ramp
-delay (a row of the project's own, below) is missed and stands on the pending list. Every row of the
-specification passed. The datasheet (`doc/datasheet.md`) gives the same figures with minimum,
-typical and maximum, and the ports, compliance, trim and self-test in full.
-The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C),
-fast_hot (ff, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -20 C). The passives are typical at typical,
-wcs at slow_cold, slow_hot and fast_hot, and bcs at fast_cold. The margin is the distance from the worst corner's
-figure to the limit, and for a row with two limits also its share of the window.
+simulated from its drawn layout, extracted with wiring capacitance. bias_gen, in_buf, out_mirror and
+the freeze are schematics with estimated wire loads, which is why signoff reports each row "on the
+schematic". The trim is at code 4. Every figure comes from the whole sign-off run `signoff run
+signoff/banmira.toml` on this tree (its table is `build/signoff/banmira/spec/table.md`), made on
+2026-12-26 and repeated by `.ci/run` on a clean clone with the same figures. That run ends SIGNOFF
+OPEN: every row of the specification passes, and the rows of the project's own that fail stand on
+the pending list (the comparator's ramp delay, the freeze's instant and one corner of its decisions,
+and the search's window check at fast_hot and fast_cold). The datasheet (`doc/datasheet.md`) gives
+the same figures with minimum, typical and maximum, and the ports, compliance, trim and self-test in
+full. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss,
+1.08 V, 85 C), fast_hot (ff, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -20 C). The passives are
+typical at typical, wcs at slow_cold, slow_hot and fast_hot, and bcs at fast_cold. The margin is the
+distance from the worst corner's figure to the limit, and for a row with two limits also its share
+of the window.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | fast_cold | Margin |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency (MHz) | 37 to 68 | 51.8 | 47.2 | 40.5 | 40.2 | 65.0 | 3.0 MHz, 9.5% (fast_cold); 3.2 MHz, 10.2% at fast_hot |
-| deviation from the 50 MHz Butterworth, 1 to 100 MHz (dB) | at most 1.5, typical | 0.45 | | | | | 1.05 dB |
-| deviation from a Butterworth at the measured cutoff (dB) | at most 1.0 | 0.07 | 0.36 | 0.39 | 0.19 | 0.35 | 0.61 dB (slow_hot) |
+| -3 dB frequency (MHz) | 37 to 68 | 51.9 | 47.3 | 40.5 | 40.2 | 65.2 | 2.8 MHz, 9.2% (fast_cold); 3.2 MHz, 10.5% at fast_hot |
+| deviation from the 50 MHz Butterworth, 1 to 100 MHz (dB) | at most 1.5, typical | 0.50 | | | | | 1.00 dB |
+| deviation from a Butterworth at the measured cutoff (dB) | at most 1.0 | 0.07 | 0.37 | 0.39 | 0.19 | 0.33 | 0.61 dB (slow_hot) |
 | input impedance at 1 MHz (kohm) | at most 3 | 0.80 | 0.71 | 0.99 | 0.99 | 0.66 | 2.01 kohm (slow_hot) |
-| THD, 10 MHz, 10 uA peak, 1.08 V (dBc) | at most -40 | -47.8 | -44.8 | -45.9 | -48.2 | -50.0 | 4.8 dB (slow_cold) |
-| power, idle (mW) | at most 1.1, typical | 0.60 | | | | | 0.50 mW |
+| THD, 10 MHz, 10 uA peak, 1.08 V (dBc) | at most -40 | -47.9 | -44.8 | -45.9 | -48.1 | -50.1 | 4.8 dB (slow_cold) |
+| power, idle (mW) | at most 1.1, typical | 0.75 | | | | | 0.35 mW |
 | step overshoot (%) | at most 10 | 5.2 | 4.0 | 4.3 | 4.3 | 5.9 | 4.1 points (fast_cold) |
-| start-up, supply at 90% to within 1 uA (ns) | at most 1000 | 235 | 250 | 276 | 242 | 205 | 724 ns (slow_hot) |
+| start-up, supply at 90% to within 1 uA (ns) | at most 1000 | 252 | 268 | 296 | 261 | 220 | 704 ns (slow_hot) |
 | test mode (PASS idle, FAIL at +8 uA and at -8 uA) | 1 | 1 | 1 | 1 | 1 | 1 | |
-| model cutoff against the transistor filter (%) | at most 5 | 0.59 | 0.69 | 0.00 | 0.56 | 0.62 | 4.3 points (slow_cold) |
+| model cutoff against the transistor filter (%) | at most 5 | 0.82 | 0.94 | 0.20 | 0.39 | 0.84 | 4.1 points (slow_cold) |
 | model yield, 1000 samples at 1.08 V (%) | at least 99 (stretch) | 100 | 100 | 100 | 100 | 100 | 1 point |
 | input-referred noise at 1 MHz, from .noise (pA/√Hz) | at most 10 (stretch) | 10.8 | | | | | missed by 0.8 |
 
@@ -71,24 +73,29 @@ Rows of the project's own, from the same run:
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | fast_cold | Margin |
 |---|---|---|---|---|---|---|---|
 | DC gain at fast_hot (dB) | -0.3 to 0.3 | | | | -0.24 | | 0.06 dB, 10% |
-| gain at eight times the cutoff (dB) | at most -33 | -36.3 | -35.3 | -35.2 | -35.1 | -37.3 | 2.1 dB (fast_hot) |
+| gain at eight times the cutoff (dB) | at most -33 | -36.0 | -34.9 | -34.9 | -34.8 | -37.1 | 1.8 dB (fast_hot) |
 | iout after start-up with +10 uA in (uA) | 8.91 to 11.22 | 9.90 | 9.77 | 9.64 | 9.43 | 10.02 | 0.52 uA, 23% (fast_hot) |
 | early-check margin of the test (ns) | at least 2 | 7.3 | 6.3 | 4.6 | 5.2 | 8.8 | 2.6 ns (slow_hot) |
-| comparator follower loop ring after a 16 uA step (%) | at most 10 | 0.2 | 0.1 | 0.1 | 1.7 | 4.2 | 5.8 points (fast_cold) |
-| comparator shunt loop ring after a 1 uA step (%) | at most 10 | 0.9 | 2.0 | 0.9 | 1.4 | 1.5 | 8.0 points (slow_cold) |
-| comparator delay on a 2 uA/ns ramp (ns) | at most 1.5 | 1.33 | 1.83 | 1.99 | 1.52 | 1.10 | missed by 0.49 ns (slow_hot), pending |
+| comparator follower loop ring after a 16 uA step (%) | at most 10 | 0.6 | 0.1 | 0.1 | 2.0 | 4.7 | 5.3 points (fast_cold) |
+| comparator shunt loop ring after a 1 uA step (%) | at most 10 | 1.1 | 2.1 | 1.0 | 1.6 | 1.6 | 7.9 points (slow_cold) |
+| comparator delay on a 2 uA/ns ramp (ns) | at most 1.5 | 1.35 | 1.85 | 2.01 | 1.54 | 1.12 | missed by 0.51 ns (slow_hot), out of reach, pending |
 | lowest load voltage of the output band (V) | at most 0.42 | 0.364 | 0.357 | 0.409 | 0.407 | 0.328 | 11 mV (slow_hot) |
 | highest load voltage of the output band (V) | at least 0.78 | 0.935 | 0.843 | 0.789 | 0.789 | 1.071 | 9 mV (fast_hot) |
 | input node level (V) | 0.2 to 0.32 | 0.257 | 0.217 | 0.304 | 0.304 | 0.222 | 16 mV, 13% (fast_hot) |
-| cutoff at trim code 0 against code 4 (%) | at most -20 | -21.4 | -21.9 | -21.6 | -21.0 | -20.9 | 0.9 points (fast_cold) |
-| cutoff at trim code 7 against code 4 (%) | at least +20 | +24.2 | +25.3 | +24.7 | +23.4 | +23.2 | 3.2 points (fast_cold) |
-| smallest step from one trim code to the next (%) | at least 3 | 5.2 | 5.3 | 5.2 | 5.1 | 5.0 | 2.0 points (fast_cold) |
+| cutoff at trim code 0 against code 4 (%) | at most -20 | -21.4 | -22.0 | -21.6 | -21.0 | -20.9 | 0.9 points (fast_cold) |
+| cutoff at trim code 7 against code 4 (%) | at least +20 | +24.2 | +25.4 | +24.7 | +23.5 | +23.2 | 3.2 points (fast_cold) |
+| smallest step from one trim code to the next (%) | at least 3 | 5.2 | 5.3 | 5.2 | 5.1 | 5.1 | 2.1 points (fast_cold) |
 | largest step from one trim code to the next (%) | at most 9 | 8.0 | 8.4 | 8.2 | 7.8 | 7.7 | 0.6 points (slow_cold) |
-| low reference DAC, largest step error over codes 16 to 48 (LSB) | at most 0.5 | 0.010 | 0.009 | 0.013 | 0.013 | 0.009 | 0.49 LSB (fast_hot) |
-| low reference at DAC code 40 (uA) | 9.8 to 10.2, typical | 10.00 | | | | | 0.20 uA |
-| cutoff at the code that the search finds (MHz) | 45 to 55 | 48.1 | 54.6 | 50.4 | 49.6 | 51.5 | 0.4 MHz, 4% (slow_cold) |
-| in range after the search's window check | at least 1 | 1 | 1 | 1 | 1 | 1 | |
-| search time to search_done (ns) | at most 2000 | 1573 | 1573 | 1573 | 1573 | 1573 | 427 ns |
+| level DAC, largest step error over codes 0 to 255 (LSB) | at most 0.5 | 0.046 | 0.041 | 0.054 | 0.057 | 0.043 | 0.44 LSB (fast_hot) |
+| window's fixed low reference (uA) | 9.8 to 10.2, typical | 10.00 | | | | | 0.20 uA |
+| cutoff at the code that the search finds (MHz) | 45 to 55 | 48.2 | 50.5 | 50.6 | 49.7 | 51.5 | 3.2 MHz, 32% (typical) |
+| in range after the search's window check | at least 1 | 1 | 1 | 1 | 0 | 0 | missed at fast_hot and fast_cold, pending |
+| search and test, from search to the verdict (ns) | at most 2000 | 1153 | 1153 | 1153 | 988 | 988 | 847 ns |
+| freeze, noise of one frozen reading (uA rms) | at most 0.065 | 0.057 | 0.054 | 0.052 | 0.051 | 0.062 | 0.003 uA (fast_cold) |
+| freeze, droop over 200 ns of hold (uA) | at most 0.06 | 0.0015 | 0.0005 | 0.0007 | 0.0042 | 0.0197 | 0.040 uA (fast_cold) |
+| freeze, slowest decision at a quarter code (ns) | at most 19.5 | 8.2 | 15.9 | 15.4 | 9.5 | 8.1 | 3.6 ns (slow_cold) |
+| freeze, wrong reads four cycles after a level | 0 | 0 | 0 | 3 | 0 | 0 | missed at slow_hot, pending |
+| freeze, instant from the hold flop's clock edge (ns) | -0.707 to -0.507 | -0.607 | -0.658 | -0.787 | -0.868 | -0.457 | missed at slow_hot, fast_hot and fast_cold, pending |
 
 The window reads low at 9 uA, high at 11 uA, below the high threshold at 21 uA and above it at
 23 uA at every corner (block_window), and the test rejects an input held at +8 uA and at -8 uA at
@@ -96,13 +103,14 @@ every corner (testmode). A row on the sign of the code-7 step (at least 0%) stay
 row and reads the same figures.
 
 The mismatch run has 40 fixed-seed samples at slow_cold, each with ±10 uA input steps and then
-the test sequence in co-simulation, on the extracted core.
+the test sequence in co-simulation, on the extracted core. The search runs on ten of them.
 
 | Row | Limit | mean - 3σ | mean + 3σ | Margin |
 |---|---|---|---|---|
-| DC current gain error (dB) | ±0.7 | -0.294 | +0.092 | 0.41 dB, 29% |
-| output offset current (uA) | ±3 | -2.39 | +1.89 | 0.61 uA, 10% |
+| DC current gain error (dB) | ±0.7 | -0.287 | +0.054 | 0.41 dB, 30% |
+| output offset current (uA) | ±3 | -1.87 | +1.79 | 1.13 uA, 19% |
 | test PASS in every sample that meets gain and offset | 1 | all 40 samples read 1 | | |
+| cutoff at the code that the search finds, every one of ten samples (MHz) | 45 to 55 | 49.9 to 54.9 | | 0.14 MHz (sample 8) |
 
 The core alone has a configuration of its own, `signoff/core.toml` (kind analog), which passed in
 full (SIGNOFF PASS) in the same CI run: zero DRC errors in the kit's deck, an LVS match, extraction
@@ -118,28 +126,29 @@ script (`layout/rules.py`) reports no LU.b and no wide-line spacing violation on
 
 The search bench (`benches/search.py`) runs the sequencer's cutoff search on the whole filter in
 co-simulation at every corner, from code 3 on the trim pins, and then the AC response at the code
-found. It ends at code 3 at typical, 6 at slow_cold, 7 at slow_hot and fast_hot and 0 at fast_cold.
-The window check after the search marks 39 and 57.5 MHz at typical rather than 45 and 55 MHz,
-because the comparator's delay spread moves what its references mark over the corners, and the
-search needs a filter offset below about 2 uA to hold its two-code mean. Both stand on the pending
-list, and the datasheet and the design notes give the search in full, with its run on the 40
-mismatch samples.
+found. It ends at code 3 at typical, 5 at slow_cold, 7 at slow_hot and fast_hot and 0 at fast_cold,
+inside 45 to 55 MHz at every corner. The window check reads the parts at fast_hot and fast_cold out
+of range, because the freeze's instant less the step's launch moves by -0.33 and +0.26 ns there and
+the fractions with it, so the 45 MHz level marks about 50.7 MHz at fast_hot. On the 40 mismatch
+samples at slow_cold (outside CI) every part reads in range and passes, and the searched cutoff
+lies between 49.9 and 55.1 MHz with no link to the part's offset. The datasheet and the design notes
+give the search in full, with its budget, the window check at every code and the three tries.
 
 The compliance and trim benches run at every corner. The output keeps its DC gain within 0.1 dB of
 its 0.55 V value from 0.36 to 0.94 V at typical and from 0.41 to 0.79 V at slow_hot and fast_hot,
 and project rows hold that band at 0.42 V and 0.78 V. The input node sits at 0.22 to 0.30 V. The
-capacitor trim spans -20.9 to -21.9% at code 0 and +23.2 to +25.3% at code 7, in steps of 5.0 to
-8.4%, monotonic at every corner, so fast_hot (40.2 MHz at code 4) reaches 49.6 MHz and fast_cold
-(65.0 MHz) 51.5 MHz. The datasheet gives the cutoff at every code and corner.
+capacitor trim spans -20.9 to -22.0% at code 0 and +23.2 to +25.4% at code 7, in steps of 5.1 to
+8.4%, monotonic at every corner, so fast_hot (40.2 MHz at code 4) reaches 49.7 MHz and fast_cold
+(65.2 MHz) 51.5 MHz. The datasheet gives the cutoff at every code and corner.
 
 Every row of the specification is met. The figures of the plan that are not, each with its reason,
 stand in `signoff/pending`, which the sign-off run prints: the comparator's delay on a ramp and its
-spread, the search's guard-banded window and the offset fault of its two-code mean, the reference
-DAC's settling, the output compliance's low end, the integrator cascodes' headroom at fast_hot, the
-high screen's margin at fast_hot, the comparator's speed, in_buf's gain, the feedback pole,
-bias_gen's power, test_en's kick on the output branch and the noise stretch row. The block benches
-were also run at the crossings of the specified ranges (`doc/crossings.md`), those of bias_gen and
-the core again with the capacitor trim and the DAC.
+speed, the freeze's instant and its decisions at slow_hot, the search's window check at fast_hot and
+fast_cold, the level DAC's settling at the comparison node, the output compliance's low end, the
+integrator cascodes' headroom at fast_hot, the high screen's margin at fast_hot, in_buf's gain, the
+feedback pole, bias_gen's power, test_en's kick on the output branch, the noise stretch row and the
+fourth-order version. The block benches were run at the crossings of the specified ranges before
+this change (`doc/crossings.md`), and the freeze's bench at those crossings since.
 
 ## Sequencer
 
@@ -269,13 +278,13 @@ the slow corner and 13 ps after it at the fast one.
 
 | Figure | Limit | Value |
 |---|---|---|
-| RTL bench failures, 220 scenarios | 0 | @FAILS@ |
-| unknown outputs after reset | 0 | @UNKNOWNS@ |
-| worst setup slack, slow and fast (ns) | at least 0 | @SETUP@ |
-| worst hold slack, slow and fast (ns) | at least 0 | @HOLD@ |
-| detailed router violations | 0 | @ROUTE@ |
-| cells | | 1182 |
-| die (um) | | 257.2 by 257.2 |
+| RTL bench failures, 220 scenarios | 0 | 0 |
+| unknown outputs after reset | 0 | 0 |
+| worst setup slack, slow and fast (ns) | at least 0 | 0.672 |
+| worst hold slack, slow and fast (ns) | at least 0 | 0.052 |
+| detailed router violations | 0 | 0 |
+| cells | | 1123 |
+| die (um) | | 255.0 by 255.0 |
 
 These figures come from the whole sign-off run above (seq_rtl and flow benches). The planted logic
 faults take the search's trials LSB first (the bench counts 264 failures) and make the settled
@@ -309,9 +318,9 @@ about 8 s on one core.
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| model -3 dB frequency (MHz) | 51.50 | 46.84 | 40.45 | 40.39 | 64.62 |
-| transistor -3 dB frequency, same run (MHz) | 51.80 | 47.16 | 40.45 | 40.17 | 65.02 |
-| cutoff error, row model_cutoff at most 5 (%) | 0.59 | 0.69 | 0.00 | 0.56 | 0.62 |
+| model -3 dB frequency (MHz) | 51.49 | 46.83 | 40.44 | 40.39 | 64.60 |
+| transistor -3 dB frequency, same run (MHz) | 51.91 | 47.27 | 40.53 | 40.23 | 65.15 |
+| cutoff error, row model_cutoff at most 5 (%) | 0.82 | 0.94 | 0.20 | 0.39 | 0.84 |
 | yield at 1.08 V, row model_yield at least 99 (%) | 100 | 100 | 100 | 100 | 100 |
 | DC gain error, mean and sigma (dB) | -0.077, 0.051 | -0.087, 0.053 | -0.128, 0.047 | -0.235, 0.047 | -0.073, 0.055 |
 | offset, mean and sigma (uA) | -0.06, 0.70 | -0.16, 0.72 | -0.23, 0.60 | -0.26, 0.61 | 0.05, 0.80 |

@@ -98,8 +98,8 @@ are the mean less and plus three sigma.
 
 | Parameter | mean - 3σ | mean | mean + 3σ | σ | Specification |
 |---|---|---|---|---|---|
-| DC current gain error (dB) | -0.294 | -0.101 | +0.092 | 0.064 | ±0.7 |
-| output offset current (uA) | -2.39 | -0.25 | +1.89 | 0.71 | ±3 |
+| DC current gain error (dB) | -0.287 | -0.117 | +0.054 | 0.057 | ±0.7 |
+| output offset current (uA) | -1.87 | -0.04 | +1.79 | 0.61 | ±3 |
 
 Every one of the 40 samples meets both rows and reads PASS in the test. The noise figure comes from
 `.noise` of the whole filter at typical, because ngspice's devices are silent in a transient run and
@@ -110,16 +110,19 @@ left out.
 
 From a copy of the power bench with each block's supply fed through its own 0 V source, run by hand
 at typical (`signoff sim`, extracted core, input idle, normal mode) before the capacitor trim, when
-the whole filter drew 0.595 mW. With the trim and the reference DAC, whose steering dumps the
-unused 5.75 uA at code 40, the power bench reads 0.603 mW, and the split was not run again. The reference current itself is not counted.
+the whole filter drew 0.595 mW. The level DAC and the second step raise bias_gen to 0.256 mW
+(block_bias), and the freeze, which draws 145 uA at typical whether or not a search runs
+(block_freeze), adds about 0.17 mW, so the power bench now reads 0.751 mW. The split was not run
+again. The reference current itself is not counted.
 
 | Block | Power (mW) |
 |---|---|
-| bias_gen | 0.184 |
+| bias_gen, before the level DAC and the second step | 0.184 |
 | in_buf | 0.083 |
 | core | 0.120 |
 | out_mirror, with the idle comparator | 0.196 |
-| whole filter | 0.595 |
+| whole filter, before the freeze | 0.595 |
+| whole filter now (power bench) | 0.751 |
 
 ## Input node and output compliance
 
@@ -227,10 +230,10 @@ search.
 
 | Search figure | Limit | typical | slow_cold | slow_hot | fast_hot | fast_cold | Source |
 |---|---|---|---|---|---|---|---|
-| code found, from code 3 on the pins | | @SC1@ |
-| -3 dB frequency at the code found (MHz) | 45 to 55 | @SC2@ |
-| in range after the window check | 1 | @SC3@ |
-| search and test, from search to the verdict (ns) | at most 2000 | @SC4@ |
+| code found, from code 3 on the pins | | 3 | 5 | 7 | 7 | 0 | search, extracted |
+| -3 dB frequency at the code found (MHz) | 45 to 55 | 48.2 | 50.5 | 50.6 | 49.7 | 51.5 | search, extracted |
+| in range after the window check | 1 | 1 | 1 | 1 | 0 | 0 | search, extracted |
+| search and test, from search to the verdict (ns) | at most 2000 | 1153 | 1153 | 1153 | 988 | 988 | search, extracted |
 
 The searched cutoff lies inside 45 to 55 MHz at every corner. The window check reads good parts out
 of range at fast_hot and fast_cold, because the freeze's instant and in_buf's launch spread by -0.38
@@ -245,7 +248,7 @@ MHz), above 55 MHz in one sample by 0.3%, and its correlation with the part's of
 
 The test passes at every corner and in every one of the 40 mismatch samples (extracted core, with
 the sequencer's RTL in co-simulation), and it fails a part held at +8 uA (24 uA after the step) and
-at -8 uA (8 uA after the step) at every corner. The early check keeps at least @EARLY@ ns between
+at -8 uA (8 uA after the step) at every corner. The early check keeps at least 4.6 ns between
 above_lo rising and the edge that samples it (testmode, slow_hot). The co-simulation launches inject
 and hold 0.22 ns after their clock edge, the typical clock-to-Q of the kit's sg13g2_dfrbpq_1. At
 fast_hot the +8 uA part settled at 22.1 uA in the last measurement (testmode waveforms, run by
@@ -256,14 +259,14 @@ The sequencer's own sign-off, from the same run:
 
 | Figure | Limit | Value |
 |---|---|---|
-| RTL bench failures, 57 scenarios (27 of the test, 21 searched parts, 9 search cases) against a reference model | 0 | 0 |
-| unknown outputs after reset in Icarus, reset asserted at five points | 0 | 0 |
-| worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate (ns) | at least 0 | 0.679 |
-| worst hold slack, same corners (ns) | at least 0 | 0.092 |
+| RTL bench failures, 220 scenarios (parts of the test, searched and checked parts, reset and ignore cases, each part at three comparator delays) against a reference model | 0 | 0 |
+| unknown outputs after reset in Icarus, reset asserted in every phase | 0 | 0 |
+| worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate (ns) | at least 0 | 0.672 |
+| worst hold slack, same corners (ns) | at least 0 | 0.052 |
 | detailed router violations | 0 | 0 |
 
 The flow is the stock OpenROAD flow on the ihp-sg13g2 platform with a 200 MHz clock (`flow/run.sh`).
-In the sign-off run it placed 398 cells in a block of 169.0 by 169.0 um.
+In the sign-off run it placed 1123 cells in a block of 255.0 by 255.0 um.
 
 ## Model
 
@@ -275,9 +278,9 @@ filter (the `model` bench, in every sign-off run).
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold | Specification |
 |---|---|---|---|---|---|---|
-| model -3 dB frequency (MHz) | 51.50 | 46.84 | 40.45 | 40.39 | 64.62 | |
-| transistor -3 dB frequency, same run (MHz) | 51.80 | 47.16 | 40.45 | 40.17 | 65.02 | |
-| cutoff error (%) | 0.59 | 0.69 | 0.00 | 0.56 | 0.62 | at most 5 |
+| model -3 dB frequency (MHz) | 51.49 | 46.83 | 40.44 | 40.39 | 64.60 | |
+| transistor -3 dB frequency, same run (MHz) | 51.91 | 47.27 | 40.53 | 40.23 | 65.15 | |
+| cutoff error (%) | 0.82 | 0.94 | 0.20 | 0.39 | 0.84 | at most 5 |
 | yield of 1000 samples at 1.08 V (%) | 100 | 100 | 100 | 100 | 100 | at least 99 (stretch) |
 | DC gain error at 1.08 V, mean and σ (dB) | -0.082, 0.052 | -0.087, 0.053 | -0.128, 0.047 | -0.235, 0.047 | -0.068, 0.056 | |
 | offset at 1.08 V, mean and σ (uA) | -0.14, 0.69 | -0.16, 0.72 | -0.23, 0.60 | -0.26, 0.61 | -0.08, 0.79 | |

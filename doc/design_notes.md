@@ -1018,11 +1018,13 @@ node A lifts the node to 0.79 V and in_buf's return cascode loses 2.2 uA. That i
 limit, and in the filter the test reads above 22 uA there (testmode at every corner).
 
 The planted fault `tests/faults/above_hi_stuck_low.patch` puts the source of above_hi's output PMOS
-on vss, so the inverter only pulls low. block_window, the shortest bench that sees above_hi, reads
-it low at 23 uA and fails window_above_high. The fault first voided the whole block_window run,
-because the decision-time measure waited for a rise of above_hi that never came. That measure now
-forces the output high at 34 ns, so a comparator that never decides reads about 9 ns and the
-window figures of the run still stand.
+on vss, so the inverter only pulls low. testmode, whose row test_mode the fault aims at, then fails
+the good part at the high check at every corner. block_window sees it too (window_above_high), but
+with the freeze's position on out_mirror a block_window run costs about 2 CPU-minutes against
+about 1 for testmode, so testmode is the shorter bench. The fault first voided the whole
+block_window run, because the decision-time measure waited for a rise of above_hi that never came.
+That measure now forces the output high at 34 ns, so a comparator that never decides reads about
+9 ns and the window figures of the run still stand.
 
 ### Sequencer
 A search runs in this order, counted in edges from the one that raises freeze_en (A), which comes
