@@ -103,11 +103,7 @@ cabove_a above_a 0 5f
 cabove_b above_b 0 5f
 
 .control
-* Only the vectors that the measures read are kept, since the 310 ns run at 5 ps steps is long.
-save v(above_a) v(above_b) v(clk) v(fz_b) v(lev_c) v(vdd) v(xfz_b.held) v(xfz_c.held)
-save i(vfz_a) i(vfz_b) i(vmeter) @n.xdac_b.nsg13_lv_pmos[ids]
-save @n.xfz_a.xm_copy.nsg13_lv_nmos[ids] @n.xfz_b.xm_copy.nsg13_lv_nmos[ids]
-save @n.xfz_b.xm_copy.nsg13_lv_nmos[gm] @n.xfz_c.xm_copy.nsg13_lv_nmos[gm]
+save all @n.xfz_a.xm_copy.nsg13_lv_nmos[ids] @n.xfz_b.xm_copy.nsg13_lv_nmos[ids] @n.xfz_b.xm_copy.nsg13_lv_nmos[gm] @n.xdac_b.nsg13_lv_pmos[ids]
 * Values pass from one analysis to the next as shell variables, since a vector lives
 * only in its own plot.
 
