@@ -148,7 +148,9 @@ fast_cold, the level DAC's settling at the comparison node, the output complianc
 integrator cascodes' headroom at fast_hot, the high screen's margin at fast_hot, in_buf's gain, the
 feedback pole, bias_gen's power, test_en's kick on the output branch, the noise stretch row and the
 fourth-order version. The block benches were run at the crossings of the specified ranges before
-this change (`doc/crossings.md`), and the freeze's bench at those crossings since.
+this change (`doc/crossings.md`). The freeze's bench, the changed bias_gen and in_buf and the whole
+filter with the freeze were not run at the crossings yet (`make crossings` lists them), and the
+pending list says so.
 
 ## Sequencer
 
