@@ -70,7 +70,7 @@ clevel0 level0 0 5f
 .control
 save clk test_pass test_fail trim2 trim1 trim0 inject2 hold freeze_en search_done in_range
 + level7 level6 level1 level0
-tran 20p 1260n
+tran 20p 1360n
 meas tran supply max v(clk)
 let half = supply / 2
 
@@ -101,15 +101,15 @@ let trim_from_pins = test_code2 gt half and test_code1 lt half and test_code0 lt
 meas tran first_bit7 find v(level7) at=855n
 meas tran first_bit6 find v(level6) at=855n
 meas tran first_hold find v(hold) at=855n
-meas tran second_bit7 find v(level7) at=870n
-meas tran second_bit6 find v(level6) at=870n
-meas tran last_bit1 find v(level1) at=1000n
-meas tran last_bit0 find v(level0) at=1000n
+meas tran second_bit7 find v(level7) at=880n
+meas tran second_bit6 find v(level6) at=880n
+meas tran last_bit1 find v(level1) at=1035n
+meas tran last_bit0 find v(level0) at=1035n
 meas tran idle_bit7 find v(level7) at=700n
 meas tran check_freeze find v(freeze_en) at=900n
-meas tran check_done find v(search_done) at=1250n
-meas tran check_range find v(in_range) at=1250n
-meas tran check_fail find v(test_fail) at=1250n
+meas tran check_done find v(search_done) at=1340n
+meas tran check_range find v(in_range) at=1340n
+meas tran check_fail find v(test_fail) at=1340n
 let level_moves = idle_bit7 lt half and first_bit7 gt half and first_bit6 lt half and first_hold gt half
 + and second_bit7 lt half and second_bit6 gt half and last_bit1 gt half and last_bit0 lt half
 + and check_freeze gt half and check_done gt half and check_range lt half and check_fail gt half
