@@ -323,10 +323,12 @@ those of the model bench's 1.08 V runs in the sign-off run:
 The drawn core (both integrators with their MIMs, the feedback inverter, the node-B source and the
 x2 output copy, with the trim segments and their switches) is 88.5 by 109.7 um (9,712 um², from the
 built GDS of `layout/core.py`), with 476 fF of extracted wiring capacitance. It passes the kit's DRC
-and LVS, and the project's own LU.b and wide-line spacing script. bias_gen, in_buf and out_mirror are
-not drawn. They hold 5,740 um² of gate and resistor area, mostly long-channel arrays, and we
+and LVS, and the project's own LU.b and wide-line spacing script. bias_gen, in_buf, out_mirror and the
+freeze are not drawn, and the gate and resistor area below was counted before the level DAC, the
+second step and the freeze were added. They hold 5,740 um² of gate and resistor area, mostly long-channel arrays, and we
 estimate them at two to three times that once drawn, so the whole filter comes to about 0.02 mm². The
-sequencer's cells take 1,909 um².
+sequencer's cells took 1,909 um² before the search on held levels, and the flow now places 1,123
+cells in a 255 by 255 um block.
 
 ![Drawn core](core_layout.png)
 
@@ -345,8 +347,10 @@ model's plots are above.
 ## Open items
 
 The pending list (`signoff/pending`) holds every figure of the plan that is not met, with its
-reason, and the sign-off run prints it. In short: the comparator's delay on a ramp and its spread,
-the search's guard-banded window and the offset fault of its two-code mean, the reference DAC's
-settling, the output compliance's low end, the integrator cascodes' headroom at fast_hot (the DC gain there is met), the high
-screen's margin at fast_hot, the comparator's speed against the plan's 1 ns, in_buf's gain, the
-feedback pole, bias_gen's power, test_en's kick on the output branch, and the noise stretch row.
+reason, and the sign-off run prints it. In short: the comparator's delay on a ramp (out of reach
+after three recorded attempts) and its speed against the plan's 1 ns, the freeze's instant and its
+decisions at slow_hot, the search's window check at fast_hot and fast_cold, the level DAC's settling
+at the comparison node, the output compliance's low end, the integrator cascodes' headroom at
+fast_hot (the DC gain there is met), the high screen's margin at fast_hot, in_buf's gain, the
+feedback pole, bias_gen's power, test_en's kick on the output branch, the noise stretch row, the
+crossing runs of the changed blocks and the fourth-order version.
