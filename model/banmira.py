@@ -197,7 +197,7 @@ class Decks:
         """
         return (self.supplies(*IDLE_CONTROLS) + self.pins()
                 + pick(self.fixture, ["rdac", "cdac", "vpin", "vpout", "rload", "cload", "vload",
-                                           "cdlo", "cdhi", "cdlev"])
+                                           "cdlo", "cdhi"])
                 + [self.instance("Xbias", "bias_gen"), self.instance("Xin", "in_buf"),
                    self.instance("Xcore", "core", copy_drain="core_drain"),
                    "Vcd copy_drain core_drain 0", self.instance("Xout", "out_mirror"),
