@@ -1334,6 +1334,14 @@ the 0.5u/1u inverter on the switch again. That fix also moves the freeze's own i
 row by design, because it delays both edges, so the instant row would have to judge the instant
 less the launch.
 
+### The model's core runs with the freeze
+The model fits the core from runs among its real neighbours. With the freeze among them, the
+operating point at fast_hot fell back to gmin stepping, and ngspice's note about it landed inside a
+printed level, which the model's reader rightly refused (model_cutoff not measured at fast_hot). The
+freeze is idle in normal mode, so the core's runs now hold fz_in and ilevel with sources instead and
+leave out the load on above_level, which nothing drives there. The assembled filter's AC run keeps
+the whole top level, the freeze included.
+
 ### Search error budget on held levels
 The plan's budget at the instant kept (S - E = 10 ns, where the step of an ideal 51.7 MHz part is
 at 0.909 after the transistor filter's lag and dr / d ln f is 0.51), worked with the bench figures:
