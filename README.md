@@ -41,9 +41,8 @@ The core (both integrators, the feedback inverter, the node-B source and the x2 
 simulated from its drawn layout, extracted with wiring capacitance. bias_gen, in_buf, out_mirror and
 the freeze are schematics with estimated wire loads, which is why signoff reports each row "on the
 schematic". The trim is at code 4. Every figure comes from the whole sign-off run `signoff run
-signoff/banmira.toml` on this tree (its table is `build/signoff/banmira/spec/table.md`), made on
-2026-12-26 and repeated by `.ci/run` on a clean clone with the same figures. That run ends SIGNOFF
-OPEN: every row of the specification passes, and the rows of the project's own that fail stand on
+signoff/banmira.toml` made by `.ci/run` on a clean clone of this tree on 2026-12-26 (its table is
+`build/signoff/banmira/spec/table.md`). That run ends SIGNOFF OPEN: every row of the specification passes, and the rows of the project's own that fail stand on
 the pending list (the comparator's ramp delay, the freeze's instant and one corner of its decisions,
 and the search's window check at fast_hot and fast_cold). The datasheet (`doc/datasheet.md`) gives
 the same figures with minimum, typical and maximum, and the ports, compliance, trim and self-test in
@@ -64,7 +63,7 @@ of the window.
 | step overshoot (%) | at most 10 | 5.2 | 4.0 | 4.3 | 4.3 | 5.9 | 4.1 points (fast_cold) |
 | start-up, supply at 90% to within 1 uA (ns) | at most 1000 | 252 | 268 | 296 | 261 | 220 | 704 ns (slow_hot) |
 | test mode (PASS idle, FAIL at +8 uA and at -8 uA) | 1 | 1 | 1 | 1 | 1 | 1 | |
-| model cutoff against the transistor filter (%) | at most 5 | 0.82 | 0.94 | 0.20 | 0.39 | 0.84 | 4.1 points (slow_cold) |
+| model cutoff against the transistor filter (%) | at most 5 | 0.84 | 0.96 | 0.23 | 0.37 | 0.87 | 4.0 points (slow_cold) |
 | model yield, 1000 samples at 1.08 V (%) | at least 99 (stretch) | 100 | 100 | 100 | 100 | 100 | 1 point |
 | input-referred noise at 1 MHz, from .noise (pA/√Hz) | at most 10 (stretch) | 10.8 | | | | | missed by 0.8 |
 
@@ -320,19 +319,19 @@ about 8 s on one core.
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| model -3 dB frequency (MHz) | 51.49 | 46.83 | 40.44 | 40.39 | 64.60 |
+| model -3 dB frequency (MHz) | 51.47 | 46.82 | 40.43 | 40.38 | 64.58 |
 | transistor -3 dB frequency, same run (MHz) | 51.91 | 47.27 | 40.53 | 40.23 | 65.15 |
-| cutoff error, row model_cutoff at most 5 (%) | 0.82 | 0.94 | 0.20 | 0.39 | 0.84 |
+| cutoff error, row model_cutoff at most 5 (%) | 0.84 | 0.96 | 0.23 | 0.37 | 0.87 |
 | yield at 1.08 V, row model_yield at least 99 (%) | 100 | 100 | 100 | 100 | 100 |
-| DC gain error, mean and sigma (dB) | -0.077, 0.051 | -0.087, 0.053 | -0.128, 0.047 | -0.235, 0.047 | -0.073, 0.055 |
-| offset, mean and sigma (uA) | -0.06, 0.70 | -0.16, 0.72 | -0.23, 0.60 | -0.26, 0.61 | 0.05, 0.80 |
-| cutoff sigma (MHz) | 0.42 | 0.40 | 0.30 | 0.30 | 0.55 |
+| DC gain error, mean and sigma (dB) | -0.084, 0.051 | -0.090, 0.053 | -0.130, 0.047 | -0.237, 0.047 | -0.071, 0.055 |
+| offset, mean and sigma (uA) | -0.09, 0.67 | -0.11, 0.70 | -0.19, 0.58 | -0.21, 0.60 | -0.02, 0.76 |
+| cutoff sigma (MHz) | 0.41 | 0.40 | 0.30 | 0.29 | 0.54 |
 | THD at 1.08 V, model (dBc) | -50.2 | -48.5 | -47.7 | -53.7 | -53.2 |
-| THD at 1.08 V, thd bench (dBc) | -47.8 | -44.8 | -45.9 | -48.2 | -50.0 |
+| THD at 1.08 V, thd bench (dBc) | -47.9 | -44.8 | -45.9 | -48.1 | -50.1 |
 | input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.2 | 10.8 |
 
-At slow_cold the model's sigmas (0.053 dB and 0.72 uA) sit beside those of the 40-sample
-transistor run (0.064 dB and 0.71 uA), and at typical its noise beside the noise bench's 10.8 pA/√Hz.
+At slow_cold the model's sigmas (0.053 dB and 0.70 uA) sit beside those of the 40-sample
+transistor run (0.057 dB and 0.61 uA), and at typical its noise beside the noise bench's 10.8 pA/√Hz.
 The model's THD reads 1.8 to 5.5 dB lower than the thd bench. It holds only the core's static curves
 in a two-state loop, so in_buf's and out_mirror's own distortion and the copies' excess phase are
 left out. The figures come from the whole sign-off run above, THD and yield from the model's runs at 1.08 V. `make spectra` runs the bench at each corner at 1.08 V and draws the
@@ -430,13 +429,16 @@ redraws the model's plots, and `make plots` runs the ac and step benches at the 
 testmode at typical into `build/plots` and redraws the transistor plots in `doc/` (none of these
 runs in CI).
 
-`.ci/run` on a clean clone with an empty HOME took 889 s of wall time and 66.4 CPU-minutes (user
-and system time of the whole script, from /usr/bin/time) on 8 cores. It ended SIGNOFF OPEN for
-banmira, with only the pending ramp-delay row failing, and SIGNOFF PASS for the core. Its banmira
-run caught the five planted faults of that configuration (the inject steering gates swapped, caught
-by startup_level; the trim bus reversed at the top level, caught by model_cutoff; the settled check
-reading only above_lo, and the search's trials taken LSB first, both caught by logic_bench;
-integrator 1's MIM drawn with twice its side, caught by search_in_range), and its core run the
-layout fault (a via list without Via3, caught by LVS). The 40-sample mismatch run and the search
-bench with its fault take most of the time, at about 23 s of CPU time a mismatch sample and about
-75 s a search corner on this machine.
+`.ci/run` on a clean clone of commit 083aad0 with an empty HOME took 1561 s of wall time and 147.6
+CPU-minutes (user and system time of the whole script, from /usr/bin/time) on 8 cores, which is
+close to the 150 CPU-minute budget, so a 2-core machine needs about 75 minutes. It ended SIGNOFF OPEN
+for banmira, with only pending rows failing (the comparator's ramp delay, the freeze's instant and
+its decisions at slow_hot, and the search's window check at fast_hot and fast_cold), and SIGNOFF
+PASS for the core. Its banmira run caught the six planted faults of that configuration (the inject
+steering gates swapped, caught by startup_level; the trim bus reversed at the top level, caught by
+model_cutoff; the settled check reading only above_lo, and the search's trials taken LSB first, both
+caught by logic_bench; integrator 1's MIM drawn with twice its side, caught by search_cutoff;
+above_hi's output inverter pulling only low, caught by test_mode), and its core run the layout fault
+(a via list without Via3, caught by LVS). The 40-sample mismatch run (about 45 s of CPU time a
+sample), the freeze's block bench (about 6 CPU-minutes a corner), the search bench (about 85 s a
+run, on five corners, ten samples and its fault) and bias_gen's block bench take most of the time.

@@ -278,13 +278,13 @@ filter (the `model` bench, in every sign-off run).
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold | Specification |
 |---|---|---|---|---|---|---|
-| model -3 dB frequency (MHz) | 51.49 | 46.83 | 40.44 | 40.39 | 64.60 | |
+| model -3 dB frequency (MHz) | 51.47 | 46.82 | 40.43 | 40.38 | 64.58 | |
 | transistor -3 dB frequency, same run (MHz) | 51.91 | 47.27 | 40.53 | 40.23 | 65.15 | |
-| cutoff error (%) | 0.82 | 0.94 | 0.20 | 0.39 | 0.84 | at most 5 |
+| cutoff error (%) | 0.84 | 0.96 | 0.23 | 0.37 | 0.87 | at most 5 |
 | yield of 1000 samples at 1.08 V (%) | 100 | 100 | 100 | 100 | 100 | at least 99 (stretch) |
-| DC gain error at 1.08 V, mean and σ (dB) | -0.082, 0.052 | -0.087, 0.053 | -0.128, 0.047 | -0.235, 0.047 | -0.068, 0.056 | |
-| offset at 1.08 V, mean and σ (uA) | -0.14, 0.69 | -0.16, 0.72 | -0.23, 0.60 | -0.26, 0.61 | -0.08, 0.79 | |
-| cutoff σ at 1.08 V (MHz) | 0.41 | 0.40 | 0.30 | 0.30 | 0.54 | |
+| DC gain error at 1.08 V, mean and σ (dB) | -0.084, 0.051 | -0.090, 0.053 | -0.130, 0.047 | -0.237, 0.047 | -0.071, 0.055 | |
+| offset at 1.08 V, mean and σ (uA) | -0.09, 0.67 | -0.11, 0.70 | -0.19, 0.58 | -0.21, 0.60 | -0.02, 0.76 | |
+| cutoff σ at 1.08 V (MHz) | 0.41 | 0.40 | 0.30 | 0.29 | 0.54 | |
 | THD at 1.08 V (dBc) | -50.2 | -48.5 | -47.7 | -53.7 | -53.2 | |
 | input-referred noise at 1 MHz (pA/√Hz) | 10.9 | 10.4 | 11.0 | 11.2 | 10.8 | |
 
@@ -293,10 +293,10 @@ model's sigma stands beside the 40-sample transistor run:
 
 | Figure | model, 1000 samples | transistor, 40 samples | ratio |
 |---|---|---|---|
-| DC current gain error σ (dB) | 0.053 | 0.064 | 0.83 |
-| offset σ (uA) | 0.72 | 0.71 | 1.01 |
-| DC current gain error mean (dB) | -0.087 | -0.101 | |
-| offset mean (uA) | -0.16 | -0.25 | |
+| DC current gain error σ (dB) | 0.053 | 0.057 | 0.93 |
+| offset σ (uA) | 0.70 | 0.61 | 1.15 |
+| DC current gain error mean (dB) | -0.090 | -0.117 | |
+| offset mean (uA) | -0.11 | -0.04 | |
 
 The model's THD reads 1.8 to 5.5 dB lower than the transistor thd bench, because its two-state loop
 holds only the core's static curves and leaves out in_buf's and out_mirror's distortion and the
