@@ -397,7 +397,7 @@ above_level the other.
 | signoff/ | the sign-off configurations (banmira, and core for the drawn core alone), the locked limits and the pending list |
 | crossings/ | the crossing corners, run by hand, the headroom deck with the script that writes it, the output stack and mode-shift decks; the search runs (search_runs.toml): the launch, fractions and level DAC settling decks and the check at every code |
 | model/ | the behavioural model and its command bench (banmira.py), ngspice runs and measurements (measure.py), and the spectrum and histogram script (spectra.py) |
-| doc/ | datasheet, design review, design notes, crossing runs, the layout picture, and the datasheet plots with the script that makes the transistor ones (plots.py) |
+| doc/ | datasheet, design review, design notes, crossing runs, the records of out-of-reach attempts (records/), the layout picture, and the datasheet plots with the script that makes the transistor ones (plots.py) |
 | flow/ | the sequencer's OpenROAD flow configuration, SDC, timing script and the script that reads its figures |
 | tests/ | the sequencer's RTL bench and reset test with the script that runs them, and known-answer tests of the project's scripts; tests/cases/ holds a smoke deck for the sequencer and the test inputs; tests/faults/ holds the planted faults |
 
