@@ -191,8 +191,7 @@ class Decks(model.Decks):
 
     def ac(self, code):
         lines = (self.top + with_trim_code(model.lines_without_includes(self.fixture_path), code)
-                 + model.pick(self.sources, ["vdd", "iref", "rref", "cref", "vinj", "vten", "vinj2", "vfen", "vhold",
-                                               "isrc"])
+                 + model.pick(self.sources, ["vdd", "iref", "rref", "cref", *model.IDLE_CONTROLS, "isrc"])
                  + [".save i(vpout)"])
         control = ["ac dec 50 100k 2g", "wrdata search_ac.txt i(vpout)"]
         return self.deck(f"AC response at trim code {code}", lines, control)
