@@ -236,11 +236,12 @@ search.
 | search and test, from search to the verdict (ns) | at most 2000 | 1153 | 1153 | 1153 | 988 | 988 | search, extracted |
 
 The searched cutoff lies inside 45 to 55 MHz at every corner. The window check reads good parts out
-of range at fast_hot and fast_cold, because the freeze's instant and in_buf's launch spread by -0.38
-to +0.26 ns over the corners, which moves what the fractions mark by -11.8 to +4.1% (fractions deck at
-each corner). At fast_hot the 45 MHz level marks about 50.7 MHz, above the 49.7 MHz that the top
-code gives there. This is listed as open. At typical and slow_cold the check's verdict at every code
-agrees with 45 to 55 MHz except within 3% of a limit (check input at each code, run outside CI).
+of range at fast_hot and fast_cold, and a check at slow_hot reads a part at code 6 (46.72 MHz) too
+slow, because the freeze's instant and in_buf's launch spread by -0.38 to +0.26 ns over the corners,
+which moves what the fractions mark by -11.8 to +4.1% (fractions deck at each corner). At fast_hot
+the 45 MHz level marks about 50.7 MHz, above the 49.7 MHz that the top code gives there. This is
+listed as open. At typical and slow_cold the check's verdict at every code agrees with 45 to 55 MHz
+except within 3% of a limit (check input at each code, run outside CI).
 
 On the 40 mismatch samples at slow_cold (search bench, run outside CI), every part reads in range
 and passes the test. The searched cutoff lies between 49.9 and 55.1 MHz (mean 52.9, sigma 2.0
