@@ -128,11 +128,11 @@ co-simulation at every corner, from code 3 on the trim pins, and then the AC res
 found. It ends at code 3 at typical, 5 at slow_cold, 7 at slow_hot and fast_hot and 0 at fast_cold,
 inside 45 to 55 MHz at every corner. The window check reads the parts at fast_hot and fast_cold out
 of range, and a check at slow_hot with the pins at code 6 reads that part too slow, because the
-freeze's instant less the step's launch moves by -0.33 and +0.26 ns there and the fractions with it,
-so the 45 MHz level marks about 50.7 MHz at fast_hot. On the 40 mismatch samples at slow_cold
-(outside CI) every part reads in range and passes, and the searched cutoff lies between 49.9 and
-55.1 MHz with no link to the part's offset. The datasheet and the design notes give the search in
-full, with its budget, the window check at every code and the three tries.
+freeze's instant less the step's launch moves by -0.33 and +0.26 ns at fast_hot and fast_cold and
+the fractions with it, so the 45 MHz level marks about 50.7 MHz at fast_hot. On the 40 mismatch
+samples at slow_cold (outside CI) every part reads in range and passes, and the searched cutoff lies
+between 49.9 and 55.1 MHz with no link to the part's offset. The datasheet and the design notes give
+the search in full, with its budget, the window check at every code and the three tries.
 
 The compliance and trim benches run at every corner. The output keeps its DC gain within 0.1 dB of
 its 0.55 V value from 0.36 to 0.94 V at typical and from 0.41 to 0.79 V at slow_hot and fast_hot,
